@@ -1,0 +1,76 @@
+* ==============================================================================
+* calibrate.inc : boundary step error through the test port, and calibration
+* ==============================================================================
+
+.include ../spice/tapir_core.spice
+.include supplies.inc
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+
+* inputs at mid-scale
+vin   in_src 0 0.6
+rinp  in_src vin_p 200
+rinn  in_src vin_n 200
+
+* Test port reading at the reset trim code, then calibration from reset
+* release at 14.25 clock periods, then the same reading at the found code.
+* State A is bit 5 alone (td6), state B bits 4 to 0 and e (td5 to td0).
+.param tr={14.25/fclk}
+vrst  rst_src  0 pwl(0 0 {tr} 0 {tr+200p} {vdd})
+vten  ten_src  0 pwl(0 {vdd} 1.0u {vdd} 1.0002u 0 5.0u 0 5.0002u {vdd})
+vttop ttop_src 0 pwl(0 {vdd} 0.4u {vdd} 0.4002u 0 5.0u 0 5.0002u {vdd} 5.4u {vdd} 5.4002u 0)
+vtd6  td6_src  0 pwl(0 {vdd} 0.55u {vdd} 0.5502u 0 5.0u 0 5.0002u {vdd} 5.55u {vdd} 5.5502u 0)
+vtdl  tdl_src  0 pwl(0 0 0.75u 0 0.7502u {vdd} 1.0u {vdd} 1.0002u 0 5.75u 0 5.7502u {vdd})
+rrst  rst_src  rst_n 50
+rten  ten_src  ten   50
+rttop ttop_src ttop  50
+rtd6  td6_src  td6   50
+rtdl  tdl_src  tdl   50
+
+xadc vin_p vin_n vrefp vrefn clk rst_n low low low low low low
++ ten ttop low low low low td6 tdl tdl tdl tdl tdl tdl
++ q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+save v(par_fclk) v(par_vdd) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(rst_n) v(cal_done)
++ v(xadc.tr4) v(xadc.tr3) v(xadc.tr2) v(xadc.tr1) v(xadc.tr0)
++ v(xadc.xcore.xcdac_p.t4) v(xadc.xcore.xcdac_p.t3) v(xadc.xcore.xcdac_p.t2)
++ v(xadc.xcore.xcdac_p.t1) v(xadc.xcore.xcdac_p.t0)
++ v(xadc.xcore.xcdac_n.t4) v(xadc.xcore.xcdac_n.t3) v(xadc.xcore.xcdac_n.t2)
++ v(xadc.xcore.xcdac_n.t1) v(xadc.xcore.xcdac_n.t0)
+tran 1n 6u
+let fclk = v(par_fclk)[0]
+let half = v(par_vdd)[0] / 2
+
+* boundary step, state A, bit 5 off, LSB side on
+let xd = v(xadc.xcore.x_p) - v(xadc.xcore.x_n)
+meas tran raw_a   find xd at=0.5u
+meas tran raw_msb find xd at=0.7u
+meas tran raw_b   find xd at=0.9u
+meas tran cal_a   find xd at=5.5u
+meas tran cal_msb find xd at=5.7u
+meas tran cal_b   find xd at=5.9u
+let raw_error_lsb  = 32 * ((raw_a - raw_msb) - (raw_b - raw_msb)) / (raw_a - raw_msb)
+let step_error_lsb = 32 * ((cal_a - cal_msb) - (cal_b - cal_msb)) / (cal_a - cal_msb)
+print raw_error_lsb step_error_lsb
+
+* calibration length and result
+meas tran cal_time trig v(rst_n) val=$&half rise=1 targ v(cal_done) val=$&half rise=1
+let cal_cycles = ceil(cal_time * fclk)
+meas tran trim_b4 find v(xadc.tr4) at=4.99u
+meas tran trim_b3 find v(xadc.tr3) at=4.99u
+meas tran trim_b2 find v(xadc.tr2) at=4.99u
+meas tran trim_b1 find v(xadc.tr1) at=4.99u
+meas tran trim_b0 find v(xadc.tr0) at=4.99u
+let trim_code = 16 * (trim_b4 gt half) + 8 * (trim_b3 gt half) + 4 * (trim_b2 gt half) + 2 * (trim_b1 gt half) + (trim_b0 gt half)
+print cal_cycles trim_code
+
+.include trim_plates.inc
+.endc
+.end

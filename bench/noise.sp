@@ -1,0 +1,125 @@
+tapir_comparator input-referred noise, an estimate from .noise
+* ==============================================================================
+* noise.sp : comparator input-referred noise estimate
+* ==============================================================================
+*
+* ngspice has no periodic noise analysis, so the clocked comparator is split
+* into two terms, both referred to the input through the preamplifier's gain.
+*
+* Preamplifier: .noise with the inputs at 0.6 V and the latch held in reset,
+* so that the StrongARM gates load the preamplifier outputs. The differential
+* output noise is integrated from 1 kHz to 10 GHz and divided by the low
+* frequency gain from .ac. The latch samples the preamplifier output through
+* an integration window far shorter than the preamplifier's time constant, so
+* the whole output band reaches it. Noise below 1 kHz moves slower than a
+* millisecond of conversions and is counted as offset.
+*
+* Latch: the StrongARM input pair integrates its own channel noise together
+* with the signal until the cross-coupled pairs take over. For a pair with
+* time-varying gm the input-referred variance is 4 k T gamma / G, where
+* G = integral of gm dt over that window. G is read from a transient of the
+* same cell, from the evaluate edge until the first latch output has fallen
+* by a quarter of the supply. gamma = 1 is taken, above the long-channel 2/3.
+* Reset noise of the precharged nodes is left out, because it arrives divided
+* by the integration gain.
+*
+* The source resistors are noiseless. They stand in for the CDAC, whose kT/C
+* is budgeted with the sampling.
+
+.param vcm    = 0.6
+.param offset = 0.5m
+
+* ------------------------------------------------------------------------------
+* Supplies, clock and enable
+* ------------------------------------------------------------------------------
+
+vsup   supply 0 {vdd}
+rsup   supply vdd 1
+vdrv   drive  0 {vdd}
+
+* clk is high at the operating point and clocks in the transient
+vck    clock_b_src 0 pulse(0 {vdd} 20n 0.2n 0.2n {0.5/fclk-0.2n} {1/fclk})
+rck    clock_b_src clock_b 100
+xck    clk clock_b drive 0 sg13g2_inv_1
+
+ven    enable_src 0 {vdd}
+ren    enable_src cmp_en 1k
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+
+* A small offset lets the latch resolve quickly in the transient.
+vcm    common 0 {vcm}
+vinp   inp_src common dc {offset/2}  ac 0.5
+vinn   common inn_src dc {offset/2}  ac 0.5
+rinp   inp_src inp 1k noisy=0
+rinn   inn_src inn 1k noisy=0
+xtopp  inp 0 cap_cmim w=31.6u l=31.6u
+xtopn  inn 0 cap_cmim w=31.6u l=31.6u
+
+* ------------------------------------------------------------------------------
+* Comparator and load
+* ------------------------------------------------------------------------------
+
+xdut   inp inn clk cmp_en comp vdd 0 tapir_comparator
+xload  comp_load comp drive 0 sg13g2_inv_1
+xwire  comp 0 cparasitic c=10f
+
+* thermometer, 1 mV per kelvin
+itemp  0 kelvin 1m
+rtemp  kelvin 0 r={temper + 273.15}
+
+.nodeset v(xdut.bias_n)=0.25 v(comp)=0 v(xdut.comp_b)={vdd}
+
+* ------------------------------------------------------------------------------
+* Analyses
+* ------------------------------------------------------------------------------
+
+.control
+option noinit
+echo "noise: an estimate from .noise, preamplifier plus a latch integration term"
+
+* supply and temperature
+op
+let supply_value = v(supply)
+let kelvin_value = 1000 * v(kelvin)
+set supply_volts = "$&supply_value"
+set kelvin_temp = "$&kelvin_value"
+
+* preamplifier gain
+ac dec 10 1k 10g
+let preamp_gain = mag(v(xdut.pre_p) - v(xdut.pre_n))
+meas ac gain find preamp_gain at=1k
+set gain_value = "$&gain"
+
+* preamplifier output noise, 1 kHz to 10 GHz
+noise v(xdut.pre_p,xdut.pre_n) vinp dec 20 1k 10g
+setplot noise2
+let preamp_out = onoise_total
+set preamp_out_v = "$&preamp_out"
+
+* latch integration window
+save v(xdut.evaluate) v(xdut.arm_set_b) v(xdut.arm_rst_b)
++    @n.xdut.xml1.nsg13_lv_nmos[gm] @n.xdut.xml2.nsg13_lv_nmos[gm]
+tran 0.1n 110n
+let gm_pair = (@n.xdut.xml1.nsg13_lv_nmos[gm] + @n.xdut.xml2.nsg13_lv_nmos[gm]) / 2
+let half = $supply_volts / 2
+meas tran window_start when v(xdut.evaluate)=$&half rise=1
+let quarter_down = 0.75 * $supply_volts
+let lowest = (v(xdut.arm_set_b) + v(xdut.arm_rst_b) - abs(v(xdut.arm_set_b) - v(xdut.arm_rst_b))) / 2
+meas tran window_end when lowest=$&quarter_down fall=1
+meas tran integral integ gm_pair from=$&window_start to=$&window_end
+
+* input-referred terms
+let gamma = 1
+let boltzmann = 1.380649e-23
+let preamp_mv = 1000 * $preamp_out_v / $gain_value
+let latch_mv = 1000 * sqrt(4 * boltzmann * $kelvin_temp * gamma / integral) / $gain_value
+let vn_rms_mv = sqrt(preamp_mv^2 + latch_mv^2)
+let latch_window_ps = 1e12 * (window_end - window_start)
+print preamp_mv latch_mv latch_window_ps
+print vn_rms_mv
+.endc
+
+.end

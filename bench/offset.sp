@@ -1,0 +1,57 @@
+tapir-column offset: mid-scale offset on a slow ramp, and the comparator alone
+* ==============================================================================
+* offset.sp : mid-scale offset with its residue, and the comparator's offset
+* ==============================================================================
+
+.include ../spice/tapir_core.spice
+.include supplies.inc
+
+* ------------------------------------------------------------------------------
+* Converter on a slow ramp through mid-scale
+* ------------------------------------------------------------------------------
+
+* The differential input ramps from -3 to +3 LSB over twelve conversions
+* after the trim preload at 16, so the mean code error is not quantized.
+.param lsb={1.6/1024} t0={14.25/fclk} tramp={13/fclk*14}
+vinp inp_src 0 pwl(0 {0.6-1.5*lsb} {t0+1u} {0.6-1.5*lsb} {t0+1u+tramp} {0.6+1.5*lsb})
+vinn inn_src 0 pwl(0 {0.6+1.5*lsb} {t0+1u} {0.6+1.5*lsb} {t0+1u+tramp} {0.6-1.5*lsb})
+rinp inp_src vin_p 200
+rinn inn_src vin_n 200
+
+vrst rst_src 0 pwl(0 0 {t0} 0 {t0+200p} {vdd})
+rrst rst_src rst_n 50
+vhigh high_src 0 {vdd}
+rhigh high_src high 50
+
+xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low
++ low low low low low low low low low low low low low
++ q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc
+
+* ------------------------------------------------------------------------------
+* Comparator alone on a slow ramp
+* ------------------------------------------------------------------------------
+
+* A second comparator with its own mismatch draw, loaded as in the core,
+* trips where its input crosses minus its offset.
+vcp cp_src 0 pwl(0 {0.6-3m} 14u {0.6+3m})
+vcn cn_src 0 pwl(0 {0.6+3m} 14u {0.6-3m})
+rcp cp_src cmp_p 1k
+rcn cn_src cmp_n 1k
+xcxp cmp_p 0 cparasitic c=1.3p
+xcxn cmp_n 0 cparasitic c=1.3p
+xbcl clk_b clk vdd 0 sg13g2_buf_2
+xcmp cmp_p cmp_n clk_b high cmp_out vdd 0 tapir_comparator
+xlcmp cmp_load cmp_out vdd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+save v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
++ v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n) v(par_vdd)
+tran 2n 14u
+linearize v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n)
+wrdata offset.data v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n)
+.endc
+.end

@@ -1,0 +1,150 @@
+# ==============================================================================
+# dc_levels.py : calibration, then eight DC levels with the trim preloaded
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+
+LEVELS_V = [-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7]
+HOLD_S = 2e-6
+SETTLE_S = 0.3e-6
+SAMPLE_BEFORE_VALID_CYCLES = 10
+BITS = [f"q{bit}" for bit in range(9, -1, -1)]
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def project_text(relative):
+    text = (ROOT / relative).read_text()
+    return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
+
+
+def deck(title, stimulus, control):
+    return "\n".join([
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        project_text("spice/tapir_core.spice"),
+        project_text("bench/supplies.inc"),
+        stimulus,
+        ".control",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def adc_line(trim_load, trim_bits):
+    return ("xadc vin_p vin_n vrefp vrefn clk rst_n " + trim_load + " " + " ".join(trim_bits) +
+            " low low " + " ".join(["low"] * 11) +
+            " q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc")
+
+
+RESET = """.param tr={14.25/fclk}
+vrst rst_src 0 pwl(0 0 {tr} 0 {tr+200p} {vdd})
+rrst rst_src rst_n 50"""
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", line)]
+    if done.returncode or bad:
+        raise measure.MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def calibrate(folder):
+    stimulus = "\n".join([
+        "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200", RESET,
+        adc_line("low", ["low"] * 5)])
+    control = "\n".join([
+        "save v(par_vdd) v(cal_done) v(xadc.tr4) v(xadc.tr3) v(xadc.tr2) v(xadc.tr1) v(xadc.tr0)",
+        "tran 2n 5.2u",
+        "let half = v(par_vdd)[0] / 2",
+        "meas tran done_at when v(cal_done)=$&half rise=1",
+        *[f"meas tran trim_b{bit} find v(xadc.tr{bit}) at=5.1u" for bit in range(5)],
+        "let trim_code = 16*(trim_b4 gt half) + 8*(trim_b3 gt half) + 4*(trim_b2 gt half) + 2*(trim_b1 gt half) + (trim_b0 gt half)",
+        "print done_at trim_code"])
+    log = run(folder, "calibrate", deck("dc_levels calibration", stimulus, control))
+    found = re.findall(r"^trim_code\s*=\s*(\S+)", log, re.M)
+    if not found or "done_at" not in log or re.search(r"done_at.*failed", log):
+        raise measure.MeasureError("calibration did not finish in the calibration deck")
+    return int(round(float(found[-1])))
+
+
+def levels(folder, trim_code):
+    points_p, points_n, time = [], [], 0.0
+    for level in LEVELS_V:
+        points_p += [f"{time + 10e-9:.4e} {0.6 + level / 2:.5f}", f"{time + HOLD_S:.4e} {0.6 + level / 2:.5f}"]
+        points_n += [f"{time + 10e-9:.4e} {0.6 - level / 2:.5f}", f"{time + HOLD_S:.4e} {0.6 - level / 2:.5f}"]
+        time += HOLD_S
+    trim_bits = [f"ti{bit}" for bit in range(4, -1, -1)]
+    stimulus = "\n".join([
+        f"vinp inp_src 0 pwl(0 {0.6 + LEVELS_V[0] / 2:.5f} " + " ".join(points_p) + ")",
+        f"vinn inn_src 0 pwl(0 {0.6 - LEVELS_V[0] / 2:.5f} " + " ".join(points_n) + ")",
+        "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
+        "vtl tl_src 0 {vdd}", "rtl tl_src tload 50",
+        *[f"vti{bit} ti{bit}_src 0 {{{'vdd' if trim_code >> bit & 1 else 0}}}\nrti{bit} ti{bit}_src ti{bit} 50" for bit in range(5)],
+        adc_line("tload", trim_bits)])
+    vectors = "v(valid) v(cal_done) " + " ".join(f"v({bit})" for bit in BITS)
+    control = "\n".join([
+        f"save {vectors}", f"tran 2n {time:.4e}", f"linearize {vectors}", f"wrdata levels.data {vectors}"])
+    run(folder, "levels", deck("dc_levels with the trim preloaded", stimulus, control))
+    table = measure.read_wrdata(folder / "levels.data", ["valid", "cal_done", *BITS])
+    return measure.codes_at_strobes(table, BITS)
+
+
+def code_of_each_level(codes, stamps, period):
+    """The last code whose sample was taken on a settled level."""
+    found = {}
+    for code, stamp in zip(codes, stamps):
+        sampled = stamp - SAMPLE_BEFORE_VALID_CYCLES * period
+        index = int(sampled // HOLD_S)
+        if 0 <= index < len(LEVELS_V) and sampled - index * HOLD_S > SETTLE_S:
+            found[index] = code
+    if len(found) != len(LEVELS_V):
+        raise measure.MeasureError(f"codes for {len(found)} of {len(LEVELS_V)} levels")
+    return [found[index] for index in range(len(LEVELS_V))]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    period = 1 / float(os.environ["SIGNOFF_FCLK"])
+    trim_code = calibrate(folder)
+    codes, stamps = levels(folder, trim_code)
+    per_level = code_of_each_level(codes, stamps, period)
+    zero = per_level[LEVELS_V.index(0.0)]
+    others = [(level, code) for level, code in zip(LEVELS_V, per_level) if level != 0.0]
+    offset, errors = measure.dc_errors([level for level, _ in others], [code for _, code in others], zero)
+    print(f"trim_code = {trim_code}")
+    print(f"midscale_offset_lsb = {offset:.2f}")
+    for (level, code), error in zip(others, errors):
+        print(f"level {level:+.2f} V: code {code}, error {error:+.2f} LSB")
+    print(f"worst_error_lsb = {max(abs(error) for error in errors):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

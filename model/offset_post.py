@@ -1,0 +1,64 @@
+# ==============================================================================
+# offset_post.py : mid-scale offset, residue and comparator offset
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+
+BITS = [f"q{bit}" for bit in range(9, -1, -1)]
+COLUMNS = ["valid", *BITS, "vin_p", "vin_n", "x_p", "x_n", "cmp_out", "cmp_p", "cmp_n"]
+SAMPLE_BEFORE_VALID_CYCLES = 10
+RAMP_DELAY_S = 1e-6
+RESET_CYCLES = 14.25
+
+
+def midscale_offset(table, period):
+    """Mean of code minus ideal over the conversions sampled on the ramp.
+
+    Returns (offset_lsb, residue_mv, conversions).
+    """
+    codes, stamps = measure.codes_at_strobes(table, BITS)
+    sampled = stamps - SAMPLE_BEFORE_VALID_CYCLES * period
+    on_ramp = sampled > RESET_CYCLES * period + RAMP_DELAY_S
+    if on_ramp.sum() < 8:
+        raise measure.MeasureError(f"{on_ramp.sum()} conversions on the ramp, 8 needed")
+    vdiff = np.interp(sampled, table["time"], table["vin_p"] - table["vin_n"])
+    errors = codes - measure.MID_CODE - vdiff / measure.LSB_V
+    nearest = np.argmin(np.where(on_ramp, np.abs(vdiff), np.inf))
+    residue = np.interp(stamps[nearest], table["time"], table["x_p"] - table["x_n"])
+    return float(np.mean(errors[on_ramp])), residue * 1e3, int(on_ramp.sum())
+
+
+def comparator_offset(table, threshold):
+    """Input offset of the lone comparator from where its output first rises."""
+    high = table["cmp_out"] > threshold
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    if not len(rises) or high[0]:
+        raise measure.MeasureError("the lone comparator never switched on its ramp")
+    trip = table["cmp_p"][rises[0]] - table["cmp_n"][rises[0]]
+    return -trip * 1e3
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    period = 1 / float(os.environ["SIGNOFF_FCLK"])
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+    table = measure.read_wrdata(folder / "offset.data", COLUMNS)
+    offset, residue, count = midscale_offset(table, period)
+    print(f"ramp_conversions = {count}")
+    print(f"offset_lsb = {offset:.3f}")
+    print(f"residue_mv = {residue:.3f}")
+    print(f"cmp_offset_mv = {comparator_offset(table, threshold):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,54 @@
+// ==============================================================================
+// tapir_ctrl_cosim.sv : controller with flat vectors for d_cosim
+// ==============================================================================
+
+// vlnggen orders the ports of the top module by itself, so every signal is
+// packed into one input and one output vector to fix the netlist order.
+module tapir_ctrl_cosim (
+  input  logic [21:0] in,
+  output logic [41:0] out
+);
+
+  logic        clk;
+  logic        rst_n;
+  logic        comp;
+  logic        trim_load;
+  logic [4:0]  trim_in;
+  logic        test_en;
+  logic        test_top;
+  logic [10:0] test_dac;
+  logic [10:0] dac_p;
+  logic [10:0] dac_n;
+  logic        track;
+  logic        top_rst;
+  logic        cmp_en;
+  logic [4:0]  trim;
+  logic [9:0]  data;
+  logic        valid;
+  logic        cal_done;
+
+  assign {clk, rst_n, comp, trim_load, trim_in, test_en, test_top, test_dac} = in;
+
+  assign out = {dac_p, dac_n, track, top_rst, cmp_en, trim, data, valid, cal_done};
+
+  tapir_ctrl ctrl (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .comp     (comp),
+    .trim_load(trim_load),
+    .trim_in  (trim_in),
+    .test_en  (test_en),
+    .test_top (test_top),
+    .test_dac (test_dac),
+    .dac_p    (dac_p),
+    .dac_n    (dac_n),
+    .track    (track),
+    .top_rst  (top_rst),
+    .cmp_en   (cmp_en),
+    .trim     (trim),
+    .data     (data),
+    .valid    (valid),
+    .cal_done (cal_done)
+  );
+
+endmodule

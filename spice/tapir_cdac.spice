@@ -1,0 +1,211 @@
+* ==============================================================================
+* tapir_cdac.spice : split CDAC with bridge and trim array, one side
+* ==============================================================================
+*
+* x is the MSB top plate and goes to the comparator. y is the LSB top plate.
+* Cu is one cap_cmim of 5 um x 5 um (38.3 fF with its perimeter), set by
+* matching: 1 % / sqrt(25 um2) = 0.2 % per unit. Ct is 3.1 um x 3.1 um
+* (14.9 fF), 0.3 of the bridge, so one trim step moves the boundary by 0.3 LSB.
+
+.subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim4 trim3 trim2 trim1 trim0
++ top_rst vcm vdd vss
+
+* ------------------------------------------------------------------------------
+* MSB array, 16 8 4 2 1 Cu on x
+* ------------------------------------------------------------------------------
+
+* bit 9
+xcm9_0  x b9   cap_cmim w=5u l=5u
+xcm9_1  x b9   cap_cmim w=5u l=5u
+xcm9_2  x b9   cap_cmim w=5u l=5u
+xcm9_3  x b9   cap_cmim w=5u l=5u
+xcm9_4  x b9   cap_cmim w=5u l=5u
+xcm9_5  x b9   cap_cmim w=5u l=5u
+xcm9_6  x b9   cap_cmim w=5u l=5u
+xcm9_7  x b9   cap_cmim w=5u l=5u
+xcm9_8  x b9   cap_cmim w=5u l=5u
+xcm9_9  x b9   cap_cmim w=5u l=5u
+xcm9_10 x b9   cap_cmim w=5u l=5u
+xcm9_11 x b9   cap_cmim w=5u l=5u
+xcm9_12 x b9   cap_cmim w=5u l=5u
+xcm9_13 x b9   cap_cmim w=5u l=5u
+xcm9_14 x b9   cap_cmim w=5u l=5u
+xcm9_15 x b9   cap_cmim w=5u l=5u
+* bit 8
+xcm8_0  x b8   cap_cmim w=5u l=5u
+xcm8_1  x b8   cap_cmim w=5u l=5u
+xcm8_2  x b8   cap_cmim w=5u l=5u
+xcm8_3  x b8   cap_cmim w=5u l=5u
+xcm8_4  x b8   cap_cmim w=5u l=5u
+xcm8_5  x b8   cap_cmim w=5u l=5u
+xcm8_6  x b8   cap_cmim w=5u l=5u
+xcm8_7  x b8   cap_cmim w=5u l=5u
+* bit 7
+xcm7_0  x b7   cap_cmim w=5u l=5u
+xcm7_1  x b7   cap_cmim w=5u l=5u
+xcm7_2  x b7   cap_cmim w=5u l=5u
+xcm7_3  x b7   cap_cmim w=5u l=5u
+* bit 6
+xcm6_0  x b6   cap_cmim w=5u l=5u
+xcm6_1  x b6   cap_cmim w=5u l=5u
+* bit 5
+xcm5_0  x b5   cap_cmim w=5u l=5u
+
+* ------------------------------------------------------------------------------
+* Bridge
+* ------------------------------------------------------------------------------
+
+* Bottom plate on x, so its plate parasitic loads x and not y. Sized as
+* (32 Cu + C_pL + C_trim at code 16) / 31 = 49.6 fF, with C_pL estimated at
+* 75 fF (wire, junctions and the deselected trim plates in series).
+xcbridge  y x    cap_cmim w=5.7u l=5.7u
+
+* ------------------------------------------------------------------------------
+* LSB array, 16 8 4 2 1 Cu and the extra unit on y
+* ------------------------------------------------------------------------------
+
+* bit 4
+xcl4_0  y b4   cap_cmim w=5u l=5u
+xcl4_1  y b4   cap_cmim w=5u l=5u
+xcl4_2  y b4   cap_cmim w=5u l=5u
+xcl4_3  y b4   cap_cmim w=5u l=5u
+xcl4_4  y b4   cap_cmim w=5u l=5u
+xcl4_5  y b4   cap_cmim w=5u l=5u
+xcl4_6  y b4   cap_cmim w=5u l=5u
+xcl4_7  y b4   cap_cmim w=5u l=5u
+xcl4_8  y b4   cap_cmim w=5u l=5u
+xcl4_9  y b4   cap_cmim w=5u l=5u
+xcl4_10 y b4   cap_cmim w=5u l=5u
+xcl4_11 y b4   cap_cmim w=5u l=5u
+xcl4_12 y b4   cap_cmim w=5u l=5u
+xcl4_13 y b4   cap_cmim w=5u l=5u
+xcl4_14 y b4   cap_cmim w=5u l=5u
+xcl4_15 y b4   cap_cmim w=5u l=5u
+* bit 3
+xcl3_0  y b3   cap_cmim w=5u l=5u
+xcl3_1  y b3   cap_cmim w=5u l=5u
+xcl3_2  y b3   cap_cmim w=5u l=5u
+xcl3_3  y b3   cap_cmim w=5u l=5u
+xcl3_4  y b3   cap_cmim w=5u l=5u
+xcl3_5  y b3   cap_cmim w=5u l=5u
+xcl3_6  y b3   cap_cmim w=5u l=5u
+xcl3_7  y b3   cap_cmim w=5u l=5u
+* bit 2
+xcl2_0  y b2   cap_cmim w=5u l=5u
+xcl2_1  y b2   cap_cmim w=5u l=5u
+xcl2_2  y b2   cap_cmim w=5u l=5u
+xcl2_3  y b2   cap_cmim w=5u l=5u
+* bit 1
+xcl1_0  y b1   cap_cmim w=5u l=5u
+xcl1_1  y b1   cap_cmim w=5u l=5u
+* bit 0
+xcl0_0  y b0   cap_cmim w=5u l=5u
+* extra unit
+xce       y be   cap_cmim w=5u l=5u
+
+* ------------------------------------------------------------------------------
+* Trim array, 16 8 4 2 1 Ct on y
+* ------------------------------------------------------------------------------
+
+* trim 4
+xct4_0  y t4   cap_cmim w=3.1u l=3.1u
+xct4_1  y t4   cap_cmim w=3.1u l=3.1u
+xct4_2  y t4   cap_cmim w=3.1u l=3.1u
+xct4_3  y t4   cap_cmim w=3.1u l=3.1u
+xct4_4  y t4   cap_cmim w=3.1u l=3.1u
+xct4_5  y t4   cap_cmim w=3.1u l=3.1u
+xct4_6  y t4   cap_cmim w=3.1u l=3.1u
+xct4_7  y t4   cap_cmim w=3.1u l=3.1u
+xct4_8  y t4   cap_cmim w=3.1u l=3.1u
+xct4_9  y t4   cap_cmim w=3.1u l=3.1u
+xct4_10 y t4   cap_cmim w=3.1u l=3.1u
+xct4_11 y t4   cap_cmim w=3.1u l=3.1u
+xct4_12 y t4   cap_cmim w=3.1u l=3.1u
+xct4_13 y t4   cap_cmim w=3.1u l=3.1u
+xct4_14 y t4   cap_cmim w=3.1u l=3.1u
+xct4_15 y t4   cap_cmim w=3.1u l=3.1u
+* trim 3
+xct3_0  y t3   cap_cmim w=3.1u l=3.1u
+xct3_1  y t3   cap_cmim w=3.1u l=3.1u
+xct3_2  y t3   cap_cmim w=3.1u l=3.1u
+xct3_3  y t3   cap_cmim w=3.1u l=3.1u
+xct3_4  y t3   cap_cmim w=3.1u l=3.1u
+xct3_5  y t3   cap_cmim w=3.1u l=3.1u
+xct3_6  y t3   cap_cmim w=3.1u l=3.1u
+xct3_7  y t3   cap_cmim w=3.1u l=3.1u
+* trim 2
+xct2_0  y t2   cap_cmim w=3.1u l=3.1u
+xct2_1  y t2   cap_cmim w=3.1u l=3.1u
+xct2_2  y t2   cap_cmim w=3.1u l=3.1u
+xct2_3  y t2   cap_cmim w=3.1u l=3.1u
+* trim 1
+xct1_0  y t1   cap_cmim w=3.1u l=3.1u
+xct1_1  y t1   cap_cmim w=3.1u l=3.1u
+* trim 0
+xct0_0  y t0   cap_cmim w=3.1u l=3.1u
+
+* ------------------------------------------------------------------------------
+* Trim plate switches
+* ------------------------------------------------------------------------------
+
+* A selected plate is held at vss. A deselected plate is reset to vcm with the
+* top plates and floats after, so it swings around vcm and never below ground
+* where the off NMOS would clamp it.
+mrstb   rstb top_rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+mrstbp  rstb top_rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+xtsw4 t4 trim4 rstb vcm vdd vss tapir_trim_switch wsel=2u
+xtsw3 t3 trim3 rstb vcm vdd vss tapir_trim_switch wsel=1u
+xtsw2 t2 trim2 rstb vcm vdd vss tapir_trim_switch wsel=0.5u
+xtsw1 t1 trim1 rstb vcm vdd vss tapir_trim_switch wsel=0.3u
+xtsw0 t0 trim0 rstb vcm vdd vss tapir_trim_switch wsel=0.3u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* x runs over the MSB array to the comparator and the reset switch
+xcwx   x  vss cparasitic c=40f
+* y runs over the LSB and trim arrays
+xcwy   y  vss cparasitic c=45f
+* bottom-plate lines, about 1.2 fF per unit crossed plus the driver stub
+xcwb9  b9 vss cparasitic c=22f
+xcwb8  b8 vss cparasitic c=12f
+xcwb7  b7 vss cparasitic c=7f
+xcwb6  b6 vss cparasitic c=5f
+xcwb5  b5 vss cparasitic c=4f
+xcwb4  b4 vss cparasitic c=22f
+xcwb3  b3 vss cparasitic c=12f
+xcwb2  b2 vss cparasitic c=7f
+xcwb1  b1 vss cparasitic c=5f
+xcwb0  b0 vss cparasitic c=4f
+xcwbe  be vss cparasitic c=4f
+xcwt4  t4 vss cparasitic c=12f
+xcwt3  t3 vss cparasitic c=7f
+xcwt2  t2 vss cparasitic c=4f
+xcwt1  t1 vss cparasitic c=3f
+xcwt0  t0 vss cparasitic c=3f
+
+.ends tapir_cdac
+
+* ------------------------------------------------------------------------------
+* One trim bit's plate switches
+* ------------------------------------------------------------------------------
+
+.subckt tapir_trim_switch t sel rstb vcm vdd vss wsel=1u
+* selected: plate to vss, about 2 kOhm um, so below 4 ns on 16 Ct
+msel  t  sel vss vss sg13_lv_nmos w={wsel} l=0.13u as={wsel*0.34u} ad={wsel*0.34u} ps={2*wsel+0.68u} pd={2*wsel+0.68u}
+
+* rst = top_rst and not sel, as NOR(rstb, sel)
+mnr1  rst rstb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+mnr2  rst sel  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+mpr1  nr  rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+mpr2  rst sel  nr  vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+mni   rstn rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+mpi   rstn rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* reset to vcm: both halves near threshold at 1.08 V, so 1 um each keeps the
+* plate within a few mV of vcm in one 71 ns cycle
+mtn   t  rst  vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+mtp   t  rstn vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends tapir_trim_switch

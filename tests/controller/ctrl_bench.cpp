@@ -1,0 +1,505 @@
+// ==============================================================================
+// ctrl_bench.cpp : self-checking Verilator testbench of tapir_ctrl
+// ==============================================================================
+
+#include <cstdint>
+#include <cstdio>
+#include <memory>
+#include <random>
+
+#include "Vtapir_ctrl.h"
+#include "array_model.h"
+#include "verilated.h"
+
+namespace {
+
+using tapir::ArrayModel;
+
+// -----------------------------------------------------------------------------
+// Constants
+// -----------------------------------------------------------------------------
+
+constexpr unsigned kDacMask        = 0x7ff;
+constexpr unsigned kDacStateA      = 0x040;   // 00001_00000_0
+constexpr unsigned kDacStateB      = 0x03f;   // 00000_11111_1
+constexpr unsigned kDacFirst       = 0x400;   // 10000_00000_0
+constexpr int      kTrimReset      = 16;
+constexpr int      kCalEdges       = 51;      // ten trials of five cycles, then done
+constexpr int      kCalDoneLimit   = 54;
+constexpr int      kConvCycles     = 14;
+constexpr double   kNoiseRms       = 0.01;    // LSB, seven sigma below the closest trial
+constexpr int      kMaxReported    = 40;
+
+enum class Flips { kNone, kOneEveryTrial, kTwoInFirstTrial, kTwoInNinthTrial };
+
+struct Case {
+  const char *name;
+  double      bridge_error;
+  double      offset;
+  Flips       flips;
+  bool        preload;
+  int         trim_in;
+  int         trim_expected;
+  int         conversions;
+  bool        interrupt_calibration;
+};
+
+// -----------------------------------------------------------------------------
+// Cases
+// -----------------------------------------------------------------------------
+
+// Search 1 keeps a trial code c while E - 0.3 (c - 16) + offset > 0, search 2
+// while E - 0.3 (c - 16) - offset > 0. Each search therefore ends on the
+// largest code below its crossing, clamped to 0 and 31, and the result is
+// (t1 + t2 + 1) >> 1. The closest trial sits 0.07 LSB from its decision.
+//
+//   E +1.0, offset  0    : crossings 19.33 and 19.33, t1 19, t2 19, (19+19+1)>>1 = 19
+//   E -1.0, offset +0.27 : crossings 13.57 and 11.77, t1 13, t2 11, (13+11+1)>>1 = 12
+//   E -0.5, offset +1.5  : crossings 19.33 and  9.33, t1 19, t2  9, (19+ 9+1)>>1 = 14
+//   E +0.2, offset -0.6  : crossings 14.67 and 18.67, t1 14, t2 18, (14+18+1)>>1 = 16
+//   E +2.7, offset -0.5  : crossings 23.33 and 26.67, t1 23, t2 26, (23+26+1)>>1 = 25
+//   E +6.0, offset +0.3  : crossings 37.00 and 35.00, t1 31, t2 31, (31+31+1)>>1 = 31
+//   E -5.5, offset -0.2  : crossings -3.00 and -1.67, t1  0, t2  0, ( 0+ 0+1)>>1 =  0
+//
+// Vote cases on E +1.0, offset 0 (trial codes 16 24 20 18 19 in both searches):
+//   one flip in every trial          : majority unchanged, 19
+//   two flips in trial 0 (code 16)   : bit 4 dropped, search 1 gives 8 12 14 15,
+//                                      t1 15, (15+19+1)>>1 = 17
+//   two flips in trial 8 (code 18)   : search 2 drops bit 1 and then keeps 17,
+//                                      t2 17, (19+17+1)>>1 = 18
+const Case kCases[] = {
+  // name                          E  offset  flips                     preload  trim_in  hand  conversions  interrupt
+  {"bridge +1.0 offset 0",       1.0,    0.0,  Flips::kNone,             false,        0,   19,         400,  false},
+  {"bridge -1.0 offset +0.27",  -1.0,   0.27,  Flips::kNone,             false,        0,   12,         400,  true},
+  {"bridge -0.5 offset +1.5",   -0.5,    1.5,  Flips::kNone,             false,        0,   14,         400,  false},
+  {"bridge +0.2 offset -0.6",    0.2,   -0.6,  Flips::kNone,             false,        0,   16,         400,  true},
+  {"bridge +2.7 offset -0.5",    2.7,   -0.5,  Flips::kNone,             false,        0,   25,         400,  false},
+  {"bridge +6.0 offset +0.3",    6.0,    0.3,  Flips::kNone,             false,        0,   31,         300,  false},
+  {"bridge -5.5 offset -0.2",   -5.5,   -0.2,  Flips::kNone,             false,        0,    0,         300,  false},
+  {"vote, one flip per trial",   1.0,    0.0,  Flips::kOneEveryTrial,    false,        0,   19,         100,  false},
+  {"vote, two flips trial 0",    1.0,    0.0,  Flips::kTwoInFirstTrial,  false,        0,   17,         100,  false},
+  {"vote, two flips trial 8",    1.0,    0.0,  Flips::kTwoInNinthTrial,  false,        0,   18,         100,  false},
+  {"preload 13",                 1.0,    0.0,  Flips::kNone,             true,        13,   13,         200,  false},
+  {"preload 0",                 -2.0,    0.4,  Flips::kNone,             true,         0,    0,         150,  false},
+  {"preload 31",                 3.0,   -0.3,  Flips::kNone,             true,        31,   31,         150,  false},
+  {"preload 22",                 0.0,    0.1,  Flips::kNone,             true,        22,   22,         150,  false},
+};
+
+bool flipped(Flips flips, int trial, unsigned decision) {
+  switch (flips) {
+    case Flips::kOneEveryTrial:    return decision == static_cast<unsigned>(trial % 3);
+    case Flips::kTwoInFirstTrial:  return trial == 0 && decision != 1;
+    case Flips::kTwoInNinthTrial:  return trial == 8 && decision != 0;
+    default:                       return false;
+  }
+}
+
+// -----------------------------------------------------------------------------
+// Testbench
+// -----------------------------------------------------------------------------
+
+class Bench {
+ public:
+  explicit Bench(VerilatedContext *context)
+      : dut_(new Vtapir_ctrl{context}), random_(0x5eed7a91cULL) {}
+
+  ~Bench() { dut_->final(); }
+
+  void power_up() {
+    dut_->clk       = 0;
+    dut_->rst_n     = 1;
+    dut_->comp      = 0;
+    dut_->trim_load = 0;
+    dut_->trim_in   = 0;
+    dut_->test_en   = 0;
+    dut_->test_top  = 0;
+    dut_->test_dac  = 0;
+    dut_->eval();
+    dut_->rst_n = 0;
+    dut_->eval();
+  }
+
+  void run_case(const Case &test_case) {
+    case_   = &test_case;
+    model_.bridge_error = test_case.bridge_error;
+    model_.offset       = test_case.offset;
+    model_.noise_rms    = kNoiseRms;
+    model_.noise_seed   = 0x3a7c5ULL + case_index_;
+    const long failures_before = failures_;
+    conversions_ = 0;
+
+    if (test_case.interrupt_calibration) {
+      reset(1 + pick(40));
+      const int edges = 1 + pick(kCalEdges - 1);
+      for (int edge = 0; edge < edges; ++edge) tick();
+    }
+
+    reset(1 + pick(40));
+    const long limit = kCalEdges + static_cast<long>(test_case.conversions + 1) * kConvCycles;
+    for (long edge = 0; edge < limit && conversions_ < test_case.conversions; ++edge) tick();
+    for (long edge = pick(kConvCycles); edge > 0; --edge) tick();
+
+    check(conversions_ >= test_case.conversions, "conversions completed", conversions_, test_case.conversions);
+    check(final_trim_ == test_case.trim_expected, "final trim against hand value", final_trim_,
+          test_case.trim_expected);
+    std::printf("case %2d  %-26s trim %2d (hand %2d)  conversions %4ld  failed checks %ld\n", case_index_,
+                test_case.name, final_trim_, test_case.trim_expected, conversions_, failures_ - failures_before);
+    ++case_index_;
+  }
+
+  void report() const {
+    std::printf("failures = %ld\n", failures_);
+    std::printf("checks = %ld\n", checks_);
+  }
+
+ private:
+  enum class Phase { kReset, kStart, kCalibrate, kConvert };
+
+  // ---------------------------------------------------------------------------
+  // Checks
+  // ---------------------------------------------------------------------------
+
+  void check(bool ok, const char *what, long got, long want) {
+    ++checks_;
+    if (ok) return;
+    ++failures_;
+    if (failures_ <= kMaxReported)
+      std::printf("FAIL case %d edge %ld: %s, got %ld, expected %ld\n", case_index_, edge_, what, got, want);
+  }
+
+  void check_equal(const char *what, long got, long want) { check(got == want, what, got, want); }
+
+  void check_complement() {
+    check_equal("dac_n complement of dac_p", dut_->dac_n, ~dut_->dac_p & kDacMask);
+  }
+
+  void check_reset_outputs() {
+    check_equal("reset dac_p", dut_->dac_p, 0);
+    check_equal("reset track", dut_->track, 1);
+    check_equal("reset top_rst", dut_->top_rst, 1);
+    check_equal("reset cmp_en", dut_->cmp_en, 0);
+    check_equal("reset trim", dut_->trim, kTrimReset);
+    check_equal("reset valid", dut_->valid, 0);
+    check_equal("reset cal_done", dut_->cal_done, 0);
+    check_complement();
+  }
+
+  void check_test_outputs() {
+    check_equal("test dac_p", dut_->dac_p, dut_->test_dac);
+    check_equal("test top_rst", dut_->top_rst, dut_->test_top);
+    check_equal("test track", dut_->track, 0);
+    check_equal("test cmp_en", dut_->cmp_en, 0);
+    check_equal("test trim", dut_->trim, kTrimReset);
+    check_equal("test valid", dut_->valid, 0);
+    check_equal("test cal_done", dut_->cal_done, 0);
+    check_complement();
+  }
+
+  long pick(long range) { return static_cast<long>(random_() % static_cast<uint64_t>(range)); }
+
+  // ---------------------------------------------------------------------------
+  // Reset and test access
+  // ---------------------------------------------------------------------------
+
+  // Reset is asserted in the high phase without a clock edge, so the outputs
+  // must already hold their reset values before the next edge.
+  void reset(long length) {
+    rising();
+    dut_->rst_n = 0;
+    dut_->eval();
+    phase_ = Phase::kReset;
+    check_reset_outputs();
+    falling();
+
+    const long test_cycles = length < 4 ? length : 4;
+    for (long cycle = 0; cycle < length; ++cycle) {
+      if (cycle < test_cycles) {
+        dut_->test_en  = 1;
+        dut_->test_dac = static_cast<uint16_t>(pick(2048));
+        dut_->test_top = static_cast<uint8_t>(pick(2));
+        dut_->eval();
+        check_test_outputs();
+      } else if (dut_->test_en) {
+        dut_->test_en = 0;
+        dut_->eval();
+        check_reset_outputs();
+      }
+      tick();
+    }
+
+    dut_->test_en = 0;
+    dut_->eval();
+    check_reset_outputs();
+
+    dut_->trim_load = case_->preload ? 1 : 0;
+    dut_->trim_in   = static_cast<uint8_t>(case_->preload ? case_->trim_in : pick(32));
+    dut_->rst_n     = 1;
+    dut_->eval();
+    phase_        = Phase::kStart;
+    release_edge_ = edge_;
+    cal_trial_    = -1;
+    final_trim_   = -1;
+  }
+
+  // ---------------------------------------------------------------------------
+  // Clock
+  // ---------------------------------------------------------------------------
+
+  void tick() {
+    rising();
+    falling();
+  }
+
+  void rising() {
+    dut_->clk = 1;
+    dut_->eval();
+    ++edge_;
+
+    advance_expected();
+    sense_array();
+    check_outputs();
+
+    // trim_load and trim_in matter only at the first edge after release
+    if (phase_ != Phase::kReset && phase_ != Phase::kStart) {
+      dut_->trim_load = static_cast<uint8_t>(pick(2));
+      dut_->trim_in   = static_cast<uint8_t>(pick(32));
+    }
+  }
+
+  // The comparator resolves in the low phase. Outside cmp_en it drives random
+  // levels, so a decision read in the wrong cycle shows up.
+  void falling() {
+    dut_->clk = 0;
+    if (dut_->cmp_en) {
+      const double bottom = dut_->track ? vin_ : model_.level(dut_->dac_p, dut_->trim);
+      bool decision = model_.decide(bottom - stored_, segment_, decision_);
+      if (!dut_->cal_done && flipped(case_->flips, cal_trial_, decision_)) decision = !decision;
+      ++decision_;
+      dut_->comp = decision;
+    } else {
+      dut_->comp = static_cast<uint8_t>(pick(2));
+    }
+    dut_->eval();
+    comp_ = dut_->comp;
+  }
+
+  // ---------------------------------------------------------------------------
+  // Array: top plates hold the bottom-plate level of the last top_rst cycle
+  // ---------------------------------------------------------------------------
+
+  void sense_array() {
+    if (dut_->track && !tracking_) vin_ = -1.5 + 1026.0 * (static_cast<double>(random_() >> 11) / 9007199254740992.0);
+    tracking_ = dut_->track;
+
+    if (dut_->top_rst) {
+      stored_          = dut_->track ? vin_ : model_.level(dut_->dac_p, dut_->trim);
+      stored_is_input_ = dut_->track;
+      top_held_        = true;
+      return;
+    }
+    if (!top_held_) return;
+
+    top_held_ = false;
+    ++segment_;
+    decision_ = 0;
+    if (stored_is_input_) {
+      sample_vin_     = vin_;
+      sample_segment_ = segment_;
+      sample_trim_    = dut_->trim;
+    } else {
+      ++cal_trial_;
+    }
+  }
+
+  // ---------------------------------------------------------------------------
+  // Expected sequence, advanced with the decision read at this edge
+  // ---------------------------------------------------------------------------
+
+  void advance_expected() {
+    switch (phase_) {
+      case Phase::kReset:
+        return;
+
+      case Phase::kStart:
+        if (case_->preload) {
+          enter_conversion(case_->trim_in);
+        } else {
+          phase_         = Phase::kCalibrate;
+          cal_cycle_     = 1;
+          second_search_ = false;
+          trial_bit_     = 16;
+          result_        = 0;
+        }
+        return;
+
+      case Phase::kCalibrate:
+        if (cal_cycle_ >= 3) votes_[cal_cycle_ - 3] = comp_;
+        if (cal_cycle_ < 5) {
+          ++cal_cycle_;
+          return;
+        }
+        end_trial();
+        return;
+
+      case Phase::kConvert:
+        if (conv_step_ >= 2 && conv_step_ <= 11) {
+          if (comp_) code_ &= ~code_bit_;
+          code_bit_ >>= 1;
+          code_ |= code_bit_;
+        }
+        if (conv_step_ == 1) {
+          code_     = 1u << 9;
+          code_bit_ = 1u << 9;
+        }
+        conv_step_ = (conv_step_ + 1) % kConvCycles;
+        return;
+    }
+  }
+
+  void end_trial() {
+    const int  ones     = votes_[0] + votes_[1] + votes_[2];
+    const bool majority = ones >= 2;
+    const bool keep     = second_search_ ? !majority : majority;
+    const int  trial    = result_ | trial_bit_;
+    result_             = keep ? trial : result_;
+    cal_cycle_          = 1;
+
+    if (trial_bit_ > 1) {
+      trial_bit_ >>= 1;
+    } else if (!second_search_) {
+      first_result_  = result_;
+      second_search_ = true;
+      trial_bit_     = 16;
+      result_        = 0;
+    } else {
+      cal_length_ = edge_ - release_edge_;
+      check(cal_length_ <= kCalDoneLimit, "calibration length in cycles", cal_length_, kCalDoneLimit);
+      enter_conversion((first_result_ + result_ + 1) >> 1);
+    }
+  }
+
+  void enter_conversion(int trim) {
+    phase_      = Phase::kConvert;
+    conv_step_  = 13;
+    trim_       = trim;
+    final_trim_ = dut_->trim;
+    last_valid_ = -1;
+  }
+
+  // ---------------------------------------------------------------------------
+  // Output checks for the cycle that starts at this edge
+  // ---------------------------------------------------------------------------
+
+  void check_outputs() {
+    check_complement();
+
+    switch (phase_) {
+      case Phase::kReset:
+      case Phase::kStart:
+        if (dut_->test_en)
+          check_test_outputs();
+        else
+          check_reset_outputs();
+        return;
+
+      case Phase::kCalibrate: {
+        const bool     drive_b = second_search_ ? cal_cycle_ <= 2 : cal_cycle_ >= 3;
+        const unsigned state   = drive_b ? kDacStateB : kDacStateA;
+        check_equal("calibration track", dut_->track, 0);
+        check_equal("calibration top_rst", dut_->top_rst, cal_cycle_ == 1);
+        check_equal("calibration cmp_en", dut_->cmp_en, cal_cycle_ >= 3);
+        check_equal("calibration dac_p", dut_->dac_p, state);
+        check_equal("calibration trial trim", dut_->trim, result_ | trial_bit_);
+        check_equal("calibration valid", dut_->valid, 0);
+        check_equal("calibration cal_done", dut_->cal_done, 0);
+        return;
+      }
+
+      case Phase::kConvert:
+        check_conversion();
+        return;
+    }
+  }
+
+  void check_conversion() {
+    const int  step      = conv_step_;
+    const bool in_track  = step == 13 || step == 0 || step == 1;
+    const bool deciding  = step >= 2 && step <= 11;
+    check_equal("conversion track", dut_->track, in_track);
+    check_equal("conversion top_rst", dut_->top_rst, in_track);
+    check_equal("conversion cmp_en", dut_->cmp_en, deciding);
+    check_equal("conversion valid", dut_->valid, step == 12);
+    check_equal("conversion cal_done", dut_->cal_done, 1);
+    check_equal("conversion trim", dut_->trim, trim_);
+    check_equal("conversion unit e", dut_->dac_p & 1u, 0);
+    if (step == 2) check_equal("first trial code", dut_->dac_p, kDacFirst);
+    if (step >= 2 && step <= 12) check_equal("trial code", dut_->dac_p, code_ << 1);
+    if (step != 12) return;
+
+    const unsigned reference = model_.convert(sample_vin_, sample_trim_, sample_segment_);
+    check_equal("data against decisions", dut_->data, code_);
+    check_equal("data against reference SAR", dut_->data, reference);
+    if (last_valid_ >= 0) check_equal("cycles between valid strobes", edge_ - last_valid_, kConvCycles);
+    last_valid_ = edge_;
+    ++conversions_;
+  }
+
+  // ---------------------------------------------------------------------------
+  // State
+  // ---------------------------------------------------------------------------
+
+  std::unique_ptr<Vtapir_ctrl> dut_;
+  std::mt19937_64              random_;
+  ArrayModel                   model_;
+  const Case                  *case_       = nullptr;
+  int                          case_index_ = 0;
+
+  long checks_   = 0;
+  long failures_ = 0;
+  long edge_     = 0;
+
+  // array and comparator
+  double   vin_             = 0.0;
+  double   stored_          = 0.0;
+  bool     stored_is_input_ = false;
+  bool     top_held_        = false;
+  bool     tracking_        = false;
+  uint64_t segment_         = 0;
+  unsigned decision_        = 0;
+  int      cal_trial_       = -1;
+  bool     comp_            = false;
+  double   sample_vin_      = 0.0;
+  uint64_t sample_segment_  = 0;
+  int      sample_trim_     = 0;
+
+  // expected sequence
+  Phase    phase_         = Phase::kReset;
+  long     release_edge_  = 0;
+  int      cal_cycle_     = 1;
+  bool     second_search_ = false;
+  int      trial_bit_     = 16;
+  int      result_        = 0;
+  int      first_result_  = 0;
+  int      votes_[3]      = {0, 0, 0};
+  long     cal_length_    = 0;
+  int      trim_          = kTrimReset;
+  int      final_trim_    = -1;
+  int      conv_step_     = 13;
+  unsigned code_          = 0;
+  unsigned code_bit_      = 0;
+  long     last_valid_    = -1;
+  long     conversions_   = 0;
+};
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  const std::unique_ptr<VerilatedContext> context{new VerilatedContext};
+  context->commandArgs(argc, argv);
+
+  Bench bench(context.get());
+  bench.power_up();
+  for (const Case &test_case : kCases) bench.run_case(test_case);
+  bench.report();
+  return 0;
+}
