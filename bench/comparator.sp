@@ -29,7 +29,7 @@ vck    clock_b_src 0 pulse({vdd} 0 {start} 0.2n 0.2n {period/2-0.2n} {period})
 rck    clock_b_src clock_b 100
 xck    clk clock_b drive 0 sg13g2_inv_1
 
-* enable low for the first two cycles, for the static power
+* enable low for the first two cycles, for the idle power
 ven    enable_src 0 pwl(0 0 {start+2*period+skew} 0 {start+2*period+skew+0.2n} {vdd})
 ren    enable_src cmp_en 1k
 
@@ -67,7 +67,8 @@ xdut   inp inn clk cmp_en comp vdd 0 tapir_comparator
 xload  comp_load comp drive 0 sg13g2_inv_1
 xwire  comp 0 cparasitic c=10f
 
-.nodeset v(xdut.bias_n)=0.25 v(comp)=0 v(xdut.comp_b)={vdd}
+.nodeset v(xdut.bias_n)=0.25
+.ic v(comp)=0
 
 * ------------------------------------------------------------------------------
 * Run and checks
@@ -76,37 +77,50 @@ xwire  comp 0 cparasitic c=10f
 .tran 1n {start+18.5*period}
 
 .control
-save v(clk) v(comp) i(vsup)
+option noinit
+save v(clk) v(comp) v(supply) i(vsup)
 run
+let half = vecmax(v(supply)) / 2
 
-* static supply with the latch held in reset
-meas tran rise1 when v(clk)=0.6 rise=1
-meas tran rise3 when v(clk)=0.6 rise=3
-meas tran rise19 when v(clk)=0.6 rise=19
-let from = rise1 + 10n
-meas tran static_i avg i(vsup) from=$&from to=$&rise3
-meas tran clocked_i avg i(vsup) from=$&rise3 to=$&rise19
+* power from vsup, latch in reset and then clocking
+let power = -v(supply) * i(vsup)
+meas tran rise1 when v(clk)=$&half rise=1
+meas tran rise3 when v(clk)=$&half rise=3
+meas tran rise19 when v(clk)=$&half rise=19
+let idle_from = rise1 + 10n
+meas tran idle_power avg power from=$&idle_from to=$&rise3
+meas tran clocked_power avg power from=$&rise3 to=$&rise19
 
-* decisions, read at the rising edge that ends each cycle
+* decisions
+* Each is read at the rising edge that ends its cycle. A read edge that does
+* not move on counts as wrong, because a failed measure keeps its old value.
 let expected = vector(4)
 let expected[0] = 0
 let expected[1] = 1
 let expected[2] = 1
 let expected[3] = 0
 let wrong = 0
-let found = 0
+let last_read = rise3
 let j = 0
 while j < 16
   let edge_number = j + 4
-  meas tran read_at when v(clk)=0.6 rise=$&edge_number
+  meas tran read_at when v(clk)=$&half rise=$&edge_number
   meas tran level find v(comp) at=$&read_at
-  let bit = level > 0.6
-  let want = expected[j % 4]
-  if bit <> want
+  let bit = level gt half
+  if bit ne expected[j % 4]
     let wrong = wrong + 1
   end
-  let found = found + 1
-  echo cycle $&j comp $&level
+  if read_at lt last_read + 30n
+    let wrong = wrong + 1
+  end
+  let last_read = read_at
   let j = j + 1
 end
+
+let decisions_wrong = wrong
+let supply_uw = 1e6 * clocked_power
+let idle_uw = 1e6 * idle_power
+print decisions_wrong
+print supply_uw
+print idle_uw
 .endc

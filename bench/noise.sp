@@ -2,29 +2,6 @@ tapir_comparator input-referred noise, an estimate from .noise
 * ==============================================================================
 * noise.sp : comparator input-referred noise estimate
 * ==============================================================================
-*
-* ngspice has no periodic noise analysis, so the clocked comparator is split
-* into two terms, both referred to the input through the preamplifier's gain.
-*
-* Preamplifier: .noise with the inputs at 0.6 V and the latch held in reset,
-* so that the StrongARM gates load the preamplifier outputs. The differential
-* output noise is integrated from 1 kHz to 10 GHz and divided by the low
-* frequency gain from .ac. The latch samples the preamplifier output through
-* an integration window far shorter than the preamplifier's time constant, so
-* the whole output band reaches it. Noise below 1 kHz moves slower than a
-* millisecond of conversions and is counted as offset.
-*
-* Latch: the StrongARM input pair integrates its own channel noise together
-* with the signal until the cross-coupled pairs take over. For a pair with
-* time-varying gm the input-referred variance is 4 k T gamma / G, where
-* G = integral of gm dt over that window. G is read from a transient of the
-* same cell, from the evaluate edge until the first latch output has fallen
-* by a quarter of the supply. gamma = 1 is taken, above the long-channel 2/3.
-* Reset noise of the precharged nodes is left out, because it arrives divided
-* by the integration gain.
-*
-* The source resistors are noiseless. They stand in for the CDAC, whose kT/C
-* is budgeted with the sampling.
 
 .param vcm    = 0.6
 .param offset = 0.5m
@@ -49,10 +26,12 @@ ren    enable_src cmp_en 1k
 * Inputs
 * ------------------------------------------------------------------------------
 
-* A small offset lets the latch resolve quickly in the transient.
+* The source resistors stand in for the CDAC, whose kT/C is budgeted with
+* the sampling, so they are noiseless. A 0.5 mV offset lets the latch resolve
+* quickly in the transient.
 vcm    common 0 {vcm}
-vinp   inp_src common dc {offset/2}  ac 0.5
-vinn   common inn_src dc {offset/2}  ac 0.5
+vinp   inp_src common  dc {offset/2} ac 0.5
+vinn   common  inn_src dc {offset/2} ac 0.5
 rinp   inp_src inp 1k noisy=0
 rinn   inn_src inn 1k noisy=0
 xtopp  inp 0 cap_cmim w=31.6u l=31.6u
@@ -70,11 +49,39 @@ xwire  comp 0 cparasitic c=10f
 itemp  0 kelvin 1m
 rtemp  kelvin 0 r={temper + 273.15}
 
-.nodeset v(xdut.bias_n)=0.25 v(comp)=0 v(xdut.comp_b)={vdd}
+* rsil noise probe, one load resistor alone
+iprobe 0 probe dc 0 ac 1
+xprobe probe 0 0 rsil w=0.5u l=35.7u b=39
+
+.nodeset v(xdut.bias_n)=0.25
+.ic v(comp)=0
 
 * ------------------------------------------------------------------------------
-* Analyses
+* Estimate
 * ------------------------------------------------------------------------------
+
+* ngspice has no periodic noise analysis, so the clocked comparator is taken
+* as two terms, each referred to the input through the preamplifier's gain.
+*
+* Preamplifier term: .noise with the inputs at 0.6 V and the latch held in
+* reset, so that the StrongARM gates load the preamplifier outputs. The
+* differential output noise is integrated from 1 kHz to 10 GHz and divided by
+* the low-frequency gain from .ac. The latch integrates for 1 to 3 ns, which
+* passes most of the preamplifier's band (about 60 MHz), and counting the whole
+* band errs high. Noise below 1 kHz drifts over more than a millisecond of
+* conversions and is counted as offset.
+*
+* Latch term: the StrongARM input pair integrates its own channel noise with
+* the signal until the cross-coupled pairs take over. For a pair with
+* time-varying gm the input-referred variance is 4 k T gamma / G, with G the
+* integral of gm dt over that window, taken from a transient of the same cell
+* from the evaluate edge until the first latch output has fallen by a quarter
+* of the supply. gamma = 1 is used, above the long-channel 2/3. Reset noise of
+* the precharged nodes is left out, because it arrives divided by the
+* integration gain.
+*
+* The gm of xma3 and xma4 is saved by device name, so a renamed latch input
+* pair must be renamed here too.
 
 .control
 option noinit
@@ -92,18 +99,27 @@ ac dec 10 1k 10g
 let preamp_gain = mag(v(xdut.pre_p) - v(xdut.pre_n))
 meas ac gain find preamp_gain at=1k
 set gain_value = "$&gain"
+let probe_ohm = mag(v(probe))
+meas ac probe_r find probe_ohm at=1k
+set probe_value = "$&probe_r"
+
+* the kit's rsil is an r3_cmc device, so its thermal noise is checked
+noise v(probe) iprobe dec 10 1meg 10meg
+setplot noise1
+let rsil_noise_ratio = onoise_spectrum[0]^2 / (4 * 1.380649e-23 * $kelvin_temp * $probe_value)
+print rsil_noise_ratio
 
 * preamplifier output noise, 1 kHz to 10 GHz
 noise v(xdut.pre_p,xdut.pre_n) vinp dec 20 1k 10g
-setplot noise2
+setplot noise4
 let preamp_out = onoise_total
 set preamp_out_v = "$&preamp_out"
 
 * latch integration window
 save v(xdut.evaluate) v(xdut.arm_set_b) v(xdut.arm_rst_b)
-+    @n.xdut.xml1.nsg13_lv_nmos[gm] @n.xdut.xml2.nsg13_lv_nmos[gm]
-tran 0.1n 110n
-let gm_pair = (@n.xdut.xml1.nsg13_lv_nmos[gm] + @n.xdut.xml2.nsg13_lv_nmos[gm]) / 2
++    @n.xdut.xma3.nsg13_lv_nmos[gm] @n.xdut.xma4.nsg13_lv_nmos[gm]
+tran 1n 110n
+let gm_pair = (@n.xdut.xma3.nsg13_lv_nmos[gm] + @n.xdut.xma4.nsg13_lv_nmos[gm]) / 2
 let half = $supply_volts / 2
 meas tran window_start when v(xdut.evaluate)=$&half rise=1
 let quarter_down = 0.75 * $supply_volts

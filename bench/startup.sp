@@ -3,18 +3,18 @@ tapir_comparator bias start-up after fast and slow supply ramps
 * startup.sp : bias start-up after fast and slow supply ramps
 * ==============================================================================
 
-.param vcm   = 0.6
-.param ramp  = 10n
-.param floor = 0
+.param vcm     = 0.6
+.param ramp    = 10n
+.param settled = 0
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 
-* floor = 1 holds every supply at its final value for the operating point
-vsup   supply 0 pwl(0 {floor*vdd} {ramp} {vdd})
+* settled = 1 holds every supply at its final value for the operating point
+vsup   supply 0 pwl(0 {settled*vdd} {ramp} {vdd})
 rsup   supply vdd 1
-vdrv   drive  0 pwl(0 {floor*vdd} {ramp} {vdd})
+vdrv   drive  0 pwl(0 {settled*vdd} {ramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * Clock, enable and inputs
@@ -25,7 +25,7 @@ rck    clock_b 0 1k
 xck    clk clock_b drive 0 sg13g2_inv_1
 ren    drive cmp_en 1k
 
-vcm    common 0 pwl(0 {floor*vcm} {ramp} {vcm})
+vcm    common 0 pwl(0 {settled*vcm} {ramp} {vcm})
 rinp   common inp 1k
 rinn   common inn 1k
 xtopp  inp 0 cap_cmim w=31.6u l=31.6u
@@ -38,39 +38,48 @@ xtopn  inn 0 cap_cmim w=31.6u l=31.6u
 xdut   inp inn clk cmp_en comp vdd 0 tapir_comparator
 xload  comp_load comp drive 0 sg13g2_inv_1
 
-.nodeset v(xdut.bias_n)=0.25 v(comp)=0 v(xdut.comp_b)={vdd}
+.nodeset v(xdut.bias_n)=0.25
+.ic v(comp)=0
 
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 
-* The working current comes from an operating point pushed into the working
-* state. Both ramps start from zero with uic, so no operating point can
-* choose the working state for them.
+* The bias current is read as the comparator's supply current with the latch
+* in reset, which is the beta multiplier, the start-up leg and the preamplifier
+* tail. Both ramps start from zero with uic, so no operating point can choose
+* the working state for them. The working current is read 1 us into a run
+* from an operating point pushed into the working state. comp is held by .ic
+* there, because the operating point alone left the SR latch at its
+* metastable point at ff_hot, with its crowbar current.
+
 .control
 option noinit
 save i(vsup)
 
-alterparam floor = 1
+* working state
+alterparam settled = 1
 reset
-op
-let work_i = -i(vsup)
-set work_value = "$&work_i"
+tran 10n 1u
+meas tran work_i find i(vsup) at=1u
 
-alterparam floor = 0
+* 10 ns ramp
+alterparam settled = 0
 alterparam ramp = 10n
 reset
 tran 10n 2.01u uic
 meas tran fast_i find i(vsup) at=2.01u
 
+* 100 us ramp
 alterparam ramp = 100u
 reset
 tran 100n 102u uic
 meas tran slow_i find i(vsup) at=102u
 
-let bias_ratio = tran2.slow_i / tran1.fast_i
-let bias_level = -tran1.fast_i / $work_value
-let bias_ua = -1e6 * tran1.fast_i
+* figures
+let bias_ratio = tran3.slow_i / tran2.fast_i
+let bias_level = tran2.fast_i / tran1.work_i
+let bias_ua = -1e6 * tran2.fast_i
 print bias_ratio
 print bias_level
 print bias_ua

@@ -1,0 +1,96 @@
+* ==============================================================================
+* tapir_comparator.spice : preamplifier, StrongARM latch and SR latch
+* ==============================================================================
+
+.subckt tapir_comparator inp inn clk cmp_en comp vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* beta multiplier
+xmb1   bias_n     bias_n     vss        vss  sg13_lv_nmos w=8u     l=1u     ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u   ; diode, reference of every mirror
+xmb2   bias_p     bias_n     bias_r     vss  sg13_lv_nmos w=32u    l=1u     ng=8   as=7.28p   ad=6.08p   ps=43.64u  pd=35.04u  ; four times xmb1
+xmb3   bias_n     bias_p     vdd        vdd  sg13_lv_pmos w=4u     l=2u     ng=1   as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; half of the resistor branch
+xmb4   bias_p     bias_p     vdd        vdd  sg13_lv_pmos w=8u     l=2u     ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u   ; diode, twice xmb3
+xrb    bias_r     vss        vss             rsil         w=0.5u   l=35.7u  b=12                                                   ; about 6.5 kOhm, 6 uA
+
+* start-up
+xms1   start      vss        vdd        vdd  sg13_lv_pmos w=0.3u   l=20u    ng=1   as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; weak pull-up, under 1 uA
+xms2   start      bias_n     vss        vss  sg13_lv_nmos w=4u     l=1u     ng=1   as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; holds start low once biased
+xms3   bias_p     start      bias_n     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; kicks the loop out of zero current
+
+* ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+
+xmt    tail       bias_n     vss        vss  sg13_lv_nmos w=96u    l=1u     ng=24  as=19.44p  ad=18.24p  ps=113.72u pd=105.12u ; twelve times xmb1, 36 uA
+xmi1   pre_n      inp        tail       vss  sg13_lv_nmos w=16u    l=1.5u   ng=4   as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u  ; 24 um2 for 1.1 mV pair offset
+xmi2   pre_p      inn        tail       vss  sg13_lv_nmos w=16u    l=1.5u   ng=4   as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u  ; 24 um2 for 1.1 mV pair offset
+xrl1   vdd        pre_n      vss             rsil         w=0.5u   l=35.7u  b=39                                                   ; about 20 kOhm, 0.36 V drop
+xrl2   vdd        pre_p      vss             rsil         w=0.5u   l=35.7u  b=39                                                   ; about 20 kOhm, 0.36 V drop
+
+* wire loads
+xcb    bias_n     vss                        cparasitic   c=5f
+xct    tail       vss                        cparasitic   c=5f
+xcl1   pre_n      vss                        cparasitic   c=10f
+xcl2   pre_p      vss                        cparasitic   c=10f
+
+* ------------------------------------------------------------------------------
+* Latch clock
+* ------------------------------------------------------------------------------
+
+* evaluate = NOR(clk, not cmp_en)
+xme1   enable_b   cmp_en     vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum inverter
+xme2   enable_b   cmp_en     vdd        vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1   as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   ; minimum inverter
+xmc1   evaluate   clk        vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmc2   evaluate   enable_b   vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmc3   clock_mid  enable_b   vdd        vdd  sg13_lv_pmos w=2u     l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; series pair, sharp evaluate edge
+xmc4   evaluate   clk        clock_mid  vdd  sg13_lv_pmos w=2u     l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; series pair, sharp evaluate edge
+
+* ------------------------------------------------------------------------------
+* StrongARM latch
+* ------------------------------------------------------------------------------
+
+xma1   latch_sink bias_n     vss        vss  sg13_lv_nmos w=16u    l=1u     ng=4   as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u  ; limits the tail to about 6 uA
+xma2   latch_tail evaluate   latch_sink vss  sg13_lv_nmos w=1u     l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; tail switch
+xma3   inner_set  pre_p      latch_tail vss  sg13_lv_nmos w=6u     l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u   ; 6 um2, latch offset
+xma4   inner_rst  pre_n      latch_tail vss  sg13_lv_nmos w=6u     l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u   ; 6 um2, latch offset
+xma5   arm_set_b  arm_rst_b  inner_set  vss  sg13_lv_nmos w=2u     l=0.5u   ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 1 um2, offset of the NMOS pair
+xma6   arm_rst_b  arm_set_b  inner_rst  vss  sg13_lv_nmos w=2u     l=0.5u   ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 1 um2, offset of the NMOS pair
+xma7   arm_set_b  arm_rst_b  vdd        vdd  sg13_lv_pmos w=1u     l=0.2u   ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; little offset weight
+xma8   arm_rst_b  arm_set_b  vdd        vdd  sg13_lv_pmos w=1u     l=0.2u   ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; little offset weight
+
+* reset
+xmr1   arm_set_b  evaluate   vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmr2   arm_rst_b  evaluate   vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmr3   inner_set  evaluate   vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmr4   inner_rst  evaluate   vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+
+* ------------------------------------------------------------------------------
+* Output buffers and SR latch
+* ------------------------------------------------------------------------------
+
+* Each latch output drives one inverter in the same state on both sides.
+* The NAND inputs load the two sides differently, depending on comp, and
+* fed directly they left a latch offset that followed the last decision.
+xmo1   set        arm_set_b  vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmo2   set        arm_set_b  vdd        vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1   as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   ; minimum
+xmo3   set_b      set        vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmo4   set_b      set        vdd        vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1   as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   ; minimum
+xmo5   rst        arm_rst_b  vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmo6   rst        arm_rst_b  vdd        vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1   as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   ; minimum
+xmo7   rst_b      rst        vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmo8   rst_b      rst        vdd        vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1   as=0.255p  ad=0.255p  ps=2.18u   pd=2.18u   ; minimum
+
+* comp = NAND(set_b, comp_b), comp_b = NAND(rst_b, comp)
+xmq1   comp       set_b      vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmq2   comp       comp_b     vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmq3   comp       set_b      set_mid    vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmq4   set_mid    comp_b     vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmq5   comp_b     rst_b      vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmq6   comp_b     comp       vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmq7   comp_b     rst_b      rst_mid    vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+xmq8   rst_mid    comp       vss        vss  sg13_lv_nmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
+
+.ends tapir_comparator
