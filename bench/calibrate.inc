@@ -44,7 +44,7 @@ save v(par_fclk) v(par_vdd) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(rst_n) v(cal_d
 + v(xadc.xcore.xcdac_p.t1) v(xadc.xcore.xcdac_p.t0)
 + v(xadc.xcore.xcdac_n.t4) v(xadc.xcore.xcdac_n.t3) v(xadc.xcore.xcdac_n.t2)
 + v(xadc.xcore.xcdac_n.t1) v(xadc.xcore.xcdac_n.t0)
-tran 1n 6u
+tran 10n 6u uic
 let fclk = v(par_fclk)[0]
 let half = v(par_vdd)[0] / 2
 

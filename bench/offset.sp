@@ -50,7 +50,7 @@ xlcmp cmp_load cmp_out vdd 0 sg13g2_buf_1
 .control
 save v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n) v(par_vdd)
-tran 2n 14u
+tran 10n 14u uic
 linearize v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n)
 wrdata offset.data v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n)
 .endc

@@ -34,7 +34,7 @@ xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low
 * Four conversions of 14 cycles from the first track cycle after reset.
 .control
 save v(vdd) v(vrefp) v(vrefn) i(vsup) i(vrefp) i(vrefn) v(par_fclk)
-tran 1n 6u
+tran 10n 6u uic
 let tstart = 15 / v(par_fclk)[0]
 let tstop = tstart + 56 / v(par_fclk)[0]
 let pvdd = -v(vdd) * i(vsup)

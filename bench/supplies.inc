@@ -2,12 +2,13 @@
 * supplies.inc : supply, references and clock of the whole-circuit benches
 * ==============================================================================
 
-* supply and references, each through its source impedance
-vsup  vdd_src   0 {vdd}
+* supply and references, each through its source impedance, ramped up from
+* zero in 50 ns because the benches start from uic
+vsup  vdd_src   0 pwl(0 0 50n {vdd})
 rsup  vdd_src   vdd   2
-vrefp vrefp_src 0 {vrefp}
+vrefp vrefp_src 0 pwl(0 0 50n {vrefp})
 rrefp vrefp_src vrefp 10
-vrefn vrefn_src 0 {vrefn}
+vrefn vrefn_src 0 pwl(0 0 50n {vrefn})
 rrefn vrefn_src vrefn 10
 
 * clock, 200 ps edges through 50 ohm

@@ -148,17 +148,18 @@ xct0_0  y t0   cap_cmim w=3.1u l=3.1u
 * Trim plate switches
 * ------------------------------------------------------------------------------
 
-* A selected plate is held at vss. A deselected plate is reset to vcm with the
-* top plates and floats after, so it swings around vcm and never below ground
-* where the off NMOS would clamp it.
-mrstb   rstb top_rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-mrstbp  rstb top_rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* A selected plate is held at vcm. A deselected plate is reset to vcm with the
+* top plates and floats after, so it swings around vcm. Holding the selected
+* plates at vcm rather than vss means a plate that is dropped from the code
+* starts from vcm too, so a step of y that comes before the next reset can
+* not pull it below ground, where the off switch would clamp it.
 
-xtsw4 t4 trim4 rstb vcm vdd vss tapir_trim_switch wsel=2u
-xtsw3 t3 trim3 rstb vcm vdd vss tapir_trim_switch wsel=1u
-xtsw2 t2 trim2 rstb vcm vdd vss tapir_trim_switch wsel=0.5u
-xtsw1 t1 trim1 rstb vcm vdd vss tapir_trim_switch wsel=0.3u
-xtsw0 t0 trim0 rstb vcm vdd vss tapir_trim_switch wsel=0.3u
+* switch widths keep R Ct near 0.3 ns at tt
+xtsw4 t4 trim4 top_rst vcm vdd vss tapir_trim_switch wsw=4u
+xtsw3 t3 trim3 top_rst vcm vdd vss tapir_trim_switch wsw=2u
+xtsw2 t2 trim2 top_rst vcm vdd vss tapir_trim_switch wsw=1u
+xtsw1 t1 trim1 top_rst vcm vdd vss tapir_trim_switch wsw=0.5u
+xtsw0 t0 trim0 top_rst vcm vdd vss tapir_trim_switch wsw=0.3u
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -192,20 +193,17 @@ xcwt0  t0 vss cparasitic c=3f
 * One trim bit's plate switches
 * ------------------------------------------------------------------------------
 
-.subckt tapir_trim_switch t sel rstb vcm vdd vss wsel=1u
-* selected: plate to vss, about 2 kOhm um, so below 4 ns on 16 Ct
-msel  t  sel vss vss sg13_lv_nmos w={wsel} l=0.13u as={wsel*0.34u} ad={wsel*0.34u} ps={2*wsel+0.68u} pd={2*wsel+0.68u}
+.subckt tapir_trim_switch t sel rst vcm vdd vss wsw=1u
+* onb = NOR(sel, top_rst), the plate is on vcm when selected or in reset
+mpo1  no   sel  vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+mpo2  onb  rst  no  vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+mno1  onb  sel  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+mno2  onb  rst  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+mpi   on   onb  vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+mni   on   onb  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* rst = top_rst and not sel, as NOR(rstb, sel)
-mnr1  rst rstb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-mnr2  rst sel  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-mpr1  nr  rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-mpr2  rst sel  nr  vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-mni   rstn rst vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-mpi   rstn rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* reset to vcm: both halves near threshold at 1.08 V, so 1 um each keeps the
-* plate within a few mV of vcm in one 71 ns cycle
-mtn   t  rst  vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-mtp   t  rstn vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* transmission gate to vcm: at 1.08 V both halves keep only 0.48 V of
+* overdrive at mid-rail, so neither alone would do
+mtn   t    on   vcm vss sg13_lv_nmos w={wsw} l=0.13u as={wsw*0.34u} ad={wsw*0.34u} ps={2*wsw+0.68u} pd={2*wsw+0.68u}
+mtp   t    onb  vcm vdd sg13_lv_pmos w={wsw} l=0.13u as={wsw*0.34u} ad={wsw*0.34u} ps={2*wsw+0.68u} pd={2*wsw+0.68u}
 .ends tapir_trim_switch

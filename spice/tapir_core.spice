@@ -64,10 +64,10 @@ xcdac_p x_p y_p b_p9 b_p8 b_p7 b_p6 b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 be_p
 xcdac_n x_n y_n b_n9 b_n8 b_n7 b_n6 b_n5 b_n4 b_n3 b_n2 b_n1 b_n0 be_n
 + trim4 trim3 trim2 trim1 trim0 top_rst vcm vdd vss tapir_cdac
 
-* drivers
-xdrv_p d_p10 d_p9 d_p8 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 track
+* drivers, each fed with the complement code of its side
+xdrv_p d_n10 d_n9 d_n8 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 track
 + b_p9 b_p8 b_p7 b_p6 b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 be_p vrefp vrefn vdd vss tapir_driver
-xdrv_n d_n10 d_n9 d_n8 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0 track
+xdrv_n d_p10 d_p9 d_p8 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 track
 + b_n9 b_n8 b_n7 b_n6 b_n5 b_n4 b_n3 b_n2 b_n1 b_n0 be_n vrefp vrefn vdd vss tapir_driver
 
 * comparator, comp is 1 when x_p is above x_n
@@ -125,6 +125,6 @@ aout [o_dp10 o_dp9 o_dp8 o_dp7 o_dp6 o_dp5 o_dp4 o_dp3 o_dp2 o_dp1 o_dp0
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done] tapir_to_analog
 
 .model tapir_ctrl_model d_cosim simulation="$ROOT/build/rtl/tapir_ctrl_cosim.so"
-.model tapir_to_logic  adc_bridge in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p
+.model tapir_to_logic  adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
 .model tapir_to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .ends tapir_adc

@@ -1,0 +1,94 @@
+.. ==============================================================================
+.. design_review.rst : findings of the plan's review and the runs that cover them
+.. ==============================================================================
+
+Design review
+=============
+
+1 Findings
+----------
+
+The plan of the converter was reviewed before design work, and a second reading
+of the plan against the specification followed. The table below lists each
+finding with its failing case, its severity, the fix and the run that covers
+it. A run named here is a bench of ``signoff/tapir.toml`` unless it says
+otherwise. Where the covering part is not built yet, the finding stands in
+``signoff/pending`` under that part's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At trim code 16 the deselected trim plates float at 0 V. An LSB array
+       step of 0.8 V pulls them below ground, the off NMOS clamps them, and
+       the falling side reads 0.5 to 1 LSB light in both searches.
+     - high
+     - A deselected plate is reset to vcm through a transmission gate while
+       top_rst is high. The select switches are sized so that a selected
+       plate dips less than 0.1 V on a 0.6 V step of y.
+     - Rows trim_plates_calibrate and trim_plates_convert (calibrate and
+       convert print trim_plate_min_v). Benches calibrate_17 and calibrate_18
+       with the cases ``tests/cases/bridge_code17.spice`` and
+       ``bridge_code18.spice``. The agreement at trim code 0 waits for the
+       model (pending key agreement).
+   * - F2
+     - One decision per trim trial is as noisy as one trim step, so a few
+       percent of parts end outside 0.5 LSB.
+     - medium
+     - Each trial takes the majority of three decisions on the same held
+       state, 50 cycles in all.
+     - Controller bench (vote sequence, cycle count), row
+       calibration_cycles. The 10 000 seeded calibrations wait for the
+       model (pending key model).
+   * - F3
+     - The SNDR budget left out the attenuation k, the test level and the
+       worst mismatch draw, so 0.4 mV of comparator noise gives about 56 dB.
+     - high
+     - 0.25 mV at every corner is the design number of the comparator.
+     - Row comparator_noise and its stretch row at 0.25 mV. The model's
+       terms and its runs at 0.4 mV wait for the model (pending key model).
+   * - F4
+     - An rsil divider for vcm and a tail reference from vdd need about
+       10 000 um2 of rsil, some 200 um of a 52 um column.
+     - medium
+     - vcm comes from long-channel diode-connected devices between the
+       references. The tail bias is a beta multiplier with a few kOhm of rsil
+       and a start-up circuit.
+     - Rows bias_startup and bias_startup_level (startup). The rsil area
+       script waits for the datasheet (pending key datasheet).
+   * - F5
+     - With 1.5 mV of offset the trim range barely covers three sigma.
+     - medium
+     - Input pair of at least 24 um2 per device, latch offset below 0.7 mV
+       referred to the preamplifier input.
+     - Row comparator_offset (offset prints cmp_offset_mv over eight
+       samples) and row boundary_calibrated_mismatch.
+   * - F6
+     - The test port and the calibration drive the same switches, so an
+       error that both share can hide.
+     - medium
+     - A fine ramp across the boundary codes 31 to 33 reads the boundary step
+       from code transitions.
+     - Not built yet (pending key boundary_ramp).
+   * - R1
+     - The model can pass INL and SNDR with nominal 16:8:4:2:1 weights while
+       routing in the drawn CDAC makes bit 9 1.67 LSB heavy, so INL misses
+       1 LSB and SNDR falls near 55 dB.
+     - high
+     - The model takes the weight of every bottom plate from the extracted
+       CDAC at each corner as its nominal weights before adding mismatch.
+     - Not built yet (pending keys model and cdac_layout).
+   * - R2
+     - A beta multiplier that starts after neither ramp gives the same
+       leakage current in both runs, so the ratio of the startup bench is
+       1.0 with no bias.
+     - high
+     - The startup bench also prints bias_level, the current after the
+       10 ns ramp over the working current of the same cell at that corner.
+     - Row bias_startup_level, 0.8 to 1.2 at every corner.
