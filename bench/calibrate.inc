@@ -24,10 +24,15 @@ vttop ttop_src 0 pwl(0 {vdd} 0.4u {vdd} 0.4002u 0 5.0u 0 5.0002u {vdd} 5.4u {vdd
 vtd6  td6_src  0 pwl(0 {vdd} 0.55u {vdd} 0.5502u 0 5.0u 0 5.0002u {vdd} 5.55u {vdd} 5.5502u 0)
 vtdl  tdl_src  0 pwl(0 0 0.75u 0 0.7502u {vdd} 1.0u {vdd} 1.0002u 0 5.75u 0 5.7502u {vdd})
 rrst  rst_src  rst_n 50
+xpin_rst_n rst_n 0 cparasitic c=1p
 rten  ten_src  ten   50
+xpin_ten ten 0 cparasitic c=1p
 rttop ttop_src ttop  50
+xpin_ttop ttop 0 cparasitic c=1p
 rtd6  td6_src  td6   50
+xpin_td6 td6 0 cparasitic c=1p
 rtdl  tdl_src  tdl   50
+xpin_tdl tdl 0 cparasitic c=1p
 
 xadc vin_p vin_n vrefp vrefn clk rst_n low low low low low low
 + ten ttop low low low low td6 tdl tdl tdl tdl tdl tdl

@@ -37,21 +37,31 @@ ren    enable_src cmp_en 1k
 * Inputs
 * ------------------------------------------------------------------------------
 
-* Four-cycle pattern from the first enabled cycle: -0.8 V, +0.5 mV, +0.8 V and
-* -0.5 mV differential, each change a skew after the rising edge of clk.
+* Eight-cycle pattern from the first enabled cycle: -0.8 V, +0.5 mV, +0.8 V,
+* -0.5 mV, then +0.5 mV and -0.5 mV twice, each change a skew after the
+* rising edge of clk. The small alternations catch a latch that holds its
+* last decision when it cannot resolve.
 .param t0 = {start+2*period+skew}
 vinp   inp_src 0 pwl(0 {vcm}
 +  {t0}            {vcm}        {t0+edge}            {vcm-big}
 +  {t0+period}     {vcm-big}    {t0+period+edge}     {vcm+small}
 +  {t0+2*period}   {vcm+small}  {t0+2*period+edge}   {vcm+big}
 +  {t0+3*period}   {vcm+big}    {t0+3*period+edge}   {vcm-small}
-+  {t0+4*period}   {vcm-small}  {t0+4*period+edge}   {vcm-big}) r={t0+edge}
++  {t0+4*period}   {vcm-small}  {t0+4*period+edge}   {vcm+small}
++  {t0+5*period}   {vcm+small}  {t0+5*period+edge}   {vcm-small}
++  {t0+6*period}   {vcm-small}  {t0+6*period+edge}   {vcm+small}
++  {t0+7*period}   {vcm+small}  {t0+7*period+edge}   {vcm-small}
++  {t0+8*period}   {vcm-small}  {t0+8*period+edge}   {vcm-big}) r={t0+edge}
 vinn   inn_src 0 pwl(0 {vcm}
 +  {t0}            {vcm}        {t0+edge}            {vcm+big}
 +  {t0+period}     {vcm+big}    {t0+period+edge}     {vcm-small}
 +  {t0+2*period}   {vcm-small}  {t0+2*period+edge}   {vcm-big}
 +  {t0+3*period}   {vcm-big}    {t0+3*period+edge}   {vcm+small}
-+  {t0+4*period}   {vcm+small}  {t0+4*period+edge}   {vcm+big}) r={t0+edge}
++  {t0+4*period}   {vcm+small}  {t0+4*period+edge}   {vcm-small}
++  {t0+5*period}   {vcm-small}  {t0+5*period+edge}   {vcm+small}
++  {t0+6*period}   {vcm+small}  {t0+6*period+edge}   {vcm-small}
++  {t0+7*period}   {vcm-small}  {t0+7*period+edge}   {vcm+small}
++  {t0+8*period}   {vcm+small}  {t0+8*period+edge}   {vcm+big}) r={t0+edge}
 rinp   inp_src inp 1k
 rinn   inn_src inn 1k
 
@@ -94,11 +104,15 @@ meas tran clocked_power avg power from=$&rise3 to=$&rise19
 * decisions
 * Each is read at the rising edge that ends its cycle. A read edge that does
 * not move on counts as wrong, because a failed measure keeps its old value.
-let expected = vector(4)
+let expected = vector(8)
 let expected[0] = 0
 let expected[1] = 1
 let expected[2] = 1
 let expected[3] = 0
+let expected[4] = 1
+let expected[5] = 0
+let expected[6] = 1
+let expected[7] = 0
 let wrong = 0
 let last_read = rise3
 let j = 0
@@ -107,7 +121,7 @@ while j < 16
   meas tran read_at when v(clk)=$&half rise=$&edge_number
   meas tran level find v(comp) at=$&read_at
   let bit = level gt half
-  if bit ne expected[j % 4]
+  if bit ne expected[j % 8]
     let wrong = wrong + 1
   end
   if read_at lt last_read + 30n

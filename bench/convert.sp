@@ -20,6 +20,7 @@ rinn inn_src vin_n 200
 .param tr={14.25/fclk}
 vrst rst_src 0 pwl(0 0 {tr} 0 {tr+200p} {vdd})
 rrst rst_src rst_n 50
+xpin_rst_n rst_n 0 cparasitic c=1p
 
 xadc vin_p vin_n vrefp vrefn clk rst_n low low low low low low
 + low low low low low low low low low low low low low

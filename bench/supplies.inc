@@ -11,13 +11,28 @@ rrefp vrefp_src vrefp 10
 vrefn vrefn_src 0 pwl(0 0 50n {vrefn})
 rrefn vrefn_src vrefn 10
 
-* clock, 200 ps edges through 50 ohm
+* Clock, 200 ps edges through 50 ohm into a 1 pF pin. Without the pin
+* capacitance the clock node's time constant is under 1 ps, and runs that
+* hold the controller in d_cosim stopped with 'timestep too small' at clock
+* edges.
 vclk  clk_src 0 pulse(0 {vdd} {0.5/fclk} 200p 200p {0.5/fclk-200p} {1/fclk})
 rclk  clk_src clk 50
+xpin_clk clk 0 cparasitic c=1p
 
-* unused logic inputs
+* Time-step marks in the latch's regeneration window. The comparator decides
+* 1 to 4 ns after each falling clock edge, and there ngspice let the step
+* double up to 0.6 ns through the regeneration and then failed with
+* 'timestep too small'. These sources load nothing, and their corners only
+* force time points and restart the integration there.
+vmarka mark_a 0 pulse(0 1 {1/fclk+0.7n} 0.5n 0.5n 0.5n {1/fclk})
+rmarka mark_a 0 1meg
+vmarkb mark_b 0 pulse(0 1 {1/fclk+2.7n} 0.5n 0.5n 0.5n {1/fclk})
+rmarkb mark_b 0 1meg
+
+* unused logic inputs, each with its pin
 vlow  low_src 0 0
 rlow  low_src low 50
+xpin_low low 0 cparasitic c=1p
 
 * corner parameters as node voltages, so that .control can read them
 vpfclk par_fclk 0 {fclk}

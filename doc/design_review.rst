@@ -29,9 +29,10 @@ otherwise. Where the covering part is not built yet, the finding stands in
        step of 0.8 V pulls them below ground, the off NMOS clamps them, and
        the falling side reads 0.5 to 1 LSB light in both searches.
      - high
-     - A deselected plate is reset to vcm through a transmission gate while
-       top_rst is high. The select switches are sized so that a selected
-       plate dips less than 0.1 V on a 0.6 V step of y.
+     - A deselected plate is reset to vcm while top_rst is high. A selected
+       plate is held at vcm too, through the same transmission gate, because
+       a plate dropped from the code at a trial boundary otherwise starts
+       from vss and follows y below ground before the reset.
      - Rows trim_plates_calibrate and trim_plates_convert (calibrate and
        convert print trim_plate_min_v). Benches calibrate_17 and calibrate_18
        with the cases ``tests/cases/bridge_code17.spice`` and

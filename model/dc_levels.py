@@ -53,7 +53,8 @@ def adc_line(trim_load, trim_bits):
 
 RESET = """.param tr={14.25/fclk}
 vrst rst_src 0 pwl(0 0 {tr} 0 {tr+200p} {vdd})
-rrst rst_src rst_n 50"""
+rrst rst_src rst_n 50
+xpin_rst_n rst_n 0 cparasitic c=1p"""
 
 
 def run(folder, name, text):
@@ -102,8 +103,9 @@ def levels(folder, trim_code):
         f"vinp inp_src 0 pwl(0 {0.6 + LEVELS_V[0] / 2:.5f} " + " ".join(points_p) + ")",
         f"vinn inn_src 0 pwl(0 {0.6 - LEVELS_V[0] / 2:.5f} " + " ".join(points_n) + ")",
         "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
-        "vtl tl_src 0 {vdd}", "rtl tl_src tload 50",
-        *[f"vti{bit} ti{bit}_src 0 {{{'vdd' if trim_code >> bit & 1 else 0}}}\nrti{bit} ti{bit}_src ti{bit} 50" for bit in range(5)],
+        "vtl tl_src 0 {vdd}", "rtl tl_src tload 50", "xpin_tload tload 0 cparasitic c=1p",
+        *[f"vti{bit} ti{bit}_src 0 {{{'vdd' if trim_code >> bit & 1 else 0}}}\nrti{bit} ti{bit}_src ti{bit} 50\n"
+          f"xpin_ti{bit} ti{bit} 0 cparasitic c=1p" for bit in range(5)],
         adc_line("tload", trim_bits)])
     vectors = "v(valid) v(cal_done) " + " ".join(f"v({bit})" for bit in BITS)
     control = "\n".join([

@@ -52,8 +52,10 @@ xmc4   evaluate   clk        clock_mid  vdd  sg13_lv_pmos w=2u     l=0.13u  ng=1
 * StrongARM latch
 * ------------------------------------------------------------------------------
 
-xma1   latch_sink bias_n     vss        vss  sg13_lv_nmos w=16u    l=1u     ng=4   as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u  ; limits the tail to about 6 uA
-xma2   latch_tail evaluate   latch_sink vss  sg13_lv_nmos w=1u     l=0.13u  ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; tail switch
+* The tail is a plain switch. A current-limited tail of 6 uA left the latch
+* with a stable balanced state, both arms at 0.7 V for the whole half
+* period, for inputs below about 8 mV at the latch.
+xma2   latch_tail evaluate   vss        vss  sg13_lv_nmos w=2u     l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; tail switch
 xma3   inner_set  pre_p      latch_tail vss  sg13_lv_nmos w=6u     l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u   ; 6 um2, latch offset
 xma4   inner_rst  pre_n      latch_tail vss  sg13_lv_nmos w=6u     l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u   ; 6 um2, latch offset
 xma5   arm_set_b  arm_rst_b  inner_set  vss  sg13_lv_nmos w=2u     l=0.5u   ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 1 um2, offset of the NMOS pair

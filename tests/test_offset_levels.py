@@ -1,0 +1,69 @@
+# ==============================================================================
+# test_offset_levels.py : offset readout and DC level assignment
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from model import dc_levels, measure, offset_post
+
+PERIOD = 1 / 14e6
+
+
+def ramp_table(offset_lsb, trip_mv):
+    """Conversions of a ramp by an ideal converter with an offset, and a lone comparator."""
+    step = 1e-9
+    time = np.arange(0, 14e-6, step)
+    vdiff = np.interp(time, [0, 2.02e-6, 2.02e-6 + 13e-6], [-3, -3, 3]) * measure.LSB_V
+    table = {"time": time, "valid": np.zeros_like(time), "vin_p": 0.6 + vdiff / 2, "vin_n": 0.6 - vdiff / 2,
+             "x_p": np.full_like(time, 0.6), "x_n": np.full_like(time, 0.6)}
+    bits = np.zeros((10, len(time)))
+    for start in np.arange(1.1e-6, 13.9e-6, 14 * PERIOD):
+        sampled = start - offset_post.SAMPLE_BEFORE_VALID_CYCLES * PERIOD
+        level = np.interp(sampled, time, vdiff)
+        code = int(np.floor(level / measure.LSB_V + 512 + offset_lsb))
+        window = (time >= start) & (time < start + PERIOD)
+        table["valid"][window] = 1.2
+        for bit in range(10):
+            bits[bit, window] = 1.2 * ((code >> bit) & 1)
+    for bit in range(10):
+        table[f"q{bit}"] = bits[bit]
+    cmp_diff = np.linspace(-6e-3, 6e-3, len(time))
+    table["cmp_p"], table["cmp_n"] = 0.6 + cmp_diff / 2, 0.6 - cmp_diff / 2
+    table["cmp_out"] = np.where(cmp_diff > -trip_mv * 1e-3, 1.2, 0.0)
+    return table
+
+
+@pytest.mark.parametrize("offset", [1.3, -0.7])
+def test_midscale_offset_follows_sign_and_size(offset):
+    found, _, count = offset_post.midscale_offset(ramp_table(offset, 0.5), PERIOD)
+    assert count >= 8
+    assert found == pytest.approx(offset, abs=0.2)
+
+
+@pytest.mark.parametrize("trip", [0.8, -1.1])
+def test_comparator_offset_sign(trip):
+    assert offset_post.comparator_offset(ramp_table(0.0, trip), 0.6) == pytest.approx(trip, abs=0.02)
+
+
+def test_comparator_that_never_switches_fails():
+    table = ramp_table(0.0, 0.5)
+    table["cmp_out"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        offset_post.comparator_offset(table, 0.6)
+
+
+def test_each_level_takes_its_last_settled_code():
+    stamps, codes = [], []
+    for index in range(len(dc_levels.LEVELS_V)):
+        for conversion in range(2):
+            sample = index * dc_levels.HOLD_S + 0.5e-6 + conversion * 1e-6
+            stamps.append(sample + dc_levels.SAMPLE_BEFORE_VALID_CYCLES * PERIOD)
+            codes.append(100 * index + conversion)
+    found = dc_levels.code_of_each_level(codes, stamps, PERIOD)
+    assert found == [100 * index + 1 for index in range(len(dc_levels.LEVELS_V))]
+
+
+def test_missing_level_fails():
+    with pytest.raises(measure.MeasureError):
+        dc_levels.code_of_each_level([5], [0.9e-6], PERIOD)

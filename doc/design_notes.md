@@ -20,11 +20,30 @@ its reset, all before reset release at 14.25 clock periods.
 The first transients ran at about 60 s of CPU per simulated microsecond, so
 the convert bench (38.5 us) would have taken 40 minutes. Device evaluation was
 90 % of the time, and the time points came in bursts of about 56 at every
-clock edge. XSPICE cuts trtol to 1 as soon as the deck holds a code model.
-`xtrtol=7` in the spice options gives the analog devices back their usual
-truncation tolerance and halved the time points. The drivers lost their
-NAND and NOR pre-logic (see 2.1) and the trim plates their PMOS reset half,
-which took 130 of the 570 MOS devices out.
+clock edge. XSPICE cuts trtol to 1 as soon as the deck holds a code model. The drivers
+lost their NAND and NOR pre-logic (see 2.1), which took 130 of the 570 MOS
+devices out. The spice options are now `reltol=1e-3 xtrtol=3 chgtol=1e-13`
+with method gear, which brought an 8 us run from 564 s to 74 s of CPU
+(conv8 scratch runs at tt). Loosening reltol to 1e-3 moved single codes of a
+fast sine by 1 LSB, which is a shift of the sampling instant of under 1 ns.
+The final values of the charge-redistribution nodes are set by charge
+conservation, which the step size does not change.
+
+### 1.3 Time step too small at the comparator's decisions
+
+Whole-circuit runs stopped at random with 'timestep too small ... cause
+unrecorded', at 0.2 to 11 ns after a falling clock edge, with every option
+set tried (reltol 1e-4 and 1e-3, trtol of the XSPICE devices 1 to 20, gmin,
+itl4, klu, pivtol, trap). A saved run showed the StrongARM in regeneration
+with the step doubling from 13 ps to 0.57 ns, after which no step converged.
+The comparator alone, with a d_cosim instance beside it, never stopped. Three
+changes together made the runs finish: `rshunt=1e12` (1 pS on every node,
+below 1 uV of drift per microsecond on the top plates), a 1 pF pin on every
+bench logic input (the clock node alone had a time constant under 1 ps), and
+two unloaded pulse sources whose corners mark 0.7 to 4.2 ns after each
+falling clock edge, so the step is restarted inside the regeneration window.
+No run with all three has stopped so far, but the cause inside ngspice was
+not found, so a stop of this kind can still occur on a new circuit.
 
 ## 2 Blocks
 
@@ -37,7 +56,56 @@ four devices, with the enable pair next to the plate.
 
 ### 2.2 Trim plates below ground
 
-In the first calibration run a selected trim plate dipped to -0.23 V while y
-fell 0.6 V in about 1 ns, because the 1 um select switch left R Ct at
-0.24 ns on the 8 Ct plate. The select switches now scale with the plate
-(6, 3, 1.5, 0.8 and 0.4 um), near 80 ps each.
+The first calibration run reached -0.23 V on a trim plate. Wider select
+switches did not cure it, and a later run reached -0.5 V. The plates went
+below ground at the start of a trial, where the trim code drops the bit just
+tested while the drivers return from state B to state A. The dropped plate
+was still at vss from its selected state and followed y down by 0.6 V before
+the top-plate reset caught it. A selected plate is now held at vcm rather
+than vss through a transmission gate, which is on while the bit is selected
+or top_rst is high. A dropped plate then starts from vcm, and the lowest
+trim plate voltage in calibration is +3.7 mV (calibrate, tt, schematic).
+The plan's NMOS to vss and separate reset gate became one transmission gate
+per bit.
+
+### 2.3 Comparator
+
+The start-up leg of the bias first stayed on, because its pull-down was
+weaker than its pull-up. Equal branches with 5 kOhm gave 17 uA a branch, so
+the bias became a 1:2 mirror with 6.5 kOhm. Decisions at 0.5 mV followed the
+previous decision, because the SR latch's NAND inputs loaded the two latch
+outputs differently depending on comp. An inverter on each output fixed it.
+The latch offset was 1.5 mV referred to the input with a 1u/0.2u NMOS pair,
+and is now 0.56 mV with a limited latch tail and larger pairs (30 seeds at
+tt, comparator alone).
+
+The first whole-circuit sine gave 49.1 dB (convert, tt). The comparator's
+decisions in the converter were wrong for inputs up to 2 mV, always keeping
+the previous decision. The preamplifier output followed the input with its
+gain of 4.7, but the StrongARM, whose tail was a 6 uA mirror to keep its
+offset sensitivity low, reached a stable balanced state with both arms at
+0.7 V for latch inputs below about 8 mV, so the SR latch kept its state. The
+tail is now a plain 2 um switch. The comparator bench passed with the old
+latch because each small input followed a large one. It now also alternates
++0.5 mV and -0.5 mV four times, and with the old latch it counts 4 wrong
+decisions.
+
+### 2.4 Sampling switches
+
+The first bootstrap turn-off fought itself, because the capacitor's input
+NMOS gated by the boosted line opposed the bottom-plate pull-down, so a
+transmission gate driven by logic now connects the input. The capacitor's
+bottom plate fell to -0.47 V at turn-on while it floated, so a clamp holds it
+until the input gate opens. vcm dipped 133 mV at track start, because NMOS
+reset switches conduct much harder toward the low plate, and PMOS devices in
+parallel brought the swing to 35 mV. The top-plate reset was too weak at
+ss_cold with a 7 um boost capacitor, and 9 um gives 0.03 mV of settling
+error.
+
+### 2.5 Controller in d_cosim
+
+The Verilator shim of ngspice 45 tests output bits with an int shift, so bits
+31 and up of the 42-bit output vector read wrong. The build uses a copy of
+the shim with a 64-bit mask. vlnggen names its library after the first
+argument that ends in .v and exits 0 on failure, so the make rule passes the
+wrapper through a .v link and checks that the library exists.
