@@ -63,11 +63,13 @@ reset
 tran 10n 1u
 meas tran work_i find i(vsup) at=1u
 
-* 10 ns ramp
+* 10 ns ramp, steps of at most 20 ps: the SR latch regenerates with a time
+* constant near 20 ps, and at longer steps the Gear integrator damps that
+* growth, so the latch sat at its metastable point with its crowbar current
 alterparam settled = 0
 alterparam ramp = 10n
 reset
-tran 10n 2.01u uic
+tran 10n 2.01u 0 20p uic
 meas tran fast_i find i(vsup) at=2.01u
 
 * 100 us ramp
