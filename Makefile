@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all unit signoff test demo clean
+.PHONY: all unit rsil signoff test demo clean
 
 all: cosim
 
@@ -18,6 +18,10 @@ include rtl/rtl.mk
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# rsil squares and drawn area of every cell
+rsil:
+	$(PYTHON) -m model.rsil_area spice/*.spice
+
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -25,7 +29,7 @@ signoff: all
 	done
 	@cat signoff/pending
 
-test: all unit signoff
+test: all unit rsil signoff
 
 # ------------------------------------------------------------------------------
 # Demo

@@ -44,7 +44,7 @@ xadc vin_p vin_n vrefp vrefn clk rst_n low low low low low low
 
 .control
 save v(par_fclk) v(par_vdd) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(rst_n) v(cal_done)
-+ v(xadc.tr4) v(xadc.tr3) v(xadc.tr2) v(xadc.tr1) v(xadc.tr0)
++ v(xadc.xcore.trim4) v(xadc.xcore.trim3) v(xadc.xcore.trim2) v(xadc.xcore.trim1) v(xadc.xcore.trim0)
 + v(xadc.xcore.xcdac_p.t4) v(xadc.xcore.xcdac_p.t3) v(xadc.xcore.xcdac_p.t2)
 + v(xadc.xcore.xcdac_p.t1) v(xadc.xcore.xcdac_p.t0)
 + v(xadc.xcore.xcdac_n.t4) v(xadc.xcore.xcdac_n.t3) v(xadc.xcore.xcdac_n.t2)
@@ -68,11 +68,11 @@ print raw_error_lsb step_error_lsb
 * calibration length and result
 meas tran cal_time trig v(rst_n) val=$&half rise=1 targ v(cal_done) val=$&half rise=1
 let cal_cycles = ceil(cal_time * fclk)
-meas tran trim_b4 find v(xadc.tr4) at=4.99u
-meas tran trim_b3 find v(xadc.tr3) at=4.99u
-meas tran trim_b2 find v(xadc.tr2) at=4.99u
-meas tran trim_b1 find v(xadc.tr1) at=4.99u
-meas tran trim_b0 find v(xadc.tr0) at=4.99u
+meas tran trim_b4 find v(xadc.xcore.trim4) at=4.99u
+meas tran trim_b3 find v(xadc.xcore.trim3) at=4.99u
+meas tran trim_b2 find v(xadc.xcore.trim2) at=4.99u
+meas tran trim_b1 find v(xadc.xcore.trim1) at=4.99u
+meas tran trim_b0 find v(xadc.xcore.trim0) at=4.99u
 let trim_code = 16 * (trim_b4 gt half) + 8 * (trim_b3 gt half) + 4 * (trim_b2 gt half) + 2 * (trim_b1 gt half) + (trim_b0 gt half)
 print cal_cycles trim_code
 

@@ -37,7 +37,7 @@ save v(valid) v(cal_done) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) 
 + v(xadc.xcore.xcdac_p.t1) v(xadc.xcore.xcdac_p.t0)
 + v(xadc.xcore.xcdac_n.t4) v(xadc.xcore.xcdac_n.t3) v(xadc.xcore.xcdac_n.t2)
 + v(xadc.xcore.xcdac_n.t1) v(xadc.xcore.xcdac_n.t0)
-tran 10n 38.5u uic
+tran 10n 37.7u uic
 .include trim_plates.inc
 linearize v(valid) v(cal_done) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 wrdata convert.data v(valid) v(cal_done) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)

@@ -19,16 +19,6 @@ vclk  clk_src 0 pulse(0 {vdd} {0.5/fclk} 200p 200p {0.5/fclk-200p} {1/fclk})
 rclk  clk_src clk 50
 xpin_clk clk 0 cparasitic c=1p
 
-* Time-step marks in the latch's regeneration window. The comparator decides
-* 1 to 4 ns after each falling clock edge, and there ngspice let the step
-* double up to 0.6 ns through the regeneration and then failed with
-* 'timestep too small'. These sources load nothing, and their corners only
-* force time points and restart the integration there.
-vmarka mark_a 0 pulse(0 1 {1/fclk+0.7n} 0.5n 0.5n 0.5n {1/fclk})
-rmarka mark_a 0 1meg
-vmarkb mark_b 0 pulse(0 1 {1/fclk+2.7n} 0.5n 0.5n 0.5n {1/fclk})
-rmarkb mark_b 0 1meg
-
 * unused logic inputs, each with its pin
 vlow  low_src 0 0
 rlow  low_src low 50

@@ -78,11 +78,11 @@ def calibrate(folder):
         "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200", RESET,
         adc_line("low", ["low"] * 5)])
     control = "\n".join([
-        "save v(par_vdd) v(cal_done) v(xadc.tr4) v(xadc.tr3) v(xadc.tr2) v(xadc.tr1) v(xadc.tr0)",
+        "save v(par_vdd) v(cal_done) v(xadc.xcore.trim4) v(xadc.xcore.trim3) v(xadc.xcore.trim2) v(xadc.xcore.trim1) v(xadc.xcore.trim0)",
         "tran 2n 5.2u",
         "let half = v(par_vdd)[0] / 2",
         "meas tran done_at when v(cal_done)=$&half rise=1",
-        *[f"meas tran trim_b{bit} find v(xadc.tr{bit}) at=5.1u" for bit in range(5)],
+        *[f"meas tran trim_b{bit} find v(xadc.xcore.trim{bit}) at=5.1u" for bit in range(5)],
         "let trim_code = 16*(trim_b4 gt half) + 8*(trim_b3 gt half) + 4*(trim_b2 gt half) + 2*(trim_b1 gt half) + (trim_b0 gt half)",
         "print done_at trim_code"])
     log = run(folder, "calibrate", deck("dc_levels calibration", stimulus, control))

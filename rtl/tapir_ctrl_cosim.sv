@@ -29,7 +29,9 @@ module tapir_ctrl_cosim (
 
   assign {clk, rst_n, comp, trim_load, trim_in, test_en, test_top, test_dac} = in;
 
-  assign out = {dac_p, dac_n, track, top_rst, cmp_en, trim, data, valid, cal_done};
+  // The analog core takes every signal that enters it through a kit inverter,
+  // so those leave here inverted.
+  assign out = {~dac_p, ~dac_n, ~track, ~top_rst, ~cmp_en, ~trim, data, valid, cal_done};
 
   tapir_ctrl ctrl (
     .clk      (clk),

@@ -3,54 +3,56 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Analog core with the controller's output buffers
+* Analog core with the controller's output drivers
 * ------------------------------------------------------------------------------
 
-* dp10..dp0 and dn10..dn0 are the controller's dac_p and dac_n (bit 9 first,
-* the extra unit last). Kit buffers stand for the controller's output drivers.
+* dp10_b..dp0_b and dn10_b..dn0_b are the complements of the controller's
+* dac_p and dac_n (bit 9 first, the extra unit last), and the other _b inputs
+* those of its control outputs. Kit inverters stand for the controller's output
+* drivers, so the controller hands over each signal inverted.
 .subckt tapir_core vin_p vin_n vrefp vrefn clk clkb comp
-+ dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ trk trs cen tr4 tr3 tr2 tr1 tr0 vdd vss
++ dp10_b dp9_b dp8_b dp7_b dp6_b dp5_b dp4_b dp3_b dp2_b dp1_b dp0_b
++ dn10_b dn9_b dn8_b dn7_b dn6_b dn5_b dn4_b dn3_b dn2_b dn1_b dn0_b
++ trk_b trs_b cen_b tr4_b tr3_b tr2_b tr1_b tr0_b vdd vss
 
 * clock pin
 xbclk clkb clk vdd vss sg13g2_buf_2
 
-* control buffers
-xbtrk track   trk vdd vss sg13g2_buf_2
-xbtrs top_rst trs vdd vss sg13g2_buf_2
-xbcen cmp_en  cen vdd vss sg13g2_buf_2
-xbtr4 trim4   tr4 vdd vss sg13g2_buf_2
-xbtr3 trim3   tr3 vdd vss sg13g2_buf_2
-xbtr2 trim2   tr2 vdd vss sg13g2_buf_2
-xbtr1 trim1   tr1 vdd vss sg13g2_buf_2
-xbtr0 trim0   tr0 vdd vss sg13g2_buf_2
+* control drivers
+xbtrk track   trk_b vdd vss sg13g2_inv_2
+xbtrs top_rst trs_b vdd vss sg13g2_inv_2
+xbcen cmp_en  cen_b vdd vss sg13g2_inv_2
+xbtr4 trim4   tr4_b vdd vss sg13g2_inv_2
+xbtr3 trim3   tr3_b vdd vss sg13g2_inv_2
+xbtr2 trim2   tr2_b vdd vss sg13g2_inv_2
+xbtr1 trim1   tr1_b vdd vss sg13g2_inv_2
+xbtr0 trim0   tr0_b vdd vss sg13g2_inv_2
 
-* code buffers, P side
-xbdp10 d_p10 dp10 vdd vss sg13g2_buf_2
-xbdp9  d_p9  dp9  vdd vss sg13g2_buf_2
-xbdp8  d_p8  dp8  vdd vss sg13g2_buf_2
-xbdp7  d_p7  dp7  vdd vss sg13g2_buf_2
-xbdp6  d_p6  dp6  vdd vss sg13g2_buf_2
-xbdp5  d_p5  dp5  vdd vss sg13g2_buf_2
-xbdp4  d_p4  dp4  vdd vss sg13g2_buf_2
-xbdp3  d_p3  dp3  vdd vss sg13g2_buf_2
-xbdp2  d_p2  dp2  vdd vss sg13g2_buf_2
-xbdp1  d_p1  dp1  vdd vss sg13g2_buf_2
-xbdp0  d_p0  dp0  vdd vss sg13g2_buf_2
+* code drivers, P side
+xbdp10 d_p10 dp10_b vdd vss sg13g2_inv_2
+xbdp9  d_p9  dp9_b  vdd vss sg13g2_inv_2
+xbdp8  d_p8  dp8_b  vdd vss sg13g2_inv_2
+xbdp7  d_p7  dp7_b  vdd vss sg13g2_inv_2
+xbdp6  d_p6  dp6_b  vdd vss sg13g2_inv_2
+xbdp5  d_p5  dp5_b  vdd vss sg13g2_inv_2
+xbdp4  d_p4  dp4_b  vdd vss sg13g2_inv_2
+xbdp3  d_p3  dp3_b  vdd vss sg13g2_inv_2
+xbdp2  d_p2  dp2_b  vdd vss sg13g2_inv_2
+xbdp1  d_p1  dp1_b  vdd vss sg13g2_inv_2
+xbdp0  d_p0  dp0_b  vdd vss sg13g2_inv_2
 
-* code buffers, N side
-xbdn10 d_n10 dn10 vdd vss sg13g2_buf_2
-xbdn9  d_n9  dn9  vdd vss sg13g2_buf_2
-xbdn8  d_n8  dn8  vdd vss sg13g2_buf_2
-xbdn7  d_n7  dn7  vdd vss sg13g2_buf_2
-xbdn6  d_n6  dn6  vdd vss sg13g2_buf_2
-xbdn5  d_n5  dn5  vdd vss sg13g2_buf_2
-xbdn4  d_n4  dn4  vdd vss sg13g2_buf_2
-xbdn3  d_n3  dn3  vdd vss sg13g2_buf_2
-xbdn2  d_n2  dn2  vdd vss sg13g2_buf_2
-xbdn1  d_n1  dn1  vdd vss sg13g2_buf_2
-xbdn0  d_n0  dn0  vdd vss sg13g2_buf_2
+* code drivers, N side
+xbdn10 d_n10 dn10_b vdd vss sg13g2_inv_2
+xbdn9  d_n9  dn9_b  vdd vss sg13g2_inv_2
+xbdn8  d_n8  dn8_b  vdd vss sg13g2_inv_2
+xbdn7  d_n7  dn7_b  vdd vss sg13g2_inv_2
+xbdn6  d_n6  dn6_b  vdd vss sg13g2_inv_2
+xbdn5  d_n5  dn5_b  vdd vss sg13g2_inv_2
+xbdn4  d_n4  dn4_b  vdd vss sg13g2_inv_2
+xbdn3  d_n3  dn3_b  vdd vss sg13g2_inv_2
+xbdn2  d_n2  dn2_b  vdd vss sg13g2_inv_2
+xbdn1  d_n1  dn1_b  vdd vss sg13g2_inv_2
+xbdn0  d_n0  dn0_b  vdd vss sg13g2_inv_2
 
 * sampling switches, top-plate reset and vcm
 xsample vin_p vin_n
@@ -96,9 +98,9 @@ xwtr0 trim0   vss cparasitic c=15f
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd vss
 
 xcore vin_p vin_n vrefp vrefn clk clkb comp
-+ dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ trk trs cen tr4 tr3 tr2 tr1 tr0 vdd vss tapir_core
++ dp10_b dp9_b dp8_b dp7_b dp6_b dp5_b dp4_b dp3_b dp2_b dp1_b dp0_b
++ dn10_b dn9_b dn8_b dn7_b dn6_b dn5_b dn4_b dn3_b dn2_b dn1_b dn0_b
++ trk_b trs_b cen_b tr4_b tr3_b tr2_b tr1_b tr0_b vdd vss tapir_core
 
 * inputs of the controller
 ain [clkb rst_n comp trim_load ti4 ti3 ti2 ti1 ti0 test_en test_top
@@ -119,9 +121,9 @@ aout [o_dp10 o_dp9 o_dp8 o_dp7 o_dp6 o_dp5 o_dp4 o_dp3 o_dp2 o_dp1 o_dp0
 + o_dn10 o_dn9 o_dn8 o_dn7 o_dn6 o_dn5 o_dn4 o_dn3 o_dn2 o_dn1 o_dn0
 + o_trk o_trs o_cen o_tr4 o_tr3 o_tr2 o_tr1 o_tr0
 + o_q9 o_q8 o_q7 o_q6 o_q5 o_q4 o_q3 o_q2 o_q1 o_q0 o_valid o_cal]
-+ [dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ trk trs cen tr4 tr3 tr2 tr1 tr0
++ [dp10_b dp9_b dp8_b dp7_b dp6_b dp5_b dp4_b dp3_b dp2_b dp1_b dp0_b
++ dn10_b dn9_b dn8_b dn7_b dn6_b dn5_b dn4_b dn3_b dn2_b dn1_b dn0_b
++ trk_b trs_b cen_b tr4_b tr3_b tr2_b tr1_b tr0_b
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done] tapir_to_analog
 
 .model tapir_ctrl_model d_cosim simulation="$ROOT/build/rtl/tapir_ctrl_cosim.so"

@@ -105,13 +105,15 @@ tran 1n 3.1u
 linearize
 
 let period = 1/14e6
-let word_dacp = (1024*v(a_dp10) + 512*v(a_dp9) + 256*v(a_dp8) + 128*v(a_dp7)
+* The wrapper hands dac_p, dac_n and the status bits over inverted, for the
+* core's input inverters, so those words are read back complemented.
+let word_dacp = 2047 - (1024*v(a_dp10) + 512*v(a_dp9) + 256*v(a_dp8) + 128*v(a_dp7)
 + + 64*v(a_dp6) + 32*v(a_dp5) + 16*v(a_dp4) + 8*v(a_dp3) + 4*v(a_dp2)
 + + 2*v(a_dp1) + v(a_dp0)) / 1.2
-let word_dacn = (1024*v(a_dn10) + 512*v(a_dn9) + 256*v(a_dn8) + 128*v(a_dn7)
+let word_dacn = 2047 - (1024*v(a_dn10) + 512*v(a_dn9) + 256*v(a_dn8) + 128*v(a_dn7)
 + + 64*v(a_dn6) + 32*v(a_dn5) + 16*v(a_dn4) + 8*v(a_dn3) + 4*v(a_dn2)
 + + 2*v(a_dn1) + v(a_dn0)) / 1.2
-let word_status = (128*v(a_track) + 64*v(a_top_rst) + 32*v(a_cmp_en)
+let word_status = 255 - (128*v(a_track) + 64*v(a_top_rst) + 32*v(a_cmp_en)
 + + 16*v(a_tr4) + 8*v(a_tr3) + 4*v(a_tr2) + 2*v(a_tr1) + v(a_tr0)) / 1.2
 let word_result = (2048*v(a_d9) + 1024*v(a_d8) + 512*v(a_d7) + 256*v(a_d6)
 + + 128*v(a_d5) + 64*v(a_d4) + 32*v(a_d3) + 16*v(a_d2) + 8*v(a_d1) + 4*v(a_d0)

@@ -109,3 +109,14 @@ The Verilator shim of ngspice 45 tests output bits with an int shift, so bits
 the shim with a 64-bit mask. vlnggen names its library after the first
 argument that ends in .v and exits 0 on failure, so the make rule passes the
 wrapper through a .v link and checks that the library exists.
+
+### 2.6 Start-up bench read a metastable SR latch
+
+The first startup run gave a current 13 uA above the working value after the
+10 ns supply ramp, although the bias itself had started (bias_n at its working
+0.248 V). The SR latch after the StrongARM sat at its metastable point with both
+outputs at 0.59 V and drew crowbar current. The run took 10 ns steps, and the
+latch regenerates with a time constant near 20 ps, so Gear integration at that
+step damps the growth and the unstable point behaves as if it were stable. The
+fast-ramp run now limits the step to 20 ps, the latch resolves, and both ratios
+are 1.00 (startup, tt, schematic).
