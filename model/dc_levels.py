@@ -13,7 +13,10 @@ import numpy as np
 from model import measure
 
 LEVELS_V = [-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7]
-HOLD_S = 2e-6
+# Samples fall 1.29 us after time zero and then every microsecond, so each
+# level starts 0.5 us ahead of its sample.
+LEVEL_START_S = 0.79e-6
+HOLD_S = 1e-6
 SETTLE_S = 0.3e-6
 SAMPLE_BEFORE_VALID_CYCLES = 10
 BITS = [f"q{bit}" for bit in range(9, -1, -1)]
@@ -79,7 +82,7 @@ def calibrate(folder):
         adc_line("low", ["low"] * 5)])
     control = "\n".join([
         "save v(par_vdd) v(cal_done) v(xadc.xcore.trim4) v(xadc.xcore.trim3) v(xadc.xcore.trim2) v(xadc.xcore.trim1) v(xadc.xcore.trim0)",
-        "tran 2n 5.2u",
+        "tran 10n 5.2u",
         "let half = v(par_vdd)[0] / 2",
         "meas tran done_at when v(cal_done)=$&half rise=1",
         *[f"meas tran trim_b{bit} find v(xadc.xcore.trim{bit}) at=5.1u" for bit in range(5)],
@@ -93,11 +96,12 @@ def calibrate(folder):
 
 
 def levels(folder, trim_code):
-    points_p, points_n, time = [], [], 0.0
-    for level in LEVELS_V:
-        points_p += [f"{time + 10e-9:.4e} {0.6 + level / 2:.5f}", f"{time + HOLD_S:.4e} {0.6 + level / 2:.5f}"]
-        points_n += [f"{time + 10e-9:.4e} {0.6 - level / 2:.5f}", f"{time + HOLD_S:.4e} {0.6 - level / 2:.5f}"]
-        time += HOLD_S
+    points_p, points_n = [], []
+    for index, level in enumerate(LEVELS_V):
+        start, end = LEVEL_START_S + index * HOLD_S, LEVEL_START_S + (index + 1) * HOLD_S
+        points_p += [f"{start + 10e-9:.4e} {0.6 + level / 2:.5f}", f"{end:.4e} {0.6 + level / 2:.5f}"]
+        points_n += [f"{start + 10e-9:.4e} {0.6 - level / 2:.5f}", f"{end:.4e} {0.6 - level / 2:.5f}"]
+    time = LEVEL_START_S + len(LEVELS_V) * HOLD_S + 0.4e-6
     trim_bits = [f"ti{bit}" for bit in range(4, -1, -1)]
     stimulus = "\n".join([
         f"vinp inp_src 0 pwl(0 {0.6 + LEVELS_V[0] / 2:.5f} " + " ".join(points_p) + ")",
@@ -109,7 +113,7 @@ def levels(folder, trim_code):
         adc_line("tload", trim_bits)])
     vectors = "v(valid) v(cal_done) " + " ".join(f"v({bit})" for bit in BITS)
     control = "\n".join([
-        f"save {vectors}", f"tran 2n {time:.4e}", f"linearize {vectors}", f"wrdata levels.data {vectors}"])
+        f"save {vectors}", f"tran 10n {time:.4e}", f"linearize {vectors}", f"wrdata levels.data {vectors}"])
     run(folder, "levels", deck("dc_levels with the trim preloaded", stimulus, control))
     table = measure.read_wrdata(folder / "levels.data", ["valid", "cal_done", *BITS])
     return measure.codes_at_strobes(table, BITS)
@@ -119,9 +123,9 @@ def code_of_each_level(codes, stamps, period):
     """The last code whose sample was taken on a settled level."""
     found = {}
     for code, stamp in zip(codes, stamps):
-        sampled = stamp - SAMPLE_BEFORE_VALID_CYCLES * period
-        index = int(sampled // HOLD_S)
-        if 0 <= index < len(LEVELS_V) and sampled - index * HOLD_S > SETTLE_S:
+        sampled = stamp - SAMPLE_BEFORE_VALID_CYCLES * period - LEVEL_START_S
+        index = max(int(sampled // HOLD_S), 0)
+        if index < len(LEVELS_V) and sampled - index * HOLD_S > SETTLE_S:
             found[index] = code
     if len(found) != len(LEVELS_V):
         raise measure.MeasureError(f"codes for {len(found)} of {len(LEVELS_V)} levels")

@@ -56,12 +56,23 @@ def test_comparator_that_never_switches_fails():
 def test_each_level_takes_its_last_settled_code():
     stamps, codes = [], []
     for index in range(len(dc_levels.LEVELS_V)):
-        for conversion in range(2):
-            sample = index * dc_levels.HOLD_S + 0.5e-6 + conversion * 1e-6
+        for offset, code in [(0.1e-6, 7), (0.5e-6, 100 * index), (0.9e-6, 100 * index + 1)]:
+            sample = dc_levels.LEVEL_START_S + index * dc_levels.HOLD_S + offset
             stamps.append(sample + dc_levels.SAMPLE_BEFORE_VALID_CYCLES * PERIOD)
-            codes.append(100 * index + conversion)
+            codes.append(code)
     found = dc_levels.code_of_each_level(codes, stamps, PERIOD)
     assert found == [100 * index + 1 for index in range(len(dc_levels.LEVELS_V))]
+
+
+def test_unsettled_sample_is_not_taken():
+    stamps, codes = [], []
+    for index in range(len(dc_levels.LEVELS_V)):
+        sample = dc_levels.LEVEL_START_S + index * dc_levels.HOLD_S + 0.5e-6
+        stamps.append(sample + dc_levels.SAMPLE_BEFORE_VALID_CYCLES * PERIOD)
+        codes.append(index)
+    stamps[-1] -= 0.3e-6
+    with pytest.raises(measure.MeasureError):
+        dc_levels.code_of_each_level(codes, stamps, PERIOD)
 
 
 def test_missing_level_fails():

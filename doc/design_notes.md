@@ -32,18 +32,33 @@ conservation, which the step size does not change.
 ### 1.3 Time step too small at the comparator's decisions
 
 Whole-circuit runs stopped at random with 'timestep too small ... cause
-unrecorded', at 0.2 to 11 ns after a falling clock edge, with every option
-set tried (reltol 1e-4 and 1e-3, trtol of the XSPICE devices 1 to 20, gmin,
-itl4, klu, pivtol, trap). A saved run showed the StrongARM in regeneration
-with the step doubling from 13 ps to 0.57 ns, after which no step converged.
-The comparator alone, with a d_cosim instance beside it, never stopped. Three
-changes together made the runs finish: `rshunt=1e12` (1 pS on every node,
-below 1 uV of drift per microsecond on the top plates), a 1 pF pin on every
-bench logic input (the clock node alone had a time constant under 1 ps), and
-two unloaded pulse sources whose corners mark 0.7 to 4.2 ns after each
-falling clock edge, so the step is restarted inside the regeneration window.
-No run with all three has stopped so far, but the cause inside ngspice was
-not found, so a stop of this kind can still occur on a new circuit.
+unrecorded', at 0.2 to 11 ns after a falling clock edge. `rshunt=1e12`, a 1 pF
+pin on every bench logic input and two pulse sources whose corners forced
+time points 0.7 to 4.2 ns after each falling clock edge made most runs finish,
+but calibrate_17 and calibrate_18 still stopped, at 4.501 us and 4.572 us.
+A saved run of calibrate_18 showed the cause. After the forced time point the
+step doubled from 13 ps to 0.1 ns while the StrongARM arms sat near 0.5 V in
+regeneration, whose time constant is near 20 ps. With a step several times
+that constant, Gear integration turns the unstable mode of the latch into a
+decaying or sign-flipping one, the SR latch saw both arms low, and Newton
+failed at every shorter step. The step grew because `chgtol=1e-13`, chosen
+for speed, put the charge tolerance of the truncation-error check far above
+the few femtocoulombs on a latch node. chgtol is now at its default of 1e-14,
+and the forced time points are gone. Both cases then finish and find trim
+codes 17 and 18 (calibrate_17, calibrate_18, tt, schematic). Runs with 1e-14
+and 1e-15 gave the same 32 codes on the convert bench.
+
+### 1.4 Wrong decisions at the larger step
+
+The first whole-circuit sine after the latch fix gave 44.7 dB and a worst
+error of 5.1 LSB (convert, tt, schematic, chgtol 1e-13). The errors grew where
+the residue of some bit was small, and they were numerical, for the same bench
+with chgtol 1e-14 gave 62.5 dB and 0.49 LSB. The tighter tolerance raised the
+convert run from 425 s to 650 s of CPU, over the 10 minutes allowed to one run.
+Kit inverters replaced the kit buffers that stand for the controller's 30
+output drivers, and the controller hands those signals over inverted, which
+took 62 devices out and cut the time of a calibrate run by 19 %. The convert
+run now stops 70 ns after the last result strobe.
 
 ## 2 Blocks
 
