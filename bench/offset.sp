@@ -34,9 +34,10 @@ xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low
 * ------------------------------------------------------------------------------
 
 * A second comparator with its own mismatch draw, loaded as in the core,
-* trips where its input crosses minus its offset.
-vcp cp_src 0 pwl(0 {0.6-3m} 14u {0.6+3m})
-vcn cn_src 0 pwl(0 {0.6+3m} 14u {0.6-3m})
+* trips where its input crosses minus its offset. Its ramp starts at 1 us,
+* once its bias has started.
+vcp cp_src 0 pwl(0 {0.6-6m} 1u {0.6-6m} 14u {0.6+6m})
+vcn cn_src 0 pwl(0 {0.6+6m} 1u {0.6+6m} 14u {0.6-6m})
 rcp cp_src cmp_p 1k
 rcn cn_src cmp_n 1k
 xcxp cmp_p 0 cparasitic c=1.3p

@@ -13,6 +13,10 @@ import numpy as np
 from model import measure
 
 LEVELS_V = [-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7]
+
+# Each level is applied half an LSB higher, so it sits in the middle of a
+# code rather than on a transition. The shift drops out with the offset.
+SHIFT_V = measure.LSB_V / 2
 # Samples fall 1.29 us after time zero and then every microsecond, so each
 # level starts 0.5 us ahead of its sample.
 LEVEL_START_S = 0.79e-6
@@ -99,13 +103,14 @@ def levels(folder, trim_code):
     points_p, points_n = [], []
     for index, level in enumerate(LEVELS_V):
         start, end = LEVEL_START_S + index * HOLD_S, LEVEL_START_S + (index + 1) * HOLD_S
-        points_p += [f"{start + 10e-9:.4e} {0.6 + level / 2:.5f}", f"{end:.4e} {0.6 + level / 2:.5f}"]
-        points_n += [f"{start + 10e-9:.4e} {0.6 - level / 2:.5f}", f"{end:.4e} {0.6 - level / 2:.5f}"]
+        applied = level + SHIFT_V
+        points_p += [f"{start + 10e-9:.4e} {0.6 + applied / 2:.6f}", f"{end:.4e} {0.6 + applied / 2:.6f}"]
+        points_n += [f"{start + 10e-9:.4e} {0.6 - applied / 2:.6f}", f"{end:.4e} {0.6 - applied / 2:.6f}"]
     time = LEVEL_START_S + len(LEVELS_V) * HOLD_S + 0.4e-6
     trim_bits = [f"ti{bit}" for bit in range(4, -1, -1)]
     stimulus = "\n".join([
-        f"vinp inp_src 0 pwl(0 {0.6 + LEVELS_V[0] / 2:.5f} " + " ".join(points_p) + ")",
-        f"vinn inn_src 0 pwl(0 {0.6 - LEVELS_V[0] / 2:.5f} " + " ".join(points_n) + ")",
+        f"vinp inp_src 0 pwl(0 {0.6 + (LEVELS_V[0] + SHIFT_V) / 2:.6f} " + " ".join(points_p) + ")",
+        f"vinn inn_src 0 pwl(0 {0.6 - (LEVELS_V[0] + SHIFT_V) / 2:.6f} " + " ".join(points_n) + ")",
         "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
         "vtl tl_src 0 {vdd}", "rtl tl_src tload 50", "xpin_tload tload 0 cparasitic c=1p",
         *[f"vti{bit} ti{bit}_src 0 {{{'vdd' if trim_code >> bit & 1 else 0}}}\nrti{bit} ti{bit}_src ti{bit} 50\n"
@@ -142,7 +147,7 @@ def main():
     others = [(level, code) for level, code in zip(LEVELS_V, per_level) if level != 0.0]
     offset, errors = measure.dc_errors([level for level, _ in others], [code for _, code in others], zero)
     print(f"trim_code = {trim_code}")
-    print(f"midscale_offset_lsb = {offset:.2f}")
+    print(f"midscale_offset_lsb = {offset - SHIFT_V / measure.LSB_V:.2f}")
     for (level, code), error in zip(others, errors):
         print(f"level {level:+.2f} V: code {code}, error {error:+.2f} LSB")
     print(f"worst_error_lsb = {max(abs(error) for error in errors):.3f}")

@@ -15,6 +15,7 @@ COLUMNS = ["valid", *BITS, "vin_p", "vin_n", "x_p", "x_n", "cmp_out", "cmp_p", "
 SAMPLE_BEFORE_VALID_CYCLES = 10
 RAMP_DELAY_S = 1e-6
 RESET_CYCLES = 14.25
+COMPARATOR_START_S = 1e-6
 
 
 def midscale_offset(table, period):
@@ -35,12 +36,19 @@ def midscale_offset(table, period):
 
 
 def comparator_offset(table, threshold):
-    """Input offset of the lone comparator from where its output first rises."""
-    high = table["cmp_out"] > threshold
+    """Input offset of the lone comparator from where its output first rises.
+
+    Its ramp is held until COMPARATOR_START_S, and decisions before that are
+    left out, because the first ones come while its bias is still starting.
+    """
+    started = table["time"] >= COMPARATOR_START_S
+    if not started.any():
+        raise measure.MeasureError("the run ends before the lone comparator's ramp")
+    high = table["cmp_out"][started] > threshold
     rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
     if not len(rises) or high[0]:
-        raise measure.MeasureError("the lone comparator never switched on its ramp")
-    trip = table["cmp_p"][rises[0]] - table["cmp_n"][rises[0]]
+        raise measure.MeasureError("the lone comparator did not switch from low on its ramp")
+    trip = table["cmp_p"][started][rises[0]] - table["cmp_n"][started][rises[0]]
     return -trip * 1e3
 
 

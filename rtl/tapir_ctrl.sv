@@ -107,7 +107,7 @@ module tapir_ctrl (
       votes         <= 2'b00;
       first_result  <= 5'd0;
       dac_q         <= DAC_IDLE;
-      track_q       <= 1'b1;
+      track_q       <= 1'b0;
       top_rst_q     <= 1'b1;
       cmp_en_q      <= 1'b0;
       trim_q        <= TRIM_RESET;
@@ -211,6 +211,7 @@ module tapir_ctrl (
             step       <= STEP_TRACK;
             trim_q     <= trim_in;
             cal_done_q <= 1'b1;
+            track_q    <= 1'b1;
           end else begin
             mode      <= MODE_CAL;
             cal_cycle <= 3'd1;

@@ -28,9 +28,11 @@ def ramp_table(offset_lsb, trip_mv):
             bits[bit, window] = 1.2 * ((code >> bit) & 1)
     for bit in range(10):
         table[f"q{bit}"] = bits[bit]
-    cmp_diff = np.linspace(-6e-3, 6e-3, len(time))
+    cmp_diff = np.interp(time, [0, 1e-6, 14e-6], [-8e-3, -8e-3, 8e-3])
     table["cmp_p"], table["cmp_n"] = 0.6 + cmp_diff / 2, 0.6 - cmp_diff / 2
     table["cmp_out"] = np.where(cmp_diff > -trip_mv * 1e-3, 1.2, 0.0)
+    # a start-up decision of 1 before the ramp, which the readout must pass over
+    table["cmp_out"][(time > 0.2e-6) & (time < 0.3e-6)] = 1.2
     return table
 
 
@@ -44,6 +46,13 @@ def test_midscale_offset_follows_sign_and_size(offset):
 @pytest.mark.parametrize("trip", [0.8, -1.1])
 def test_comparator_offset_sign(trip):
     assert offset_post.comparator_offset(ramp_table(0.0, trip), 0.6) == pytest.approx(trip, abs=0.02)
+
+
+def test_comparator_high_at_ramp_start_fails():
+    table = ramp_table(0.0, 0.5)
+    table["cmp_out"][:] = 1.2
+    with pytest.raises(measure.MeasureError):
+        offset_post.comparator_offset(table, 0.6)
 
 
 def test_comparator_that_never_switches_fails():
