@@ -135,3 +135,25 @@ latch regenerates with a time constant near 20 ps, so Gear integration at that
 step damps the growth and the unstable point behaves as if it were stable. The
 fast-ramp run now limits the step to 20 ps, the latch resolves, and both ratios
 are 1.00 (startup, tt, schematic).
+
+### 2.7 Lone comparator offset read at its start-up
+
+The first offset run over eight seeds gave a comparator offset of 3.4 mV
+sigma, twice the spread of the converter's own mid-scale offset. Two seeds read
+5.98 mV, the start of the ramp. The first decisions of the lone comparator
+come while its bias is still starting, and one of them was a 1, which the
+readout took as the trip point. The ramp is now held until 1 us and the
+readout leaves out what comes before, so the same seeds give 1.21 mV sigma
+(offset, tt, 8 seeds, schematic).
+
+### 2.8 First conversion after a trim preload at ss_cold
+
+With the trim preloaded, the first conversion after reset read code 146 for
+-0.7 V (code 64) at ss_cold, while every later one was exact (dc_levels,
+ss_cold, schematic). The controller held track high in reset, so from
+power-up the bootstrap capacitors, which charge only while their switch is
+off, stayed empty, and the main switches saw a gate-source voltage of 0.49 V.
+The top plate sampled 76 mV away from its later value. The controller now
+holds track low in reset and raises it on the first clock edge after a trim
+preload, so the first track phase starts with charged capacitors, and every
+level converts exactly (dc_levels, ss_cold, schematic).
