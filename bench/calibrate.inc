@@ -17,10 +17,12 @@ rinn  in_src vin_n 200
 * Test port reading at the reset trim code, then calibration from reset
 * release at 14.25 clock periods, then the same reading at the found code.
 * State A is bit 5 alone (td6), state B bits 4 to 0 and e (td5 to td0).
+* test_top starts low for 0.1 us, so the top-plate switch's bootstrap
+* capacitor charges before the first top-plate reset.
 .param tr={14.25/fclk}
 vrst  rst_src  0 pwl(0 0 {tr} 0 {tr+200p} {vdd})
 vten  ten_src  0 pwl(0 {vdd} 1.0u {vdd} 1.0002u 0 5.0u 0 5.0002u {vdd})
-vttop ttop_src 0 pwl(0 {vdd} 0.4u {vdd} 0.4002u 0 5.0u 0 5.0002u {vdd} 5.4u {vdd} 5.4002u 0)
+vttop ttop_src 0 pwl(0 0 0.1u 0 0.1002u {vdd} 0.4u {vdd} 0.4002u 0 5.0u 0 5.0002u {vdd} 5.4u {vdd} 5.4002u 0)
 vtd6  td6_src  0 pwl(0 {vdd} 0.55u {vdd} 0.5502u 0 5.0u 0 5.0002u {vdd} 5.55u {vdd} 5.5502u 0)
 vtdl  tdl_src  0 pwl(0 0 0.75u 0 0.7502u {vdd} 1.0u {vdd} 1.0002u 0 5.75u 0 5.7502u {vdd})
 rrst  rst_src  rst_n 50

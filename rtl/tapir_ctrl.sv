@@ -97,6 +97,8 @@ module tapir_ctrl (
 
   // Reset release must be synchronous to clk, because the first rising edge
   // after it starts calibration or, with trim_load, the first conversion.
+  // Every sampling switch is open in reset, because a bootstrap capacitor
+  // charges only while its switch is open, and from power-up it is empty.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode          <= MODE_START;
@@ -108,7 +110,7 @@ module tapir_ctrl (
       first_result  <= 5'd0;
       dac_q         <= DAC_IDLE;
       track_q       <= 1'b0;
-      top_rst_q     <= 1'b1;
+      top_rst_q     <= 1'b0;
       cmp_en_q      <= 1'b0;
       trim_q        <= TRIM_RESET;
       data_q        <= 10'd0;
@@ -212,6 +214,7 @@ module tapir_ctrl (
             trim_q     <= trim_in;
             cal_done_q <= 1'b1;
             track_q    <= 1'b1;
+            top_rst_q  <= 1'b1;
           end else begin
             mode      <= MODE_CAL;
             cal_cycle <= 3'd1;

@@ -176,7 +176,7 @@ class Bench {
   void check_reset_outputs() {
     check_equal("reset dac_p", dut_->dac_p, 0);
     check_equal("reset track", dut_->track, 0);
-    check_equal("reset top_rst", dut_->top_rst, 1);
+    check_equal("reset top_rst", dut_->top_rst, 0);
     check_equal("reset cmp_en", dut_->cmp_en, 0);
     check_equal("reset trim", dut_->trim, kTrimReset);
     check_equal("reset valid", dut_->valid, 0);

@@ -86,7 +86,7 @@ vtd0      a_td0       0 pwl(0 1.2 200n 1.2 200.1n 0)
 *   350n          1638    409      16       0  test pattern 2, test_top 0
 *   550n           120   1927      80       0  test pattern 3, test_top 1
 *   750n          1920    127      16       0  test pattern 4, test_top 0
-*   950n             0   2047      80       0  reset, trim 16
+*   950n             0   2047      16       0  reset, trim 16
 *   15.75 tclk       0   2047     205       1  cycle 13, trim 01101 loaded
 *   18.75 tclk    1024   1023      45       1  cycle 2, first trial
 *   19.75 tclk     512   1535      45       1  cycle 3, bit 9 cleared
@@ -124,7 +124,7 @@ compose check_time  values 150n 350n 550n 750n 950n
 + $&period*29.75 $&period*42.75
 compose want_dacp   values 1365 1638  120 1920    0    0 1024  512  682    0  682
 compose want_dacn   values  682  409 1927  127 2047 2047 1023 1535 1365 2047 1365
-compose want_status values   80   16   80   16   80  205   45   45   13  205   13
+compose want_status values   80   16   80   16   16  205   45   45   13  205   13
 compose want_result values    0    0    0    0    0    1    1    1 1367 1365 1367
 
 let mismatches = 0
