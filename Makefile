@@ -37,7 +37,7 @@ test: all unit rsil signoff
 
 demo: all
 	signoff sim signoff/tapir.toml convert --corner tt --out build/demo
-	$(PYTHON) -m model.plot_convert build/demo/spec/convert/tt/convert.data build/demo/convert_tt.png
+	$(PYTHON) -m model.plot_convert build/demo/spec/convert/tt/codes.txt build/demo/convert_tt.png
 
 clean:
 	rm -rf build

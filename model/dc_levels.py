@@ -4,13 +4,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from model import measure
+from model.decks import RESET, adc_line, deck, preload_lines, run
 
 LEVELS_V = [-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7]
 
@@ -24,58 +24,6 @@ HOLD_S = 1e-6
 SETTLE_S = 0.3e-6
 SAMPLE_BEFORE_VALID_CYCLES = 10
 BITS = [f"q{bit}" for bit in range(9, -1, -1)]
-ROOT = Path(__file__).resolve().parent.parent
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def project_text(relative):
-    text = (ROOT / relative).read_text()
-    return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
-
-
-def deck(title, stimulus, control):
-    return "\n".join([
-        title,
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        project_text("spice/tapir_core.spice"),
-        project_text("bench/supplies.inc"),
-        stimulus,
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def adc_line(trim_load, trim_bits):
-    return ("xadc vin_p vin_n vrefp vrefn clk rst_n " + trim_load + " " + " ".join(trim_bits) +
-            " low low " + " ".join(["low"] * 11) +
-            " q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc")
-
-
-RESET = """.param tr={14.25/fclk}
-vrst rst_src 0 pwl(0 0 {tr} 0 {tr+200p} {vdd})
-rrst rst_src rst_n 50
-xpin_rst_n rst_n 0 cparasitic c=1p"""
-
-
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", line)]
-    if done.returncode or bad:
-        raise measure.MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return log
-
-
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
@@ -112,9 +60,7 @@ def levels(folder, trim_code):
         f"vinp inp_src 0 pwl(0 {0.6 + (LEVELS_V[0] + SHIFT_V) / 2:.6f} " + " ".join(points_p) + ")",
         f"vinn inn_src 0 pwl(0 {0.6 - (LEVELS_V[0] + SHIFT_V) / 2:.6f} " + " ".join(points_n) + ")",
         "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
-        "vtl tl_src 0 {vdd}", "rtl tl_src tload 50", "xpin_tload tload 0 cparasitic c=1p",
-        *[f"vti{bit} ti{bit}_src 0 {{{'vdd' if trim_code >> bit & 1 else 0}}}\nrti{bit} ti{bit}_src ti{bit} 50\n"
-          f"xpin_ti{bit} ti{bit} 0 cparasitic c=1p" for bit in range(5)],
+        preload_lines(trim_code),
         adc_line("tload", trim_bits)])
     vectors = "v(valid) v(cal_done) " + " ".join(f"v({bit})" for bit in BITS)
     control = "\n".join([

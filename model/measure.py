@@ -71,33 +71,38 @@ def codes_at_strobes(table, bits, strobe="valid", threshold=0.6):
 # Sine fit
 # ------------------------------------------------------------------------------
 
-def sine_fit(samples, cycles_per_sample):
+def sine_fit(samples, cycles_per_sample, times=None):
     """Three-parameter least-squares fit at a known frequency.
 
+    times are the instants of the samples in sample periods (default: 0, 1,
+    2 ...), so samples from more than one run can share one fit.
     Returns (amplitude, phase, offset, residual).
     """
     samples = np.asarray(samples, dtype=float)
+    times = np.arange(len(samples), dtype=float) if times is None else np.asarray(times, dtype=float)
     if samples.ndim != 1 or len(samples) < 4 or not np.all(np.isfinite(samples)):
         raise MeasureError("a sine fit needs at least four finite samples")
-    angle = 2 * math.pi * cycles_per_sample * np.arange(len(samples))
+    if times.shape != samples.shape or not np.all(np.isfinite(times)) or len(np.unique(times)) < len(times):
+        raise MeasureError("a sine fit needs one distinct finite time for each sample")
+    angle = 2 * math.pi * cycles_per_sample * times
     basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
     (a, b, offset), *_ = np.linalg.lstsq(basis, samples, rcond=None)
     residual = samples - basis @ np.array([a, b, offset])
     return math.hypot(a, b), math.atan2(-b, a), offset, residual
 
 
-def sndr_db(samples, cycles_per_sample):
+def sndr_db(samples, cycles_per_sample, times=None):
     """Fitted sine power over the power of what the fit leaves."""
-    amplitude, _, _, residual = sine_fit(samples, cycles_per_sample)
+    amplitude, _, _, residual = sine_fit(samples, cycles_per_sample, times)
     noise = np.mean(residual ** 2)
     if noise <= 1e-24 * amplitude ** 2:
         raise MeasureError("the samples lie exactly on a sine, so SNDR is undefined")
     return 10 * math.log10(amplitude ** 2 / 2 / noise)
 
 
-def worst_error(samples, cycles_per_sample):
+def worst_error(samples, cycles_per_sample, times=None):
     """Largest distance of a sample from the fitted sine."""
-    return float(np.max(np.abs(sine_fit(samples, cycles_per_sample)[3])))
+    return float(np.max(np.abs(sine_fit(samples, cycles_per_sample, times)[3])))
 
 
 # ------------------------------------------------------------------------------

@@ -60,6 +60,24 @@ def test_fit_refuses_bad_samples(bad):
         measure.sine_fit(bad, RATIO)
 
 
+def test_fit_of_two_runs_with_a_gap():
+    # samples 0..15 and 40..55 of one sine, as two runs would give them
+    times = np.concatenate([np.arange(16), 40 + np.arange(16)]).astype(float)
+    samples = 512.0 + 300.0 * np.cos(2 * math.pi * RATIO * times + 0.4)
+    amplitude, phase, offset, residual = measure.sine_fit(samples, RATIO, times)
+    assert amplitude == pytest.approx(300.0, rel=1e-9)
+    assert phase == pytest.approx(0.4, abs=1e-9)
+    assert np.max(np.abs(residual)) < 1e-9
+    # the second run read on the wrong times no longer fits
+    assert measure.worst_error(samples, RATIO, np.arange(32.0)) > 100
+
+
+@pytest.mark.parametrize("times", [np.arange(31.0), np.zeros(32), np.full(32, math.nan)])
+def test_fit_refuses_bad_times(times):
+    with pytest.raises(measure.MeasureError):
+        measure.sine_fit(sine(32), RATIO, times)
+
+
 def test_exact_sine_has_no_sndr():
     with pytest.raises(measure.MeasureError):
         measure.sndr_db(sine(32), RATIO)

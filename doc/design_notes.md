@@ -43,10 +43,14 @@ that constant, Gear integration turns the unstable mode of the latch into a
 decaying or sign-flipping one, the SR latch saw both arms low, and Newton
 failed at every shorter step. The step grew because `chgtol=1e-13`, chosen
 for speed, put the charge tolerance of the truncation-error check far above
-the few femtocoulombs on a latch node. chgtol is now at its default of 1e-14,
-and the forced time points are gone. Both cases then finish and find trim
-codes 17 and 18 (calibrate_17, calibrate_18, tt, schematic). Runs with 1e-14
-and 1e-15 gave the same 32 codes on the convert bench.
+the few femtocoulombs on a latch node. With chgtol at its default of 1e-14
+and the forced time points gone, both cases finished with trim codes 17 and
+18. The calibrate bench at ss_cold then stopped the same way at 1.215 us, with
+0.4 mV at the latch input, both arms falling together and steps of 0.1 ns.
+The tolerance of the truncation-error check was still three times its XSPICE
+default (`xtrtol=3`, chosen for speed). With `xtrtol=1` as well that run
+finished with trim code 16, as did a run with chgtol 1e-15. Runs with chgtol
+1e-14 and 1e-15 gave the same 32 codes on the convert bench.
 
 ### 1.4 Wrong decisions at the larger step
 
