@@ -4,10 +4,11 @@
 #
 # The whole circuit runs from reset through calibration and 16 conversions of
 # the sine. A second run starts from reset with the trim code of the first
-# preloaded and converts 16 more samples of the same sine, whose phase carries
-# on from the first run. One fit over the 32 codes gives SNDR and the worst
-# error. Two runs keep each ngspice process under 10 minutes of CPU.
+# preloaded and converts 16 more samples of the same sine, taken later than
+# those of the first run. One fit over the 32 codes and their instants gives
+# SNDR and the worst error. Two runs keep each ngspice process under 10 minutes of CPU.
 
+import math
 import os
 import re
 import sys
@@ -20,7 +21,8 @@ from model.decks import RESET, adc_line, deck, preload_lines, project_text, run
 
 BITS = [f"q{bit}" for bit in range(9, -1, -1)]
 INPUT_HZ = 490e3
-AMPLITUDE_V = 0.4 * 10 ** (-0.5 / 20)
+# -0.5 dBFS: each input swings 0.4 V at full scale, 0.8 V differential
+SIDE_AMPLITUDE_V = 0.4 * 10 ** (-0.5 / 20)
 PER_RUN = 16
 CYCLES_PER_CONVERSION = 14
 SAMPLE_BEFORE_VALID_CYCLES = 10
@@ -41,8 +43,8 @@ PLATES = [f"v(xadc.xcore.xcdac_{side}.t{bit})" for side in "pn" for bit in range
 def stimulus(phase_s, trim_code=None):
     degrees = (360.0 * INPUT_HZ * phase_s) % 360.0
     lines = [
-        f"vinp inp_src 0 sin(0.6 {AMPLITUDE_V / 2:.6f} {INPUT_HZ:.0f} 0 0 {degrees:.6f})",
-        f"vinn inn_src 0 sin(0.6 {-AMPLITUDE_V / 2:.6f} {INPUT_HZ:.0f} 0 0 {degrees:.6f})",
+        f"vinp inp_src 0 sin(0.6 {SIDE_AMPLITUDE_V:.6f} {INPUT_HZ:.0f} 0 0 {degrees:.6f})",
+        f"vinn inn_src 0 sin(0.6 {-SIDE_AMPLITUDE_V:.6f} {INPUT_HZ:.0f} 0 0 {degrees:.6f})",
         "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET]
     if trim_code is None:
         lines.append(adc_line("low", ["low"] * 5))
@@ -94,8 +96,12 @@ def convert_twice(folder, period):
     codes_a, cycles_a = conversions(first, period)
     print(f"calibrated_cpu_s = {printed(log, 'ngspice_cpu_s'):.0f}")
 
-    # the second run's first sample lands one conversion after the first run's last
-    phase_s = (cycles_a[-1] + CYCLES_PER_CONVERSION) * period - PRELOADED_FIRST_SAMPLE_S
+    # The second run's sine is the same one a whole number of input periods
+    # later, past the first run's last sample, so both runs start it at
+    # mid-scale. A sine already off mid-scale while the supply ramped up
+    # stopped the run at ss_cold.
+    after_s = (cycles_a[-1] + CYCLES_PER_CONVERSION) * period - PRELOADED_FIRST_SAMPLE_S
+    phase_s = math.ceil(after_s * INPUT_HZ) / INPUT_HZ
     second = folder / "preloaded"
     second.mkdir(exist_ok=True)
     log = run(second, "convert", deck("convert: the sine with the trim preloaded", stimulus(phase_s, trim_code),
@@ -120,6 +126,7 @@ def main():
     print(f"trim_code = {trim_code}")
     print(f"trim_plate_min_v = {plate_min:.5g}")
     print(f"conversions = {len(codes)}")
+    print(f"amplitude_lsb = {measure.sine_fit(codes, ratio, times)[0]:.2f}")
     print(f"sndr_db = {measure.sndr_db(codes, ratio, times):.3f}")
     print(f"worst_error_lsb = {measure.worst_error(codes, ratio, times):.4f}")
     print("codes: " + " ".join(map(str, codes)))

@@ -61,8 +61,18 @@ with chgtol 1e-14 gave 62.5 dB and 0.49 LSB. The tighter tolerance raised the
 convert run from 425 s to 650 s of CPU, over the 10 minutes allowed to one run.
 Kit inverters replaced the kit buffers that stand for the controller's 30
 output drivers, and the controller hands those signals over inverted, which
-took 62 devices out and cut the time of a calibrate run by 19 %. The convert
-run now stops 70 ns after the last result strobe.
+took 62 devices out and cut the time of a calibrate run by 19 %.
+
+### 1.5 Convert bench in two runs
+
+With the XSPICE truncation tolerance back at its default (1.3), one convert run
+from reset through calibration and 32 conversions took 625 s to 664 s of CPU
+at the three corners, with the same codes as before. The bench now makes two
+runs. The first starts from reset, calibrates and converts 16 samples of the
+sine. The second starts from reset with the trim code of the first preloaded
+and converts 16 more samples of the same sine, whose phase is set so that its
+samples follow those of the first run. One sine fit over the 32 codes and
+their sampling instants gives SNDR and the worst error.
 
 ## 2 Blocks
 
