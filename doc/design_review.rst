@@ -61,8 +61,9 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - vcm comes from long-channel diode-connected devices between the
        references. The tail bias is a beta multiplier with a few kOhm of rsil
        and a start-up circuit.
-     - Rows bias_startup and bias_startup_level (startup). The rsil area
-       script waits for the datasheet (pending key datasheet).
+     - Rows bias_startup and bias_startup_level (startup). ``make rsil``
+       prints the squares and drawn area of every rsil: 6639 squares and
+       about 2410 um2 in tapir_comparator, the only cell with rsil.
    * - F5
      - With 1.5 mV of offset the trim range barely covers three sigma.
      - medium

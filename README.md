@@ -42,59 +42,64 @@ Verilator library that `make cosim` builds with `ngspice vlnggen`.
 ## 2 Results
 
 The figures below come from schematic runs of the benches in
-`signoff/tapir.toml`, one bench at one corner each (`signoff sim
-signoff/tapir.toml BENCH --corner CORNER`), made before this table was written.
-The behavioural model is not built yet, so no figure comes from it, and no
-layout is drawn yet, so none comes from extraction. Rows under a limit of the
-specification come first, then the project's own rows.
+`signoff/tapir.toml` at the design as committed, one bench at one corner each
+(`signoff sim signoff/tapir.toml BENCH --corner CORNER`). The behavioural model
+is not built yet, so no figure comes from it, and no layout is drawn yet, so
+none comes from extraction. Rows under a limit of the specification come
+first, then the project's own rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | boundary_calibrated | within 0.5 LSB | -0.085 LSB | -0.108 LSB | -0.045 LSB | calibrate |
 | boundary_calibrated_mismatch | within 0.5 LSB | -0.096 to +0.055 LSB, 6 seeds | | | calibrate |
-| boundary_raw | reported | -0.085 LSB | -0.107 LSB | -0.045 LSB | calibrate |
+| boundary_raw | reported | -0.085 LSB | -0.108 LSB | -0.045 LSB | calibrate |
 | calibration_cycles | 80 cycles | 51 | 51 | 51 | calibrate |
-| dc_levels | 2 LSB | 0 LSB | DC_SS | 0 LSB | dc_levels |
-| midscale_offset | reported | OFFSET_SIGMA | | | offset |
-| conversion_tt | 56 dB | 62.5 dB | (61.6 dB) | (62.2 dB) | convert |
-| conversion_corners | 2 LSB | 0.49 LSB | 0.63 LSB | 0.55 LSB | convert |
+| dc_levels | 2 LSB | 0 LSB | 0 LSB | 0 LSB | dc_levels |
+| midscale_offset | reported | 1.17 LSB sigma, 8 seeds | | | offset |
+| conversion_tt | 56 dB | 62.1 dB | (61.9 dB) | (62.4 dB) | convert |
+| conversion_corners | 2 LSB | 0.52 LSB | 0.67 LSB | 0.45 LSB | convert |
 | comparator_noise | 0.4 mV | 0.170 mV | 0.169 mV | 0.180 mV | noise |
 | comparator_noise_stretch | 0.25 mV | 0.170 mV | 0.169 mV | 0.180 mV | noise |
 | power | 120 uW | 65.3 uW | | | power |
 | bias_startup | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | startup |
-| controller_bench | 0 failures | 0 of 459 510 checks | | | controller |
-| trim_plates_calibrate | above -0.1 V | +3.7 mV | -4.7 mV | +4.5 mV | calibrate |
-| trim_plates_convert | above -0.1 V | +3.7 mV | -40.6 mV | +4.5 mV | convert |
+| controller_bench | 0 failures | 0 of 459 890 checks | | | controller |
+| trim_plates_calibrate | above -0.1 V | +3.7 mV (-34 mV over 6 seeds) | +3.2 mV | +4.5 mV | calibrate |
+| trim_plates_convert | above -0.1 V | +3.7 mV | +3.2 mV | +4.5 mV | convert |
 | calibrate_case17_code, _step | 17, within 0.5 LSB | 17, -0.153 LSB | | | calibrate_17 |
 | calibrate_case18_code, _step | 18, within 0.5 LSB | 18, -0.175 LSB | | | calibrate_18 |
-| comparator_offset | reported | CMP_SIGMA | | | offset |
+| comparator_offset | reported | 1.21 mV sigma, 8 seeds | | | offset |
 | bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | startup |
 | comparator_decisions | 0 wrong | 0 | 0 | 0 | comparator |
-| sample_tracking | 0.2 mV | 0.005 mV | 0.006 mV | 0.023 mV | sample |
-| sample_top_reset | 0.2 mV | 0.028 mV | 0.021 mV | 0.029 mV | sample |
-| sample_order | 0.2 ns | 0.97 ns | 1.25 ns | 0.78 ns | sample |
-| sample_gate_drive | 1.32 V | 1.105 V | 0.997 V | 1.211 V | sample |
-| sample_device_stress | 1.32 V | 1.228 V | 1.107 V | 1.337 V (missed) | sample |
+| sample_tracking | 0.2 mV | 0.008 mV | 0.006 mV | 0.023 mV | sample |
+| sample_top_reset | 0.2 mV | 0.024 mV | 0.021 mV | 0.029 mV | sample |
+| sample_order | 0.2 ns | 0.92 ns | 1.25 ns | 0.78 ns | sample |
+| sample_gate_drive | 1.32 V | 1.106 V | 0.997 V | 1.211 V | sample |
+| sample_device_stress | 1.32 V | 1.217 V | 1.107 V | 1.337 V (missed) | sample |
 | cosim_order | 0 words | 0 | | | cosim_order |
 
 conversion_tt is held at the typical corner only, and the figures in
-parentheses are the same bench's SNDR at the other corners. The model rows
-(model_sndr, model_inl, model_agreement), the controller's reset test and its
-flow rows are not built yet and stand in `signoff/pending`, with every other
-row or part still open.
+parentheses are the same bench's SNDR at the other corners. The convert bench
+makes two runs, calibration and 16 conversions from reset, then 16 more
+conversions of the same sine with the trim code preloaded, and fits one sine
+to the 32 codes. The figure `doc/convert_tt.png`, written by
+`model/plot_convert.py` from the convert run at tt, shows the codes against the
+fitted sine. The model rows (model_sndr, model_inl, model_agreement), the
+controller's reset test and its flow rows are not built yet and stand in
+`signoff/pending`, with every other row or part still open.
 
 The CPU time of each bench at the typical corner, on one core, is given in the
-table below (`signoff sim`, user time, this machine).
+table below (`signoff sim`, user time on this machine). No single ngspice run
+took more than 330 s in these runs.
 
 | Bench | CPU time |
 |---|---|
-| convert | 494 s |
-| offset | OFFSET_CPU |
-| dc_levels | 224 s |
-| power | 76 s |
-| calibrate, calibrate_17, calibrate_18 | 68 s, 71 s, 71 s |
-| startup | 38 s |
-| sample | 23 s |
+| convert | 598 s, in two runs of 324 s and 273 s |
+| offset | 286 s per seed, 8 seeds |
+| dc_levels | 271 s, in two runs |
+| calibrate, calibrate_17, calibrate_18 | 97 s, 89 s, 93 s |
+| power | 77 s |
+| startup | 32 s |
+| sample | 20 s |
 | controller | 9 s |
 | comparator, noise, cosim_order | 2.5 s, 1.5 s, 1.3 s |
 
@@ -113,7 +118,13 @@ sine and writes `build/demo/convert_tt.png`.
     make demo
 
 The command below is the test that CI runs. It builds the controller library
-and the controller testbench from source, runs the unit tests, then runs
-`signoff run` whole on each configuration in `signoff/`.
+and the controller testbench from source, runs the unit tests, prints the
+rsil table below, then runs `signoff run` whole on each configuration in
+`signoff/` and prints `signoff/pending`.
 
     make test
+
+The command below prints the squares and an estimate of the drawn area of
+every rsil resistor, cell by cell, from the kit's rsil rules.
+
+    make rsil
