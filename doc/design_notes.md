@@ -22,9 +22,10 @@ the convert bench (38.5 us) would have taken 40 minutes. Device evaluation was
 90 % of the time, and the time points came in bursts of about 56 at every
 clock edge. XSPICE cuts trtol to 1 as soon as the deck holds a code model. The drivers
 lost their NAND and NOR pre-logic (see 2.1), which took 130 of the 570 MOS
-devices out. The spice options are now `reltol=1e-3 xtrtol=3 chgtol=1e-13`
+devices out. The spice options became `reltol=1e-3 xtrtol=3 chgtol=1e-13`
 with method gear, which brought an 8 us run from 564 s to 74 s of CPU
-(conv8 scratch runs at tt). Loosening reltol to 1e-3 moved single codes of a
+(conv8 scratch runs at tt). The last two were later set back to their
+defaults (see 1.3 and 1.4). Loosening reltol to 1e-3 moved single codes of a
 fast sine by 1 LSB, which is a shift of the sampling instant of under 1 ns.
 The final values of the charge-redistribution nodes are set by charge
 conservation, which the step size does not change.
@@ -65,7 +66,7 @@ took 62 devices out and cut the time of a calibrate run by 19 %.
 
 ### 1.5 Convert bench in two runs
 
-With the XSPICE truncation tolerance back at its default (1.3), one convert run
+With the XSPICE truncation tolerance back at its default (see 1.3), one convert run
 from reset through calibration and 32 conversions took 625 s to 664 s of CPU
 at the three corners, with the same codes as before. The bench now makes two
 runs. The first starts from reset, calibrates and converts 16 samples of the
@@ -167,7 +168,13 @@ With the trim preloaded, the first conversion after reset read code 146 for
 ss_cold, schematic). The controller held track high in reset, so from
 power-up the bootstrap capacitors, which charge only while their switch is
 off, stayed empty, and the main switches saw a gate-source voltage of 0.49 V.
-The top plate sampled 76 mV away from its later value. The controller now
-holds track low in reset and raises it on the first clock edge after a trim
-preload, so the first track phase starts with charged capacitors, and every
-level converts exactly (dc_levels, ss_cold, schematic).
+After the first trial the top plates stood 76 mV short of the value that the
+later conversions give for that input. The top-plate switch, held on by
+top_rst in reset, had the same empty capacitor, and the first test-port
+reading in reset at ss_cold (state A) was -82 mV where the same reading after
+calibration is near zero. The controller now holds track and top_rst low in
+reset and raises both on the first clock edge after a trim preload, so the
+first track phase starts with charged capacitors, and every level converts
+exactly (dc_levels, ss_cold, schematic). The test-port sequence of the
+calibrate bench starts with test_top low for 0.1 us, and its first reading at
+ss_cold is now -6 uV (calibrate, ss_cold, schematic).
