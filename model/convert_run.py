@@ -10,28 +10,25 @@
 
 import math
 import os
-import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from model import measure
-from model.decks import RESET, adc_line, deck, preload_lines, project_text, run
+from model.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES, TRIM_VECTORS,
+                         adc_line, command, deck, preload_lines, printed, project_text, read_codes, run,
+                         trim_code_lines)
 
-BITS = [f"q{bit}" for bit in range(9, -1, -1)]
 INPUT_HZ = 490e3
 # -0.5 dBFS: each input swings 0.4 V at full scale, 0.8 V differential
 SIDE_AMPLITUDE_V = 0.4 * 10 ** (-0.5 / 20)
 PER_RUN = 16
 CYCLES_PER_CONVERSION = 14
-SAMPLE_BEFORE_VALID_CYCLES = 10
 
 # Valid rises one cycle after the last decision. The first run calibrates for
 # 51 cycles after reset release, the second converts at once.
 CALIBRATED_STOP_S = 20.7e-6
 PRELOADED_STOP_S = 17.1e-6
-PRELOADED_FIRST_SAMPLE_S = 1.29e-6
 
 PLATES = [f"v(xadc.xcore.xcdac_{side}.t{bit})" for side in "pn" for bit in range(4, -1, -1)]
 
@@ -54,32 +51,18 @@ def stimulus(phase_s, trim_code=None):
 
 
 def control(stop_s):
-    vectors = "v(valid) v(cal_done) " + " ".join(f"v({bit})" for bit in BITS)
     return "\n".join([
-        f"save {vectors} " + " ".join(PLATES) + " v(xadc.xcore.trim4) v(xadc.xcore.trim3)"
-        " v(xadc.xcore.trim2) v(xadc.xcore.trim1) v(xadc.xcore.trim0) v(par_vdd)",
+        f"save {CODE_VECTORS} " + " ".join(PLATES) + f" {TRIM_VECTORS} v(par_vdd)",
         f"tran 10n {stop_s:.4e} uic",
-        "let half = v(par_vdd)[0] / 2",
-        *[f"meas tran trim_b{bit} find v(xadc.xcore.trim{bit}) at={stop_s - 20e-9:.4e}" for bit in range(5)],
-        "let trim_code = 16*(trim_b4 gt half) + 8*(trim_b3 gt half) + 4*(trim_b2 gt half)"
-        " + 2*(trim_b1 gt half) + (trim_b0 gt half)",
-        "print trim_code",
+        *trim_code_lines(stop_s - 20e-9),
         project_text("bench/trim_plates.inc"),
-        f"linearize {vectors}",
-        f"wrdata codes.data {vectors}"])
-
-
-def printed(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise measure.MeasureError(f"the run printed no {name}")
-    return float(found[-1])
+        f"linearize {CODE_VECTORS}",
+        f"wrdata codes.data {CODE_VECTORS}"])
 
 
 def conversions(folder, period):
     """Codes and their sampling instants, counted in clock periods."""
-    table = measure.read_wrdata(folder / "codes.data", ["valid", "cal_done", *BITS])
-    codes, stamps = measure.codes_at_strobes(table, BITS)
+    codes, stamps = read_codes(folder / "codes.data")
     if len(codes) < PER_RUN:
         raise measure.MeasureError(f"{len(codes)} conversions in {folder.name}, {PER_RUN} needed")
     cycles = np.round(stamps / period) - SAMPLE_BEFORE_VALID_CYCLES
@@ -133,8 +116,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

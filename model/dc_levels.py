@@ -4,26 +4,24 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
-import numpy as np
-
 from model import measure
-from model.decks import RESET, adc_line, deck, preload_lines, run
+from model.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES,
+                         TRIM_VECTORS, adc_line, command, deck, preload_lines, printed, read_codes, run,
+                         trim_code_lines)
 
 LEVELS_V = [-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7]
 
 # Each level is applied half an LSB higher, so it sits in the middle of a
 # code rather than on a transition. The shift drops out with the offset.
 SHIFT_V = measure.LSB_V / 2
-# Samples fall 1.29 us after time zero and then every microsecond, so each
-# level starts 0.5 us ahead of its sample.
-LEVEL_START_S = 0.79e-6
+# Samples fall every microsecond from the first, so each level starts 0.5 us
+# ahead of its sample.
+LEVEL_START_S = PRELOADED_FIRST_SAMPLE_S - 0.5e-6
 HOLD_S = 1e-6
 SETTLE_S = 0.3e-6
-SAMPLE_BEFORE_VALID_CYCLES = 10
-BITS = [f"q{bit}" for bit in range(9, -1, -1)]
+
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
@@ -33,18 +31,15 @@ def calibrate(folder):
         "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200", RESET,
         adc_line("low", ["low"] * 5)])
     control = "\n".join([
-        "save v(par_vdd) v(cal_done) v(xadc.xcore.trim4) v(xadc.xcore.trim3) v(xadc.xcore.trim2) v(xadc.xcore.trim1) v(xadc.xcore.trim0)",
+        f"save v(par_vdd) v(cal_done) {TRIM_VECTORS}",
         "tran 10n 5.2u",
-        "let half = v(par_vdd)[0] / 2",
+        *trim_code_lines(5.1e-6),
         "meas tran done_at when v(cal_done)=$&half rise=1",
-        *[f"meas tran trim_b{bit} find v(xadc.xcore.trim{bit}) at=5.1u" for bit in range(5)],
-        "let trim_code = 16*(trim_b4 gt half) + 8*(trim_b3 gt half) + 4*(trim_b2 gt half) + 2*(trim_b1 gt half) + (trim_b0 gt half)",
-        "print done_at trim_code"])
+        "print done_at"])
     log = run(folder, "calibrate", deck("dc_levels calibration", stimulus, control))
-    found = re.findall(r"^trim_code\s*=\s*(\S+)", log, re.M)
-    if not found or "done_at" not in log or re.search(r"done_at.*failed", log):
+    if "done_at" not in log or re.search(r"done_at.*failed", log):
         raise measure.MeasureError("calibration did not finish in the calibration deck")
-    return int(round(float(found[-1])))
+    return int(round(printed(log, "trim_code")))
 
 
 def levels(folder, trim_code):
@@ -62,12 +57,11 @@ def levels(folder, trim_code):
         "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
         preload_lines(trim_code),
         adc_line("tload", trim_bits)])
-    vectors = "v(valid) v(cal_done) " + " ".join(f"v({bit})" for bit in BITS)
     control = "\n".join([
-        f"save {vectors}", f"tran 10n {time:.4e}", f"linearize {vectors}", f"wrdata levels.data {vectors}"])
+        f"save {CODE_VECTORS}", f"tran 10n {time:.4e}", f"linearize {CODE_VECTORS}",
+        f"wrdata levels.data {CODE_VECTORS}"])
     run(folder, "levels", deck("dc_levels with the trim preloaded", stimulus, control))
-    table = measure.read_wrdata(folder / "levels.data", ["valid", "cal_done", *BITS])
-    return measure.codes_at_strobes(table, BITS)
+    return read_codes(folder / "levels.data")
 
 
 def code_of_each_level(codes, stamps, period):
@@ -100,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)

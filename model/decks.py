@@ -6,11 +6,21 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
+
+BITS = [f"q{bit}" for bit in range(9, -1, -1)]
+CODE_VECTORS = "v(valid) v(cal_done) " + " ".join(f"v({bit})" for bit in BITS)
+TRIM_VECTORS = " ".join(f"v(xadc.xcore.trim{bit})" for bit in range(4, -1, -1))
+
+# A conversion's sample is taken 10 cycles before its valid strobe. With the
+# trim preloaded, the first sample falls 1.29 us after time zero.
+SAMPLE_BEFORE_VALID_CYCLES = 10
+PRELOADED_FIRST_SAMPLE_S = 1.29e-6
 
 
 # ------------------------------------------------------------------------------
@@ -73,3 +83,36 @@ def run(folder, name, text):
     if done.returncode or bad:
         raise measure.MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
     return log
+
+
+def trim_code_lines(at_s):
+    """Control lines that print the trim code held at at_s."""
+    return [
+        "let half = v(par_vdd)[0] / 2",
+        *[f"meas tran trim_b{bit} find v(xadc.xcore.trim{bit}) at={at_s:.4e}" for bit in range(5)],
+        "let trim_code = 16*(trim_b4 gt half) + 8*(trim_b3 gt half) + 4*(trim_b2 gt half)"
+        " + 2*(trim_b1 gt half) + (trim_b0 gt half)",
+        "print trim_code"]
+
+
+def printed(log, name):
+    """The last value that a run printed under a name."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise measure.MeasureError(f"the run printed no {name}")
+    return float(found[-1])
+
+
+def read_codes(path):
+    """Codes and valid strobes of a run that wrote CODE_VECTORS."""
+    table = measure.read_wrdata(path, ["valid", "cal_done", *BITS])
+    return measure.codes_at_strobes(table, BITS)
+
+
+def command(main):
+    """Run a bench script's main; a failed measurement exits 1 with its reason."""
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

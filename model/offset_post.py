@@ -3,16 +3,14 @@
 # ==============================================================================
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from model import measure
+from model.decks import BITS, SAMPLE_BEFORE_VALID_CYCLES, command
 
-BITS = [f"q{bit}" for bit in range(9, -1, -1)]
 COLUMNS = ["valid", *BITS, "vin_p", "vin_n", "x_p", "x_n", "cmp_out", "cmp_p", "cmp_n"]
-SAMPLE_BEFORE_VALID_CYCLES = 10
 RAMP_DELAY_S = 1e-6
 RESET_CYCLES = 14.25
 COMPARATOR_START_S = 1e-6
@@ -41,15 +39,15 @@ def comparator_offset(table, threshold):
     Its ramp is held until COMPARATOR_START_S, and decisions before that are
     left out, because the first ones come while its bias is still starting.
     """
-    started = table["time"] >= COMPARATOR_START_S
-    if not started.any():
+    start = np.searchsorted(table["time"], COMPARATOR_START_S)
+    high = table["cmp_out"][start:] > threshold
+    if not len(high):
         raise measure.MeasureError("the run ends before the lone comparator's ramp")
-    high = table["cmp_out"][started] > threshold
     rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
     if not len(rises) or high[0]:
         raise measure.MeasureError("the lone comparator did not switch from low on its ramp")
-    trip = table["cmp_p"][started][rises[0]] - table["cmp_n"][started][rises[0]]
-    return -trip * 1e3
+    trip = start + rises[0]
+    return -(table["cmp_p"][trip] - table["cmp_n"][trip]) * 1e3
 
 
 def main():
@@ -65,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main)
