@@ -73,7 +73,13 @@ runs. The first starts from reset, calibrates and converts 16 samples of the
 sine. The second starts from reset with the trim code of the first preloaded
 and converts 16 more samples of the same sine, whose phase is set so that its
 samples follow those of the first run. One sine fit over the 32 codes and
-their sampling instants gives SNDR and the worst error.
+their sampling instants gives SNDR and the worst error. The second run first
+started its sine off mid-scale, at the phase where the first run stopped, and
+at ss_cold it stopped with 'timestep too small' at 22 ns while the supply
+ramped. It now starts the same sine a whole number of input periods later, at
+mid-scale. The first two-run bench also drove each input with half the
+amplitude, so the fit read 242 LSB and 55.3 dB. Each input now swings 0.378 V,
+and the bench prints the fitted amplitude (convert, tt, schematic, 62.1 dB).
 
 ## 2 Blocks
 
@@ -178,3 +184,13 @@ first track phase starts with charged capacitors, and every level converts
 exactly (dc_levels, ss_cold, schematic). The test-port sequence of the
 calibrate bench starts with test_top low for 0.1 us, and its first reading at
 ss_cold is now -6 uV (calibrate, ss_cold, schematic).
+
+### 2.9 DC levels on code transitions
+
+The first dc_levels run found codes for 8 of its 9 levels. Each level was held
+for 2 us, the last sample fell 0.29 us into the last level, inside the 0.3 us
+settling window, and the next one fell after the run. The levels also lay on
+multiples of 0.1 V, which are code transitions, so each read -1 or 0 LSB by
+chance. Each level is now held 1 us with its sample 0.5 us in, and applied half
+an LSB higher, in the middle of a code. Every level then reads 0 LSB at tt,
+ss_cold and ff_hot (dc_levels, schematic).
