@@ -90,7 +90,7 @@ controller's reset test and its flow rows are not built yet and stand in
 The CPU time of each bench at the typical corner, on one core, is given in the
 table below (`signoff sim`, user time on this machine). No single ngspice run
 took more than 330 s in these runs. A whole run of `.ci/run` in a fresh clone
-with an empty HOME took 18 minutes on 8 cores (6450 s of CPU) and ended in
+with an empty HOME took 21 minutes on 8 cores (7520 s of CPU) and ended in
 SIGNOFF OPEN, every failing item standing in `signoff/pending`.
 
 | Bench | CPU time |
