@@ -2,14 +2,17 @@
 # Makefile : build, unit tests, sign-off and demo of tapir-column
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all unit rsil signoff test demo clean
+.PHONY: all unit rsil rules signoff test demo clean
 
-all: cosim
+all: cosim layout
 
 include rtl/rtl.mk
+include layout/layout.mk
+include bench/bench.mk
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -22,6 +25,10 @@ unit:
 rsil:
 	$(PYTHON) -m model.rsil_area spice/*.spice
 
+# the project's own measurement of LU.b and the wide-metal spacing rules
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/tapir_cdac.gds
+
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -29,7 +36,7 @@ signoff: all
 	done
 	@cat signoff/pending
 
-test: all unit rsil signoff
+test: all unit rsil rules signoff
 
 # ------------------------------------------------------------------------------
 # Demo

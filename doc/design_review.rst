@@ -94,3 +94,54 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - The startup bench also prints bias_level, the current after the
        10 ns ramp over the working current of the same cell at that corner.
      - Row bias_startup_level, 0.8 to 1.2 at every corner.
+   * - L1
+     - E is not linear in the trim code, and a deselected trim plate still
+       adds its capacitance in series with its plate parasitic, so the range
+       about code 16 is -5.2 to +3.6 LSB. A raw error of 3 LSB leaves 1 to 7 %
+       of parts outside 0.5 LSB after calibration.
+     - high
+     - The bridge is resized whenever the extracted \|E(16)\| exceeds 1 LSB,
+       from the measured E. The range is stated from the extracted E(code)
+       table.
+     - Bench cdac_trim of ``signoff/cdac.toml`` prints E at all 32 codes at
+       every corner (rows cdac_untrimmed and cdac_trimmed). Row
+       calibrate_bridge_step, with the case
+       ``tests/cases/bridge_plus_4p7f.spice`` that draws both bridges 4.7 fF
+       large. The failure fraction at raw errors of 1, 2 and 3 LSB waits for
+       the model (pending key model).
+   * - L2
+     - Capacitance from x to y adds to the bridge at -0.63 LSB per fF, 31
+       times the effect of C_Y. A 100 um run of x beside y on TopMetal1 is
+       about 8 fF and leaves every part at -1 LSB even at code 31.
+     - medium-high
+     - C_xy, every x to y capacitance but the bridge device, stays below
+       1 fF. x and y are routed apart with their ports on the edge that faces
+       tapir_sample, and extraction keeps coupling capacitance.
+     - Row cdac_xy_coupling of ``signoff/cdac.toml`` (cdac_trim prints
+       c_xy_ff from the extracted netlist).
+   * - L3
+     - With a linear trim and only weighted bottom-plate steps, the model
+       cannot follow the trim code and misses the transistors by 0.38 and
+       0.86 LSB at codes 0 and 31.
+     - high
+     - The model holds node y, and each LSB weight is C_i Cb / (Cb + C_Y(code))
+       with Cb, C_Y(16) and C_trim(code) from the cell bench.
+     - cdac_trim prints the LSB array weight at all 32 codes. The model's
+       unit test on the schematic table and agreement at codes 0, 8, 16, 24
+       and 31 wait for the model (pending keys model and agreement).
+   * - L4
+     - The cell alone lacks the 4.7 fF that the top-plate reset switches add
+       to y (+0.095 LSB at every code), and the model's offset sigma has no
+       run at the corner behind it.
+     - medium
+     - cdac_trim loads x and y with the top-plate reset switches of
+       tapir_sample. The model bench measures the loads by .ac and the offset
+       sigma from seeded runs at the corner.
+     - Bench cdac_trim. The model bench waits for the model (pending key
+       model).
+   * - L5
+     - The sampled noise is frozen on x, behind which the LSB array sits
+       through the bridge, so kT/C uses C_x, not the total.
+     - low
+     - kT/C_x, with C_x from the extracted cell and its loads.
+     - The model's unit test waits for the model (pending key model).

@@ -55,10 +55,11 @@ xcm5_0  x b5   cap_cmim w=5u l=5u
 * Bridge
 * ------------------------------------------------------------------------------
 
-* Bottom plate on x, so its plate parasitic loads x and not y. Sized as
-* (32 Cu + C_pL + C_trim at code 16) / 31 = 49.6 fF, with C_pL estimated at
-* 75 fF (wire, junctions and the deselected trim plates in series).
-xcbridge  y x    cap_cmim w=5.7u l=5.7u
+* Bottom plate on x, so its plate parasitic loads x and not y. First sized as
+* (32 Cu + C_pL + C_trim at code 16) / 31 = 49.6 fF with C_pL estimated at
+* 75 fF, then set from the extracted cell so that E(16) sits half a trim step
+* below zero, where the truncating search leaves the least error.
+xcbridge  y x    cap_cmim w=5.75u l=5.75u
 
 * ------------------------------------------------------------------------------
 * LSB array, 16 8 4 2 1 Cu and the extra unit on y
@@ -160,32 +161,6 @@ xtsw3 t3 trim3 top_rst vcm vdd vss tapir_trim_switch wsw=2u
 xtsw2 t2 trim2 top_rst vcm vdd vss tapir_trim_switch wsw=1u
 xtsw1 t1 trim1 top_rst vcm vdd vss tapir_trim_switch wsw=0.5u
 xtsw0 t0 trim0 top_rst vcm vdd vss tapir_trim_switch wsw=0.3u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* x runs over the MSB array to the comparator and the reset switch
-xcwx   x  vss cparasitic c=40f
-* y runs over the LSB and trim arrays
-xcwy   y  vss cparasitic c=45f
-* bottom-plate lines, about 1.2 fF per unit crossed plus the driver stub
-xcwb9  b9 vss cparasitic c=22f
-xcwb8  b8 vss cparasitic c=12f
-xcwb7  b7 vss cparasitic c=7f
-xcwb6  b6 vss cparasitic c=5f
-xcwb5  b5 vss cparasitic c=4f
-xcwb4  b4 vss cparasitic c=22f
-xcwb3  b3 vss cparasitic c=12f
-xcwb2  b2 vss cparasitic c=7f
-xcwb1  b1 vss cparasitic c=5f
-xcwb0  b0 vss cparasitic c=4f
-xcwbe  be vss cparasitic c=4f
-xcwt4  t4 vss cparasitic c=12f
-xcwt3  t3 vss cparasitic c=7f
-xcwt2  t2 vss cparasitic c=4f
-xcwt1  t1 vss cparasitic c=3f
-xcwt0  t0 vss cparasitic c=3f
 
 .ends tapir_cdac
 

@@ -1,0 +1,13 @@
+# ==============================================================================
+# bench.mk : recorded sweeps outside CI
+# ==============================================================================
+
+.PHONY: crossings boundary-ramp
+
+# each block's shortest bench and calibrate at the four corner crossings
+crossings: cosim
+	$(PYTHON) bench/crossings.py
+
+# fine ramp across codes 31 to 33 beside the test-port reading, at tt
+boundary-ramp: cosim
+	signoff sim bench/crossings.toml boundary_ramp --corner tt --samples 0 --out build/boundary_ramp

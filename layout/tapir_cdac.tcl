@@ -1,0 +1,570 @@
+# ==============================================================================
+# tapir_cdac.tcl : drawn positive-side split CDAC
+# ==============================================================================
+
+# Bridge side in um, equal to xcbridge w and l in spice/tapir_cdac.spice
+set bridge_side 5.75
+
+set unit_side   5.0
+set unit_pitch  7.0
+set trim_side   3.1
+set trim_pitch  5.1
+set centre_x    24.6
+
+# MSB and trim maps, top row first, "-" is a dummy
+set msb_map {
+    {- 9 9 9 -}
+    {8 9 7 9 8}
+    {9 8 9 8 9}
+    {7 6 5 6 7}
+    {9 8 9 8 9}
+    {8 9 7 9 8}
+    {- 9 9 9 -}
+}
+set lsb_map {
+    {3 4 3 4}
+    {4 2 4 3}
+    {3 4 2 4}
+    {4 e 1 4}
+    {4 1 0 4}
+    {4 2 4 3}
+    {3 4 2 4}
+    {4 3 4 3}
+}
+set trim_map [string map {9 4 8 3 7 2 6 1 5 0} $msb_map]
+
+# Bit-line track offsets under a unit, one per bit. A trim column holds
+# three bits at most, so the trim tracks sit 1.6 um apart, which keeps the
+# coupling between floating trim plates small.
+set msb_tracks  {9 -2.4 8 -1.2 7 0.0 6 1.2 5 2.4}
+set lsb_tracks  {4 -2.5 3 -1.5 2 -0.5 1 0.5 0 1.5 e 2.5}
+set trim_tracks {4 0.0 3 -1.6 2 1.6 1 1.6 0 -1.6}
+
+# Trim bit and its switch width (as in tapir_trim_switch), west to east.
+# Bit 0 sits in the middle, below its unit, to keep its line short.
+set switch_widths {4 4  1 0.5  0 0.3  2 1  3 2}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+}
+
+proc tag {name layer x y {port 0}} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    if {$port > 0} {
+        select area label
+        port make $port
+        select clear
+    }
+}
+
+# pin centres of a generated cell, read back from its saved view
+proc pins {cell} {
+    load $cell
+    save $cell
+    set result [dict create]
+    set handle [open $cell.mag]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)$} $line -> x y name]} {
+            dict set result $name [list [expr {$x / 200.0}] [expr {$y / 200.0}]]
+        }
+    }
+    close $handle
+    return $result
+}
+
+proc via4 {x y} { square via4 $x $y 0.1 }
+proc via3 {x y} { square via3 $x $y 0.1 }
+proc via2 {x y} { square via2 $x $y 0.1 }
+proc via1 {x y} { square via1 $x $y 0.1 }
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+# horizontal wire from via to via, with end caps
+proc span {layer y xa xb {width 0.2}} {
+    hwire $layer $y [expr {min($xa, $xb) - 0.15}] [expr {max($xa, $xb) + 0.15}] $width
+}
+
+# TopVia2 with its TopMetal2 landing
+proc via6 {x y} {
+    square metal7 $x $y 1.05
+    square via6 $x $y 0.95
+}
+
+# ------------------------------------------------------------------------------
+# Unit array
+# ------------------------------------------------------------------------------
+
+# Draws one array closed by a ring of dummies and returns its geometry. Every
+# unit gets the same bottom-plate tab and Via4 at its bit's track offset, in
+# the gap on the exit side. Magic's deck keeps Via4 0.81 um from every MIM
+# (MIM.i), so the pitch leaves a gap of 0.8 um between bottom plates.
+# Tracks on Metal3 (layer metal3) pass under the plates of other bits at
+# half the coupling of Metal4, and rise to Metal4 past the array edge.
+proc draw_array {map cell side pitch x0 y0 exit tracks {layer metal4}} {
+    set rows [llength $map]
+    set cols [llength [lindex $map 0]]
+    set plate [expr {$side / 2.0 + 0.6}]
+    set contact [expr {$side / 2.0 - 0.2}]
+    set sign [expr {$exit eq "north" ? 1 : -1}]
+    set far [expr {$sign > 0 ? $y0 + ($rows + 1) * $pitch + $plate : $y0 - $plate}]
+    set dummies {}
+    set actives [dict create]
+
+    for {set i 0} {$i <= $cols + 1} {incr i} {
+        for {set j 0} {$j <= $rows + 1} {incr j} {
+            set x [expr {$x0 + $i * $pitch}]
+            set y [expr {$y0 + $j * $pitch}]
+            place $cell $x $y
+            set bit "-"
+            if {$i >= 1 && $i <= $cols && $j >= 1 && $j <= $rows} {
+                set bit [lindex $map [expr {$rows - $j}] [expr {$i - 1}]]
+            }
+            if {$bit eq "-"} {
+                lappend dummies [list $i $j]
+            } else {
+                dict set actives [list $i $j] $bit
+            }
+        }
+    }
+
+    # bottom-plate tabs, Via4 and tracks
+    set track_ends [dict create]
+    dict for {slot bit} $actives {
+        lassign $slot i j
+        set x [expr {$x0 + $i * $pitch + [dict get $tracks $bit]}]
+        set y [expr {$y0 + $j * $pitch}]
+        set edge [expr {$y + $sign * $plate}]
+        set via_y [expr {$edge + $sign * 0.4}]
+        vwire metal5 $x $edge [expr {$edge + $sign * 0.55}]
+        via4 $x $via_y
+        if {$layer eq "metal4"} {
+            vwire metal4 $x [expr {$via_y - $sign * 0.15}] $far
+        } else {
+            square metal4 $x $via_y 0.2
+            via3 $x $via_y
+            vwire metal3 $x [expr {$via_y - $sign * 0.15}] [expr {$far + $sign * 0.3}]
+        }
+        dict lappend track_ends $bit $x
+    }
+
+    # dummy ring: bottom plates joined on Metal5, top plates on TopMetal1
+    foreach slot $dummies {
+        lassign $slot i j
+        set x [expr {$x0 + $i * $pitch}]
+        set y [expr {$y0 + $j * $pitch}]
+        foreach {di dj} {1 0 0 1} {
+            if {[lsearch -exact $dummies [list [expr {$i + $di}] [expr {$j + $dj}]]] < 0} continue
+            if {$di} {
+                rect metal5 [expr {$x + $plate}] [expr {$y - 1.0}] [expr {$x + $pitch - $plate}] [expr {$y + 1.0}]
+                rect metal6 [expr {$x + $contact}] [expr {$y - $contact}] [expr {$x + $pitch - $contact}] [expr {$y + $contact}]
+            } else {
+                rect metal5 [expr {$x - 1.0}] [expr {$y + $plate}] [expr {$x + 1.0}] [expr {$y + $pitch - $plate}]
+                rect metal6 [expr {$x - $contact}] [expr {$y + $contact}] [expr {$x + $contact}] [expr {$y + $pitch - $contact}]
+            }
+        }
+    }
+
+    # Top plates: TopVia2 on every unit and one TopMetal2 strip per column,
+    # joined over the dummy row away from the bit lines. Only the strip of its
+    # own column runs over the gaps beside a unit, so a unit at the edge of
+    # the array sees the same wiring as one inside.
+    set strip [expr {$pitch > 6.0 ? 4.6 : 3.0}]
+    dict for {slot bit} $actives {
+        lassign $slot i j
+        via6 [expr {$x0 + $i * $pitch}] [expr {$y0 + $j * $pitch}]
+    }
+    for {set i 1} {$i <= $cols} {incr i} {
+        vwire metal7 [expr {$x0 + $i * $pitch}] $y0 [expr {$y0 + ($rows + 1) * $pitch}] $strip
+    }
+    set join [expr {$sign > 0 ? $y0 : $y0 + ($rows + 1) * $pitch}]
+    hwire metal7 $join 0 [expr {$x0 + $cols * $pitch + $strip / 2.0}] 3.0
+
+    return [dict create tracks $track_ends plate $plate contact $contact \
+        x0 $x0 y0 $y0 cols $cols rows $rows pitch $pitch edge $far join $join lift [expr {$layer ne "metal4"}]]
+}
+
+# Ties the NE corner dummy of an array to the vss spine: TopVia1 from the
+# dummy TopMetal1, Via4 to Via2 down to the spine on Metal2.
+proc tie_ring {geometry spine_x} {
+    set pitch [dict get $geometry pitch]
+    set x [expr {[dict get $geometry x0] + ([dict get $geometry cols] + 1) * $pitch}]
+    set y [expr {[dict get $geometry y0] + ([dict get $geometry rows] + 1) * $pitch}]
+    set plate [dict get $geometry plate]
+    set contact [dict get $geometry contact]
+    rect metal5 [expr {$x + $plate}] [expr {$y - 1.0}] [expr {$spine_x + 0.3}] [expr {$y + 1.0}]
+    set tv1 [expr {$x + $contact + 1.55}]
+    square via5 $tv1 $y 0.31
+    rect metal6 [expr {$x + $contact}] [expr {$y - 1.0}] [expr {$tv1 + 0.65}] [expr {$y + 1.0}]
+    via4 $spine_x $y
+    square metal4 $spine_x $y 0.2
+    via3 $spine_x [expr {$y - 0.5}]
+    vwire metal4 $spine_x $y [expr {$y - 0.65}]
+    square metal3 $spine_x [expr {$y - 0.5}] 0.2
+    via2 $spine_x [expr {$y - 0.5}]
+}
+
+# Bit-line buses on Metal3 in the channel beside an array; tracks end on
+# their bus with Via3.
+proc buses {geometry order y_first step} {
+    set tracks [dict get $geometry tracks]
+    set edge [dict get $geometry edge]
+    set index 0
+    set spans [dict create]
+    foreach bit $order {
+        set y [expr {$y_first + $index * $step}]
+        set xs [lsort -real -unique [dict get $tracks $bit]]
+        foreach x $xs {
+            vwire metal4 $x $edge [expr {$y > $edge ? $y + 0.15 : $y - 0.15}]
+            via3 $x $y
+            if {[dict get $geometry lift]} {
+                via3 $x [expr {$y > $edge ? $edge + 0.15 : $edge - 0.15}]
+            }
+        }
+        dict set spans $bit [list $y [lindex $xs 0] [lindex $xs end]]
+        incr index
+    }
+    return $spans
+}
+
+# ------------------------------------------------------------------------------
+# Trim switch
+# ------------------------------------------------------------------------------
+
+# One trim bit: NOR(sel, rst) into onb, inverter into on, transmission gate
+# from the plate t to vcm. PMOS gates face down and NMOS gates face up, so
+# the gate channel lies between the two rows.
+proc draw_switch {x0 width bit levels} {
+    global gate_n gate_p cells
+    set column 1.6
+    set nmos_small [dict get $cells n0.3]
+    set pmos_small [dict get $cells p0.6]
+    set nmos_tg [dict get $cells n$width]
+    set pmos_tg [dict get $cells p$width]
+
+    # column, kind, cell, width
+    set devices [list \
+        0 p $pmos_small 0.6  0 n $nmos_small 0.3 \
+        1 p $pmos_small 0.6  1 n $nmos_small 0.3 \
+        2 p $pmos_small 0.6  2 n $nmos_small 0.3 \
+        3 p $pmos_tg $width  4 n $nmos_tg $width]
+    set sd [dict create]
+    foreach {c kind cell w} $devices {
+        set pin [dict get $cells pins $cell]
+        lassign [dict get $pin G] gx gy
+        lassign [dict get $pin D] dx dy
+        set x [expr {$x0 + $c * $column}]
+        set y [expr {$kind eq "p" ? $gate_p - $gy : $gate_n - $gy}]
+        place $cell $x $y
+        set sign [expr {$kind eq "p" ? 1 : -1}]
+        dict set sd $c$kind [list [expr {$x - 0.255}] [expr {$x + 0.255}] [expr {$y + $dy}] \
+            [expr {$y + $dy + $sign * ($w / 2.0 + 0.35)}]]
+    }
+
+    # gate stubs
+    foreach c {0 1 2} {
+        vwire metal2 [expr {$x0 + $c * $column}] $gate_n $gate_p 0.2
+    }
+    set xg3 [expr {$x0 + 3 * $column}]
+    set xg4 [expr {$x0 + 4 * $column}]
+    vwire metal2 $xg3 $gate_p [expr {[dict get $levels g_onb] - 0.15}] 0.2
+    vwire metal2 $xg4 $gate_n [expr {[dict get $levels g_on] + 0.15}] 0.2
+
+    # source and drain stubs: {column kind side net}
+    set ends {
+        0 p l vdd  0 p r no   1 p l no   1 p r onb
+        2 p l vdd  2 p r on   3 p r vcm
+        0 n l vss  0 n r onb  1 n l onb  1 n r vss
+        2 n l vss  2 n r on   4 n r vcm
+    }
+    foreach {c kind side net} $ends {
+        lassign [dict get $sd $c$kind] xl xr yd yv
+        set x [expr {$side eq "l" ? $xl : $xr}]
+        set level [dict get $levels $kind$net]
+        set sign [expr {$kind eq "p" ? 1 : -1}]
+        if {$net eq "vdd" || $net eq "vss"} {
+            vwire metal1 $x $yd $level 0.21
+        } else {
+            vwire metal1 $x $yd [expr {$yv + $sign * 0.15}] 0.21
+            via1 $x $yv
+            vwire metal2 $x [expr {$yv - $sign * 0.15}] [expr {$level + $sign * 0.15}] 0.2
+            via2 $x $level
+        }
+    }
+
+    # gate channel vias
+    via2 [expr {$x0 + 1 * $column}] [dict get $levels g_rst]
+    via2 [expr {$x0 + 2 * $column}] [dict get $levels g_onb]
+    via2 $xg3 [dict get $levels g_onb]
+    via2 $xg4 [dict get $levels g_on]
+
+    # The plate t leaves each drain by a via stack to its own riser, set
+    # apart from vcm and the gate nets, because every fF on t that is not
+    # the trim capacitor itself changes the weight of a deselected bit.
+    set riser [expr {$x0 + 5.6}]
+    set ys {}
+    foreach {c kind} {3 p 4 n} {
+        lassign [dict get $sd $c$kind] xl xr yd yv
+        set sign [expr {$kind eq "p" ? 1 : -1}]
+        vwire metal1 $xl $yd [expr {$yv + $sign * 0.15}] 0.21
+        via1 $xl $yv
+        vwire metal2 $xl [expr {$yv - $sign * 0.15}] [expr {$yv + $sign * 0.35}]
+        via2 $xl $yv
+        span metal3 $yv $xl $riser
+        via3 $riser $yv
+        lappend ys $yv
+    }
+    vwire metal4 $riser [expr {[lindex $ys 1] - 0.15}] [dict get $levels pvcm]
+
+    # local Metal3 tracks and Metal4 risers: net, riser x, levels
+    set risers [list \
+        onb [expr {$x0 + 0.8}] {ponb g_onb nonb} \
+        on  [expr {$x0 + 2.4}] {pon g_on non}]
+    foreach {net xr names} $risers {
+        set ys {}
+        foreach name $names {
+            set y [dict get $levels $name]
+            lappend ys $y
+            via3 $xr $y
+        }
+        vwire metal4 $xr [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+    set segments [list \
+        pno   [list [expr {$x0 + 0.255}] [expr {$x0 + $column - 0.255}]] \
+        ponb  [list [expr {$x0 + 0.8}] [expr {$x0 + $column + 0.255}]] \
+        pon   [list [expr {$x0 + 2.4}] [expr {$x0 + 2 * $column + 0.255}]] \
+        nonb  [list [expr {$x0 + 0.255}] [expr {$x0 + $column - 0.255}]] \
+        non   [list [expr {$x0 + 2.4}] [expr {$x0 + 2 * $column + 0.255}]] \
+        g_onb [list [expr {$x0 + 0.8}] $xg3] \
+        g_on  [list [expr {$x0 + 2.4}] $xg4]]
+    foreach {name span} $segments {
+        span metal3 [dict get $levels $name] {*}$span
+    }
+
+    tag trim$bit metal2 $x0 [expr {($gate_n + $gate_p) / 2.0}] [expr {14 + (4 - $bit)}]
+    return $riser
+}
+
+# ------------------------------------------------------------------------------
+# Cells from the kit's generators
+# ------------------------------------------------------------------------------
+
+set cells [dict create]
+dict set cells unit [magic::gencell_makecell sg13g2::cap_cmim w $unit_side l $unit_side]
+dict set cells trim [magic::gencell_makecell sg13g2::cap_cmim w $trim_side l $trim_side]
+dict set cells bridge [magic::gencell_makecell sg13g2::cap_cmim w $bridge_side l $bridge_side]
+foreach w {0.3 0.5 1 2 4} {
+    dict set cells n$w [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l 0.13 \
+        topc 1 botc 0 viasrc 0 viadrn 0]
+}
+foreach w {0.3 0.5 0.6 1 2 4} {
+    dict set cells p$w [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l 0.13 \
+        topc 0 botc 1 viasrc 0 viadrn 0]
+}
+dict set cells pins [dict create]
+dict for {key cell} $cells {
+    if {$key eq "pins" || ![string match {[np]*} $key]} continue
+    dict set cells pins $cell [pins $cell]
+}
+
+load tapir_cdac
+box values 0 0 0 0
+
+# ------------------------------------------------------------------------------
+# Floorplan, bottom to top
+# ------------------------------------------------------------------------------
+
+set spine_x  50.1
+
+# switch row
+set rail_vss   0.4
+set levels [dict create \
+    nvcm 1.2  non 2.2  nonb 2.7 \
+    g_on 8.05  g_onb 8.55  g_rst 9.05 \
+    pno 14.4  ponb 14.9  pon 15.4  pvcm 16.4]
+set gate_n 7.45
+set gate_p 9.65
+set rail_vdd 17.4
+dict set levels nvss $rail_vss
+dict set levels pvdd $rail_vdd
+
+# trim array and its buses
+set trim_bus_y  19.8
+set trim_bus_pitch 1.0
+set trim_y0     [expr {$trim_bus_y + 4 * $trim_bus_pitch + 3.05}]
+set trim_x0     [expr {$centre_x - 3 * $trim_pitch}]
+
+# LSB array and its buses
+set lsb_bus_y   [expr {$trim_y0 + 8 * $trim_pitch + 2.15 + 0.9}]
+set lsb_y0      [expr {$lsb_bus_y + 5 * 0.6 + 0.9 + 3.1}]
+set lsb_x0      [expr {$centre_x - 2.5 * $unit_pitch}]
+
+# bridge and MSB array
+set bridge_plate [expr {$bridge_side / 2.0 + 0.6}]
+set bridge_y    [expr {$lsb_y0 + 9 * $unit_pitch + 3.1 + 1.0 + $bridge_plate}]
+set msb_y0      [expr {$bridge_y + $bridge_side / 2.0 + 8.35}]
+set msb_x0      [expr {$centre_x - 3 * $unit_pitch}]
+set msb_bus_y   [expr {$msb_y0 + 8 * $unit_pitch + 3.1 + 0.9}]
+
+# ------------------------------------------------------------------------------
+# Arrays
+# ------------------------------------------------------------------------------
+
+set msb [draw_array $msb_map [dict get $cells unit] $unit_side $unit_pitch \
+    $msb_x0 $msb_y0 north $msb_tracks]
+set lsb [draw_array $lsb_map [dict get $cells unit] $unit_side $unit_pitch \
+    $lsb_x0 $lsb_y0 south $lsb_tracks]
+set trim [draw_array $trim_map [dict get $cells trim] $trim_side $trim_pitch \
+    $trim_x0 $trim_y0 south $trim_tracks metal3]
+
+foreach geometry [list $msb $lsb $trim] {
+    tie_ring $geometry $spine_x
+}
+
+# ------------------------------------------------------------------------------
+# Bit-line buses
+# ------------------------------------------------------------------------------
+
+set bus_east [expr {$spine_x - 0.9}]
+set port 3
+set msb_spans [buses $msb {9 8 7 6 5} $msb_bus_y 0.6]
+foreach bit {9 8 7 6 5} {
+    lassign [dict get $msb_spans $bit] y xa xb
+    hwire metal3 $y [expr {$xa - 0.15}] $bus_east
+    tag b$bit metal3 [expr {$bus_east - 0.2}] $y $port
+    incr port
+}
+set lsb_spans [buses $lsb {4 3 2 1 0 e} [expr {$lsb_bus_y + 5 * 0.6}] -0.6]
+foreach bit {4 3 2 1 0 e} {
+    lassign [dict get $lsb_spans $bit] y xa xb
+    hwire metal3 $y [expr {$xa - 0.15}] $bus_east
+    tag b$bit metal3 [expr {$bus_east - 0.2}] $y $port
+    incr port
+}
+
+# ------------------------------------------------------------------------------
+# Trim switches
+# ------------------------------------------------------------------------------
+
+# Free columns for the plate risers, clear of the trim tracks.
+set free_x {}
+for {set i 0} {$i <= 5} {incr i} {
+    lappend free_x [expr {$trim_x0 + $i * $trim_pitch + $trim_pitch / 2.0}]
+}
+set trim_spans [buses $trim {4 3 2 1 0} [expr {$trim_bus_y + 4 * $trim_bus_pitch}] -$trim_bus_pitch]
+set switch_x0 3.0
+set index 0
+foreach {bit width} $switch_widths {
+    set x0 [expr {$switch_x0 + $index * 9.0}]
+    set riser [draw_switch $x0 $width $bit $levels]
+
+    # nearest free column to the right or left
+    set best {}
+    foreach x $free_x {
+        if {$best eq {} || abs($x - $riser) < abs($best - $riser)} { set best $x }
+    }
+    set free_x [lsearch -all -inline -not -exact $free_x $best]
+    set jog_y [expr {18.6 + ($index % 2) * 0.6}]
+    vwire metal4 $riser [dict get $levels pvcm] [expr {$jog_y + 0.15}]
+    via3 $riser $jog_y
+    via3 $best $jog_y
+    span metal3 $jog_y $riser $best 0.3
+    lassign [dict get $trim_spans $bit] bus_y xa xb
+    vwire metal4 $best [expr {$jog_y - 0.15}] [expr {$bus_y + 0.15}]
+    via3 $best $bus_y
+    span metal3 $bus_y [expr {min($xa, $best)}] [expr {max($xb, $best)}] 0.3
+    tag t$bit metal4 $best [expr {$jog_y + 0.5}]
+    incr index
+}
+
+# rails and shared tracks
+set row_west [expr {$switch_x0 - 0.8}]
+set row_east [expr {$switch_x0 + 4 * 9.0 + 7.2}]
+hwire metal1 $rail_vss $row_west [expr {$spine_x + 0.25}] 0.8
+rect psd $row_west [expr {$rail_vss - 0.3}] $row_east [expr {$rail_vss + 0.3}]
+rect psc [expr {$row_west + 0.1}] [expr {$rail_vss - 0.2}] [expr {$row_east - 0.1}] [expr {$rail_vss + 0.2}]
+hwire metal1 $rail_vdd $row_west $row_east 0.8
+rect nwell [expr {$row_west - 0.4}] [expr {$gate_p - 0.25}] [expr {$row_east + 0.4}] [expr {$rail_vdd + 0.75}]
+rect nsd $row_west [expr {$rail_vdd - 0.3}] $row_east [expr {$rail_vdd + 0.3}]
+rect nsc [expr {$row_west + 0.1}] [expr {$rail_vdd - 0.2}] [expr {$row_east - 0.1}] [expr {$rail_vdd + 0.2}]
+foreach name {nvcm pvcm g_rst} {
+    hwire metal3 [dict get $levels $name] $row_west $row_east 0.2
+}
+# vcm rails joined once, at the west end, clear of every plate riser
+set vcm_x [expr {$row_west + 0.4}]
+foreach name {nvcm pvcm} {
+    via3 $vcm_x [dict get $levels $name]
+}
+vwire metal4 $vcm_x [expr {[dict get $levels nvcm] - 0.15}] [expr {[dict get $levels pvcm] + 0.15}]
+tag top_rst metal3 $row_west [dict get $levels g_rst] 19
+tag vcm metal3 $row_west [dict get $levels nvcm] 20
+tag vdd metal1 $row_west $rail_vdd 21
+tag vss metal1 $row_west $rail_vss 22
+
+# vss spine on Metal2 from the substrate rail to the top dummy ring
+vwire metal2 $spine_x [expr {$rail_vss - 0.15}] [expr {$msb_y0 + 8 * $unit_pitch - 0.3}] 0.5
+via1 $spine_x $rail_vss
+
+# ------------------------------------------------------------------------------
+# Bridge and top-plate links
+# ------------------------------------------------------------------------------
+
+place [dict get $cells bridge] $centre_x $bridge_y
+
+# x: Metal5 tab north of the bridge, TopVia1 and TopVia2 up, TopMetal2 to
+# the MSB strips
+set tab_x [expr {$centre_x + 1.2}]
+set tab_y [expr {$bridge_y + $bridge_plate + 2.1}]
+set tv1_x [expr {$centre_x + $bridge_plate - 0.55}]
+rect metal5 [expr {$centre_x + 0.2}] [expr {$bridge_y + $bridge_plate}] [expr {$centre_x + $bridge_plate}] [expr {$tab_y + 0.45}]
+square via5 $tv1_x [expr {$tab_y - 0.35}] 0.31
+rect metal6 [expr {$centre_x + 0.2}] [expr {$tab_y - 1.05}] [expr {$tv1_x + 0.7}] [expr {$tab_y + 1.05}]
+via6 $tab_x $tab_y
+vwire metal7 $tab_x $tab_y [dict get $msb join] 2.1
+
+# y: TopMetal2 from the bridge plate to the LSB strips
+set tap_x [expr {$centre_x - 1.45}]
+set tap_y [expr {$bridge_y - 1.45}]
+via6 $tap_x $tap_y
+vwire metal7 $tap_x $tap_y [dict get $lsb join] 2.1
+
+# ports on the west edge, and y down to the trim strips
+tag x metal7 1.0 [dict get $msb join] 1
+tag y metal7 1.0 [dict get $lsb join] 2
+vwire metal7 1.5 [dict get $trim join] [dict get $lsb join] 3.0
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "tapir_cdac bbox [box values]"
+writeall force
+gds write tapir_cdac.gds
+quit -noprompt

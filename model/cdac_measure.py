@@ -1,0 +1,231 @@
+# ==============================================================================
+# cdac_measure.py : bit weights, boundary error and x-to-y coupling
+# ==============================================================================
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model.measure import MeasureError
+
+LSB_UNITS = 32
+TRIM_CODES = 32
+RESET_CODE = 16
+BITS = ["b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "be"]
+MSB_UNIT = "b5"
+
+# Drawn MIM devices between x and y are the bridge. Every other capacitor
+# between them counts as coupling.
+BRIDGE_DEVICES = {"cap_cmim", "cap_rfcmim"}
+WIRE_DEVICES = {"cparasitic"}
+
+
+# ------------------------------------------------------------------------------
+# Readings
+# ------------------------------------------------------------------------------
+
+def read_at(time, level, instants):
+    """Levels of a settled waveform at given instants, by linear interpolation."""
+    time, level = np.asarray(time, float), np.asarray(level, float)
+    instants = np.asarray(instants, float)
+    if len(time) < 2 or len(time) != len(level):
+        raise MeasureError("waveform is empty or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(level))):
+        raise MeasureError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("waveform time runs backwards")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError(f"reading at {instants.max():.4g} s lies outside the run ({time[-1]:.4g} s)")
+    return np.interp(instants, time, level)
+
+
+def step_size(before, stepped, after):
+    """Rise of a step taken up and back, from the mean of both edges.
+
+    Equal intervals between the three readings cancel a linear drift of the
+    floating top plate, such as junction leakage.
+    """
+    return ((stepped - before) + (stepped - after)) / 2
+
+
+# ------------------------------------------------------------------------------
+# Weights and boundary error
+# ------------------------------------------------------------------------------
+
+def bit_weights(steps):
+    """Step of every bit at x in units of the MSB unit's step."""
+    missing = [bit for bit in BITS if bit not in steps]
+    if missing:
+        raise MeasureError(f"no step for {', '.join(missing)}")
+    unit = steps[MSB_UNIT]
+    if not math.isfinite(unit) or unit <= 0:
+        raise MeasureError(f"the MSB unit step is {unit}, a rising line must raise x")
+    weights = {bit: steps[bit] / unit for bit in BITS}
+    bad = [bit for bit, weight in weights.items() if not math.isfinite(weight) or weight <= 0]
+    if bad:
+        raise MeasureError(f"weight of {', '.join(bad)} is not positive")
+    return weights
+
+
+def boundary_error_lsb(state_a, msb, state_b):
+    """Boundary step error in LSB, read as the test port reads it.
+
+    state_a: x with the MSB unit high and the LSB array low, msb: after the MSB
+    unit falls, state_b: after the LSB array and e rise.
+    """
+    msb_step = state_a - msb
+    if not math.isfinite(msb_step) or msb_step <= 0:
+        raise MeasureError(f"x did not fall when the MSB unit fell ({msb_step:.4g} V)")
+    return LSB_UNITS * ((state_a - msb) - (state_b - msb)) / msb_step
+
+
+def lsb_array_weight(state_a, msb, state_b):
+    """Step of the LSB array plus e in units of the MSB unit's step."""
+    return 1 - boundary_error_lsb(state_a, msb, state_b) / LSB_UNITS
+
+
+def best_code(errors):
+    """Trim code of smallest |E|; the lower code wins a tie."""
+    if len(errors) != TRIM_CODES:
+        raise MeasureError(f"{len(errors)} trim codes, {TRIM_CODES} needed")
+    values = np.asarray(errors, float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("an error of the trim table is not a number")
+    return int(np.argmin(np.abs(values)))
+
+
+# ------------------------------------------------------------------------------
+# Netlist coupling
+# ------------------------------------------------------------------------------
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$", re.I)
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix and an optional farad unit."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise MeasureError(f"not a number: {text!r}")
+    number, suffix, unit = found.groups()
+    if unit.lower() not in ("", "f", "farad"):
+        raise MeasureError(f"not a capacitance: {text!r}")
+    return float(number) * SCALE.get((suffix or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    """Netlist lines with comments dropped and continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0]
+        line = re.split(r"\s\$\s|//", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_body(lines, cell):
+    """The lines between .subckt CELL and its .ends."""
+    start = None
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if start is None and words[:2] == [".subckt", cell]:
+            start = index
+        elif start is not None and words[0] == ".ends":
+            return lines[start], lines[start + 1:index]
+    raise MeasureError(f"no complete .subckt {cell} in the netlist")
+
+
+def on_net(node, net):
+    """A node is a net, or one of its pieces (NET__n) in a resistive extraction."""
+    node = node.lower()
+    return node == net or node.startswith(net + "__")
+
+
+def between(nodes, first, second):
+    return (on_net(nodes[0], first) and on_net(nodes[1], second)) or \
+           (on_net(nodes[0], second) and on_net(nodes[1], first))
+
+
+def capacitor_value(words):
+    """Value of a C element: its first bare number or c=, times m=."""
+    value, multiplier = None, 1.0
+    for word in words[3:]:
+        key, _, setting = word.partition("=")
+        if setting:
+            if key.lower() in ("c", "value"):
+                value = spice_value(setting)
+            elif key.lower() == "m":
+                multiplier = spice_value(setting)
+        elif value is None and NUMBER.match(word):
+            value = spice_value(word)
+    if value is None:
+        raise MeasureError(f"capacitor line with no value: {' '.join(words)!r}")
+    return value * multiplier
+
+
+def instance_parts(words):
+    """Nodes, subcircuit and parameters of an X line."""
+    plain = [word for word in words[1:] if "=" not in word]
+    settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if len(plain) < 2:
+        raise MeasureError(f"instance line without a subcircuit: {' '.join(words)!r}")
+    return plain[:-1], plain[-1].lower(), settings
+
+
+def coupling_farads(netlist, cell="tapir_cdac", first="x", second="y"):
+    """Capacitance from first to second in CELL, other than the bridge.
+
+    Returns the sum and the number of bridge devices left out. Every C line in
+    the cell must parse, and a device of another kind across the two nets
+    fails, because its capacitance cannot be judged here.
+    """
+    path = Path(netlist)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read netlist {path}: {error}") from None
+    header, body = subckt_body(logical_lines(text), cell)
+    ports = [word.lower() for word in header.split()[2:] if "=" not in word]
+    for net in (first, second):
+        if net not in ports:
+            raise MeasureError(f"{cell} has no port {net}")
+
+    total, bridges = 0.0, 0
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "c":
+            if len(words) < 4:
+                raise MeasureError(f"capacitor line too short: {line!r}")
+            value = capacitor_value(words)
+            if between(words[1:3], first, second):
+                total += value
+        elif kind == "x":
+            nodes, device, settings = instance_parts(words)
+            touches = [node for node in nodes if on_net(node, first) or on_net(node, second)]
+            spans = any(on_net(node, first) for node in nodes) and any(on_net(node, second) for node in nodes)
+            if not spans:
+                continue
+            if device in BRIDGE_DEVICES and between(nodes[:2], first, second):
+                bridges += 1
+            elif device in WIRE_DEVICES and len(nodes) == 2:
+                if "c" not in settings:
+                    raise MeasureError(f"wire load with no c=: {line!r}")
+                total += spice_value(settings["c"]) * spice_value(settings.get("m", "1"))
+            else:
+                raise MeasureError(f"{device} joins {' and '.join(touches)}: {line!r}")
+        elif kind == "." and words[0].lower() == ".subckt":
+            raise MeasureError(f"nested .subckt in {cell}")
+    if bridges == 0:
+        raise MeasureError(f"no bridge device between {first} and {second} in {cell}")
+    return total, bridges

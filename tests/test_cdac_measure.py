@@ -1,0 +1,244 @@
+# ==============================================================================
+# test_cdac_measure.py : unit tests of the CDAC trim measurements
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from model import cdac_measure as cm
+from model.measure import MeasureError
+
+UNIT_V = 0.02
+
+
+# ------------------------------------------------------------------------------
+# Boundary error
+# ------------------------------------------------------------------------------
+
+def test_boundary_error_of_a_light_lsb_array_is_positive():
+    state_a, msb = 0.6, 0.6 - 0.032
+    state_b = msb + 0.031
+    assert cm.boundary_error_lsb(state_a, msb, state_b) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_boundary_error_of_a_heavy_lsb_array_is_negative():
+    state_a, msb = 0.6, 0.6 - 0.032
+    state_b = msb + 0.034
+    assert cm.boundary_error_lsb(state_a, msb, state_b) == pytest.approx(-2.0, abs=1e-12)
+
+
+def test_boundary_error_is_zero_for_an_exact_array():
+    assert cm.boundary_error_lsb(0.7, 0.68, 0.7) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_boundary_error_scales_with_the_msb_step_not_the_level():
+    shifted = cm.boundary_error_lsb(0.9, 0.9 - 0.064, 0.9 - 0.064 + 0.062)
+    assert shifted == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("msb", [0.6, 0.632])
+def test_boundary_error_needs_a_falling_msb_unit(msb):
+    with pytest.raises(MeasureError):
+        cm.boundary_error_lsb(0.6, msb, 0.6)
+
+
+def test_lsb_array_weight_follows_the_error():
+    assert cm.lsb_array_weight(0.6, 0.568, 0.568 + 0.031) == pytest.approx(31 / 32, abs=1e-12)
+    assert cm.lsb_array_weight(0.6, 0.568, 0.568 + 0.034) == pytest.approx(34 / 32, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Best code
+# ------------------------------------------------------------------------------
+
+def linear_table(at_zero, step):
+    return [at_zero + step * code for code in range(cm.TRIM_CODES)]
+
+
+def test_best_code_of_a_rising_table():
+    errors = linear_table(-5.3, 0.31)
+    assert cm.best_code(errors) == 17
+
+
+def test_best_code_of_a_falling_table():
+    errors = linear_table(5.3, -0.31)
+    assert cm.best_code(errors) == 17
+
+
+@pytest.mark.parametrize("pair, expected", [((-0.2, 0.1), 11), ((0.2, -0.1), 11),
+                                            ((-0.1, 0.2), 10), ((0.1, -0.2), 10)])
+def test_best_code_takes_the_smaller_magnitude_in_both_orders(pair, expected):
+    errors = [-3.0] * 10 + list(pair) + [3.0] * 20
+    assert cm.best_code(errors) == expected
+
+
+def test_best_code_prefers_the_lower_code_on_a_tie():
+    errors = [-3.0] * 10 + [-0.15, 0.15] + [3.0] * 20
+    assert cm.best_code(errors) == 10
+
+
+def test_best_code_at_the_ends():
+    assert cm.best_code(linear_table(0.05, 0.3)) == 0
+    assert cm.best_code(linear_table(-9.4, 0.3)) == 31
+
+
+@pytest.mark.parametrize("errors", [[0.0] * 31, [0.0] * 33, [0.0] * 31 + [math.nan]])
+def test_best_code_refuses_a_bad_table(errors):
+    with pytest.raises(MeasureError):
+        cm.best_code(errors)
+
+
+# ------------------------------------------------------------------------------
+# Bit weights
+# ------------------------------------------------------------------------------
+
+def binary_steps(unit=UNIT_V):
+    steps = {f"b{bit}": unit * 2 ** (bit - 5) for bit in range(10)}
+    steps["be"] = unit / 32
+    return steps
+
+
+def test_weights_of_a_binary_array():
+    weights = cm.bit_weights(binary_steps())
+    assert weights["b9"] == pytest.approx(16.0, rel=1e-12)
+    assert weights["b5"] == pytest.approx(1.0, rel=1e-12)
+    assert weights["b4"] == pytest.approx(0.5, rel=1e-12)
+    assert weights["b0"] == pytest.approx(1 / 32, rel=1e-12)
+    assert weights["be"] == pytest.approx(1 / 32, rel=1e-12)
+
+
+def test_weights_do_not_depend_on_the_step_size():
+    assert cm.bit_weights(binary_steps(0.05)) == pytest.approx(cm.bit_weights(binary_steps(0.01)))
+
+
+def test_weights_are_normalised_to_bit_5_alone():
+    steps = binary_steps()
+    steps["b5"] *= 2
+    weights = cm.bit_weights(steps)
+    assert weights["b9"] == pytest.approx(8.0, rel=1e-12)
+    assert weights["b5"] == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("bit", ["b5", "b9", "be"])
+def test_weights_refuse_a_falling_step(bit):
+    steps = binary_steps()
+    steps[bit] = -steps[bit]
+    with pytest.raises(MeasureError):
+        cm.bit_weights(steps)
+
+
+def test_weights_refuse_a_missing_bit():
+    steps = binary_steps()
+    del steps["b3"]
+    with pytest.raises(MeasureError):
+        cm.bit_weights(steps)
+
+
+def test_step_size_of_a_clean_step():
+    assert cm.step_size(0.6, 0.65, 0.6) == pytest.approx(0.05, abs=1e-15)
+
+
+def test_step_size_cancels_a_linear_drift():
+    drift = 3e-4
+    assert cm.step_size(0.6, 0.65 + drift, 0.6 + 2 * drift) == pytest.approx(0.05, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Readings
+# ------------------------------------------------------------------------------
+
+def test_read_at_interpolates():
+    time = np.array([0.0, 1e-9, 2e-9])
+    level = np.array([0.0, 1.0, 3.0])
+    assert cm.read_at(time, level, [0.5e-9, 1.5e-9]) == pytest.approx([0.5, 2.0])
+
+
+@pytest.mark.parametrize("instant", [-1e-12, 2.1e-9])
+def test_read_at_refuses_outside_the_run(instant):
+    with pytest.raises(MeasureError):
+        cm.read_at([0.0, 1e-9, 2e-9], [0.0, 1.0, 3.0], [instant])
+
+
+def test_read_at_refuses_a_nan():
+    with pytest.raises(MeasureError):
+        cm.read_at([0.0, 1e-9, 2e-9], [0.0, math.nan, 3.0], [0.5e-9])
+
+
+# ------------------------------------------------------------------------------
+# Coupling from x to y
+# ------------------------------------------------------------------------------
+
+HEAD = ".subckt tapir_cdac x y b5 b4 trim0 top_rst vcm vdd vss\n"
+TAIL = ".ends tapir_cdac\n"
+BRIDGE = "xcbridge y x cap_cmim w=5.7u l=5.7u\n"
+
+
+def netlist(tmp_path, body, head=HEAD, tail=TAIL, before=""):
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n" + before + head + body + tail)
+    return path
+
+
+def test_coupling_sums_both_node_orders_and_leaves_out_the_bridge(tmp_path):
+    body = BRIDGE + "C1 x y 0.3f\nC2 y x 2e-16\nC3 x 0 5f\nC4 y vss 7f\nxcm5_0 x b5 cap_cmim w=5u l=5u\n"
+    total, bridges = cm.coupling_farads(netlist(tmp_path, body))
+    assert total == pytest.approx(0.5e-15, rel=1e-9)
+    assert bridges == 1
+
+
+def test_coupling_of_the_schematic_form_is_zero(tmp_path):
+    body = BRIDGE + "xcwx x vss cparasitic c=40f\nxcwy y vss cparasitic c=45f\n"
+    assert cm.coupling_farads(netlist(tmp_path, body)) == (0.0, 1)
+
+
+def test_coupling_counts_a_wire_load_across_and_net_pieces(tmp_path):
+    body = (BRIDGE + "xcw y x cparasitic c=0.2f\n" + "C7 x__2 y__1 0.1fF\n" + "C8 X Y\n+ 0.05p\n"
+            + "C9 xa y 9f\n")
+    total, _ = cm.coupling_farads(netlist(tmp_path, body))
+    assert total == pytest.approx(50.3e-15, rel=1e-9)
+
+
+def test_coupling_ignores_comments_and_other_cells(tmp_path):
+    other = ".subckt other x y\nC1 x y 10f\n.ends other\n"
+    body = BRIDGE + "* C5 x y 10f\nC6 x y 1f ; C7 x y 10f\n"
+    total, _ = cm.coupling_farads(netlist(tmp_path, body, before=other))
+    assert total == pytest.approx(1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("line", ["C5 x y\n", "C5 x y abc\n", "C5 x y 1.2q\n", "C5 x 0 {cw}\n",
+                                  "xcw x y cparasitic\n"])
+def test_coupling_refuses_a_garbled_capacitor(tmp_path, line):
+    with pytest.raises(MeasureError):
+        cm.coupling_farads(netlist(tmp_path, BRIDGE + line))
+
+
+def test_coupling_refuses_a_transistor_across(tmp_path):
+    body = BRIDGE + "xm1 x vdd y vss sg13_lv_nmos w=1u l=0.13u\n"
+    with pytest.raises(MeasureError):
+        cm.coupling_farads(netlist(tmp_path, body))
+
+
+def test_coupling_needs_the_bridge(tmp_path):
+    with pytest.raises(MeasureError):
+        cm.coupling_farads(netlist(tmp_path, "C1 x y 0.3f\n"))
+
+
+def test_coupling_needs_the_cell_and_its_end(tmp_path):
+    with pytest.raises(MeasureError):
+        cm.coupling_farads(netlist(tmp_path, BRIDGE, head=".subckt other x y\n", tail=".ends other\n"))
+    with pytest.raises(MeasureError):
+        cm.coupling_farads(netlist(tmp_path, BRIDGE, tail=""))
+
+
+def test_coupling_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        cm.coupling_farads(tmp_path / "absent.spice")
+
+
+def test_coupling_refuses_a_binary_file(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_bytes(b"\xff\xfe\x00garbage\x80")
+    with pytest.raises(MeasureError):
+        cm.coupling_farads(path)

@@ -194,3 +194,89 @@ multiples of 0.1 V, which are code transitions, so each read -1 or 0 LSB by
 chance. Each level is now held 1 us with its sample 0.5 us in, and applied half
 an LSB higher, in the middle of a code. Every level then reads 0 LSB at tt,
 ss_cold and ff_hot (dc_levels, schematic).
+
+## 3 Drawn CDAC
+
+### 3.1 Narrow switch devices from the kit's generator
+
+The kit's fet generator, with its default contacts and Via1 on source and
+drain, gave Metal2 and Via1 spacing errors for widths up to 0.5 um and Metal1
+spacing errors at 0.3 um. The trim switches are now generated with `viasrc 0
+viadrn 0`, and their source and drain leave on Metal1 and step up to Metal2
+0.35 um past the diffusion. Every device keeps the width of the schematic.
+
+### 3.2 Edge units of a TopMetal1 top-plate sheet
+
+The first cut joined the top plates of an array with one TopMetal1 sheet. The
+sheet had to stop 3.0 um from the centre of every unit that faces a dummy, to
+keep its space to the dummy's TopMetal1, so the edge units lost 0.10 to 0.15 fF
+per side that faces a dummy. That gave -0.28 LSB on bit 8 and +0.20 LSB on bit
+6, larger than the mismatch sigma of 0.18 LSB. Each unit now has a TopVia2 to
+one TopMetal2 strip per column, and only its own strip runs over the gaps
+beside it, which leaves -0.12 LSB on bit 9 and +0.07 LSB on bit 6 (cdac_trim,
+tt, extracted). TopMetal2 also carries the top-plate links and ports across
+the vss ring of dummy plates, because a TopMetal1 crossing does not fit in the
+2 um gap between MIM plates with the space that rule MIM.e needs.
+
+### 3.3 Magic's own deck against the kit's
+
+Magic's DRC deck reports 499 MIM.e items where the dummy plates' TopMetal1 meets
+the generator's contact, and the first cut also showed Slt.c on TopMetal1. The
+kit's KLayout decks, which are the sign-off decks, find nothing there, so the
+Magic items are not acted upon.
+
+### 3.4 Schematic without its wire loads
+
+Once the estimated wire loads left the schematic cell for LVS, the schematic
+alone gives E(16) = -1.34 LSB and a best code of 20 (cdac_trim, tt,
+schematic), against -0.08 LSB with the loads. Only the extracted cell stands
+for the drawn CDAC, and every bench now simulates it.
+
+### 3.5 vcm of the trim bench
+
+The cdac_trim bench first fed vcm through the generator's own impedance. The
+selected trim plates then followed y through vcm, which understated their
+capacitance and moved E(16) from -0.083 to -0.149 LSB and E(31) from 3.556 to
+3.380 LSB (schematic with wire loads, tt). In the converter the other side's
+CDAC draws the opposite charge from the shared vcm, so the bench, which
+simulates one side, holds vcm through 10 ohm.
+
+### 3.6 Uneven trim steps
+
+The first drawn cell gave trim steps from 0.13 to 0.63 LSB, with 0.63 LSB at
+the carry from code 7 to 8 and 0.46 LSB from 15 to 16 (cdac_trim, tt,
+extracted). A truncating search can leave a whole step, so a part whose zero
+crossing fell in such a step would end outside 0.5 LSB. A deselected trim
+plate floats, so its bit weighs C_k^2 / (C_k + Cp_k), where Cp_k is everything
+on the plate's net but y. The switch wiring put the same 4.8 fF on every bit,
+and the trim lines ran on Metal4 at 0.5 um space under plates of other bits,
+so the small bits lost a far larger share of their weight and each bit's
+weight followed the state of the others (23.8 fF from t3 to t4). Each
+transmission gate's drain now rises through a via stack to its own Metal4
+line, one vcm riser serves the row, the lines under the array run on Metal3
+1.6 um apart, the bus pitch is 1.0 um, and bit 0's switch sits below its
+unit. The parasitic beside y fell from 12.5 to 6.3 fF on t0 and from 56.4 to
+41.0 fF on t4, t3 to t4 fell to 12.7 fF, and every step now lies between 0.17
+and 0.45 LSB at tt, ss_cold and ff_hot (cdac_trim, extracted). Turning the
+coupling between trim nets into coupling to vss alone, tried first in a
+capacitance model of the extracted nets, made the 15 to 16 step worse
+(0.69 LSB), because the small bits then carry an even larger share of
+parasitic. What counts is a parasitic in proportion to each bit.
+
+### 3.7 Via landing under the minimum area
+
+The first via stack of the switch drains landed on 0.3 um x 0.3 um of Metal2,
+under the 0.144 um2 minimum area of rule M2.d, and DRC flagged ten of them. The
+landing is now 0.3 um x 0.5 um, extended away from the device.
+
+### 3.8 Bridge size from the extracted cell
+
+The schematic bridge of 5.7 um gave E(16) = +0.596 LSB on the first drawn
+cell and +0.328 LSB after the trim wiring was redrawn (cdac_trim, tt,
+extracted), inside the 1 LSB that forces a resize. The controller's search
+keeps the last code whose E is below zero, so with E(16) just above zero a
+nominal part lands on code 15 and keeps nearly a whole step. The bridge is now
+5.75 um in the schematic and the layout, which puts E(16) at -0.203 LSB and
+E(17) at +0.047 LSB (cdac_trim, tt, extracted), half a step either side of
+zero, and the corners move E(16) by about -0.15 LSB (ss_cold) and +0.18 LSB
+(ff_hot).
