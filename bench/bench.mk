@@ -5,9 +5,9 @@
 .PHONY: crossings boundary-ramp
 
 # each block's shortest bench and calibrate at the four corner crossings
-crossings: cosim
+crossings: cosim layout
 	$(PYTHON) bench/crossings.py
 
 # fine ramp across codes 31 to 33 beside the test-port reading, at tt
-boundary-ramp: cosim
+boundary-ramp: cosim layout
 	signoff sim bench/crossings.toml boundary_ramp --corner tt --samples 0 --out build/boundary_ramp

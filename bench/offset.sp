@@ -10,9 +10,9 @@ tapir-column offset: mid-scale offset on a slow ramp, and the comparator alone
 * Converter on a slow ramp through mid-scale
 * ------------------------------------------------------------------------------
 
-* The differential input ramps from -3 to +3 LSB over twelve conversions
-* after the trim preload at 16, so the mean code error is not quantized.
-.param lsb={1.6/1024} t0={14.25/fclk} tramp={13/fclk*14}
+* The differential input ramps from -3 to +3 LSB over ten conversions after
+* the trim preload at 16, so the mean code error is not quantized.
+.param lsb={1.6/1024} t0={14.25/fclk} tramp={10/fclk*14}
 vinp inp_src 0 pwl(0 {0.6-1.5*lsb} {t0+1u} {0.6-1.5*lsb} {t0+1u+tramp} {0.6+1.5*lsb})
 vinn inn_src 0 pwl(0 {0.6+1.5*lsb} {t0+1u} {0.6+1.5*lsb} {t0+1u+tramp} {0.6-1.5*lsb})
 rinp inp_src vin_p 200
@@ -36,8 +36,8 @@ xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low
 * A second comparator with its own mismatch draw, loaded as in the core,
 * trips where its input crosses minus its offset. Its ramp starts at 1 us,
 * once its bias has started.
-vcp cp_src 0 pwl(0 {0.6-6m} 1u {0.6-6m} 14u {0.6+6m})
-vcn cn_src 0 pwl(0 {0.6+6m} 1u {0.6+6m} 14u {0.6-6m})
+vcp cp_src 0 pwl(0 {0.6-6m} 1u {0.6-6m} 12u {0.6+6m})
+vcn cn_src 0 pwl(0 {0.6+6m} 1u {0.6+6m} 12u {0.6-6m})
 rcp cp_src cmp_p 1k
 rcn cn_src cmp_n 1k
 xcxp cmp_p 0 cparasitic c=1.3p
@@ -53,7 +53,7 @@ xlcmp cmp_load cmp_out vdd 0 sg13g2_buf_1
 .control
 save v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 + v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n) v(par_vdd)
-tran 10n 14u uic
+tran 10n 12u uic
 linearize v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n)
 wrdata offset.data v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n)
 .endc

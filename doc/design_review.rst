@@ -77,7 +77,9 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - medium
      - A fine ramp across the boundary codes 31 to 33 reads the boundary step
        from code transitions.
-     - Not built yet (pending key boundary_ramp).
+     - ``make boundary-ramp`` (outside CI) prints the step from the ramp
+       beside the test-port reading of the same run, and the crossings
+       document records both.
    * - R1
      - The model can pass INL and SNDR with nominal 16:8:4:2:1 weights while
        routing in the drawn CDAC makes bit 9 1.67 LSB heavy, so INL misses
@@ -85,7 +87,9 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - high
      - The model takes the weight of every bottom plate from the extracted
        CDAC at each corner as its nominal weights before adding mismatch.
-     - Not built yet (pending keys model and cdac_layout).
+     - Bench cdac_trim of ``signoff/cdac.toml`` prints the weight of every
+       bit of the extracted cell at each corner. The model that takes them
+       is not built yet (pending key model).
    * - R2
      - A beta multiplier that starts after neither ramp gives the same
        leakage current in both runs, so the ratio of the startup bench is

@@ -2,11 +2,12 @@
 # convert_run.py : calibration, then 32 conversions of a 490 kHz sine
 # ==============================================================================
 #
-# The whole circuit runs from reset through calibration and 16 conversions of
-# the sine. A second run starts from reset with the trim code of the first
-# preloaded and converts 16 more samples of the same sine, taken later than
-# those of the first run. One fit over the 32 codes and their instants gives
-# SNDR and the worst error. Two runs keep each ngspice process under 10 minutes of CPU.
+# The whole circuit runs from reset through calibration and 10 conversions of
+# the sine. Two more runs start from reset with the trim code of the first
+# preloaded and convert 11 samples each of the same sine, taken later than
+# those of the run before. One fit over the 32 codes and their instants gives
+# SNDR and the worst error. Three runs keep each ngspice process well under
+# 10 minutes of CPU on a loaded machine.
 
 import math
 import os
@@ -22,13 +23,15 @@ from model.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_B
 INPUT_HZ = 490e3
 # -0.5 dBFS: each input swings 0.4 V at full scale, 0.8 V differential
 SIDE_AMPLITUDE_V = 0.4 * 10 ** (-0.5 / 20)
-PER_RUN = 16
+CALIBRATED_CONVERSIONS = 10
+PRELOADED_CONVERSIONS = 11
+PRELOADED_RUNS = 2
 CYCLES_PER_CONVERSION = 14
 
 # Valid rises one cycle after the last decision. The first run calibrates for
-# 51 cycles after reset release, the second converts at once.
-CALIBRATED_STOP_S = 20.7e-6
-PRELOADED_STOP_S = 17.1e-6
+# 51 cycles after reset release, the later ones convert at once.
+CALIBRATED_STOP_S = 14.7e-6
+PRELOADED_STOP_S = 12.1e-6
 
 PLATES = [f"v(xadc.xcore.xcdac_{side}.t{bit})" for side in "pn" for bit in range(4, -1, -1)]
 
@@ -60,48 +63,54 @@ def control(stop_s):
         f"wrdata codes.data {CODE_VECTORS}"])
 
 
-def conversions(folder, period):
+def conversions(folder, period, count):
     """Codes and their sampling instants, counted in clock periods."""
     codes, stamps = read_codes(folder / "codes.data")
-    if len(codes) < PER_RUN:
-        raise measure.MeasureError(f"{len(codes)} conversions in {folder.name}, {PER_RUN} needed")
+    if len(codes) < count:
+        raise measure.MeasureError(f"{len(codes)} conversions in {folder.name}, {count} needed")
     cycles = np.round(stamps / period) - SAMPLE_BEFORE_VALID_CYCLES
-    return codes[:PER_RUN], cycles[:PER_RUN]
+    return codes[:count], cycles[:count]
 
 
-def convert_twice(folder, period):
+def convert_runs(folder, period):
     first = folder / "calibrated"
     first.mkdir(exist_ok=True)
     log = run(first, "convert", deck("convert: calibration, then the sine", stimulus(0.0),
                                      control(CALIBRATED_STOP_S)))
     trim_code = int(round(printed(log, "trim_code")))
     plate_min = printed(log, "trim_plate_min_v")
-    codes_a, cycles_a = conversions(first, period)
+    codes, cycles = conversions(first, period, CALIBRATED_CONVERSIONS)
     print(f"calibrated_cpu_s = {printed(log, 'ngspice_cpu_s'):.0f}")
+    all_codes, all_cycles = [codes], [cycles]
 
-    # The second run's sine is the same one a whole number of input periods
-    # later, past the first run's last sample, so both runs start it at
-    # mid-scale. A sine already off mid-scale while the supply ramped up
-    # stopped the run at ss_cold.
-    after_s = (cycles_a[-1] + CYCLES_PER_CONVERSION) * period - PRELOADED_FIRST_SAMPLE_S
-    phase_s = math.ceil(after_s * INPUT_HZ) / INPUT_HZ
-    second = folder / "preloaded"
-    second.mkdir(exist_ok=True)
-    log = run(second, "convert", deck("convert: the sine with the trim preloaded", stimulus(phase_s, trim_code),
-                                      control(PRELOADED_STOP_S)))
-    plate_min = min(plate_min, printed(log, "trim_plate_min_v"))
-    codes_b, cycles_b = conversions(second, period)
-    print(f"preloaded_cpu_s = {printed(log, 'ngspice_cpu_s'):.0f}")
+    # Each later run takes the same sine a whole or half number of input
+    # periods on, past the last sample of the run before, so every run starts
+    # it at mid-scale. A sine already off mid-scale while the supply ramped up
+    # stopped the run at ss_cold. The preloaded runs start their samples at
+    # the same instant, so the second of them takes the sine half a period
+    # on, or it would repeat the first one's codes.
+    phase_s = 0.0
+    for index in range(1, PRELOADED_RUNS + 1):
+        after_s = phase_s + (cycles[-1] + CYCLES_PER_CONVERSION) * period - PRELOADED_FIRST_SAMPLE_S
+        phase_s = (math.ceil(after_s * INPUT_HZ) + 0.5 * (index - 1)) / INPUT_HZ
+        folder_run = folder / f"preloaded_{index}"
+        folder_run.mkdir(exist_ok=True)
+        log = run(folder_run, "convert", deck("convert: the sine with the trim preloaded",
+                                              stimulus(phase_s, trim_code), control(PRELOADED_STOP_S)))
+        plate_min = min(plate_min, printed(log, "trim_plate_min_v"))
+        codes, cycles = conversions(folder_run, period, PRELOADED_CONVERSIONS)
+        print(f"preloaded_{index}_cpu_s = {printed(log, 'ngspice_cpu_s'):.0f}")
+        all_codes.append(codes)
+        all_cycles.append(cycles + phase_s / period)
 
-    codes = np.concatenate([codes_a, codes_b])
-    times = np.concatenate([cycles_a, cycles_b + phase_s / period]) / CYCLES_PER_CONVERSION
-    return trim_code, plate_min, codes, times
+    times = np.concatenate(all_cycles) / CYCLES_PER_CONVERSION
+    return trim_code, plate_min, np.concatenate(all_codes), times
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
-    trim_code, plate_min, codes, times = convert_twice(folder, period)
+    trim_code, plate_min, codes, times = convert_runs(folder, period)
     ratio = INPUT_HZ * period * CYCLES_PER_CONVERSION
     with open(folder / "codes.txt", "w") as table:
         for time, code in zip(times, codes):

@@ -29,7 +29,7 @@ def main(table, picture, sample_hz=1e6):
     upper.set_ylabel("code")
     upper.legend(loc="upper right")
     sndr = measure.sndr_db(codes, ratio, times)
-    upper.set_title(f"490 kHz at 1 MS/s, SNDR {sndr:.1f} dB (convert, tt, schematic)")
+    upper.set_title(f"490 kHz at 1 MS/s, SNDR {sndr:.1f} dB (convert, tt, CDAC extracted)")
     lower.stem(times, residual)
     lower.set_ylabel("error (LSB)")
     lower.set_xlabel("sampling instant (conversion periods)")

@@ -1,0 +1,139 @@
+# ==============================================================================
+# boundary_ramp.py : boundary step from a fine ramp beside the test port
+# ==============================================================================
+
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure, ramp  # noqa: E402
+from model.decks import (PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES, CODE_VECTORS,  # noqa: E402
+                         adc_line, command, deck, preload_lines, printed, project_text, read_codes, run)
+
+LSB = measure.LSB_V
+STEPS_PER_LSB = 16
+RUNS = 3
+# coarse levels in the middle of codes 28 to 36 of an ideal converter
+COARSE_CODES = range(28, 37)
+
+# Levels follow the dc_levels timing: one conversion a microsecond, each level
+# starting 0.5 us ahead of its sample and read only once 0.3 us settled.
+LEVEL_START_S = PRELOADED_FIRST_SAMPLE_S - 0.5e-6
+HOLD_S = 1e-6
+SETTLE_S = 0.3e-6
+
+
+# ------------------------------------------------------------------------------
+# Test port and calibration
+# ------------------------------------------------------------------------------
+
+def calibration_deck():
+    """The calibrate bench's own test-port sequence, in this bench's deck."""
+    text = (Path(__file__).parent / "calibrate.inc").read_text()
+    match = re.search(r"^\.include supplies\.inc\n(.*)^\.control\n(.*)^\.endc", text, re.M | re.S)
+    if not match or ".include trim_plates.inc" not in match.group(2):
+        raise measure.MeasureError("calibrate.inc no longer has the layout that this bench reads")
+    control = match.group(2).replace(".include trim_plates.inc", project_text("bench/trim_plates.inc"))
+    return deck("boundary_ramp: test port and calibration", match.group(1), control)
+
+
+# ------------------------------------------------------------------------------
+# Ramp
+# ------------------------------------------------------------------------------
+
+def convert_levels(folder, name, levels_v, trim_code):
+    points_p, points_n = [], []
+    for index, level in enumerate(levels_v):
+        start, end = LEVEL_START_S + index * HOLD_S, LEVEL_START_S + (index + 1) * HOLD_S
+        points_p += [f"{start + 10e-9:.4e} {0.6 + level / 2:.7f}", f"{end:.4e} {0.6 + level / 2:.7f}"]
+        points_n += [f"{start + 10e-9:.4e} {0.6 - level / 2:.7f}", f"{end:.4e} {0.6 - level / 2:.7f}"]
+    stop = LEVEL_START_S + len(levels_v) * HOLD_S + 0.4e-6
+    stimulus = "\n".join([
+        f"vinp inp_src 0 pwl(0 {0.6 + levels_v[0] / 2:.7f} " + " ".join(points_p) + ")",
+        f"vinn inn_src 0 pwl(0 {0.6 - levels_v[0] / 2:.7f} " + " ".join(points_n) + ")",
+        "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
+        preload_lines(trim_code),
+        adc_line("tload", [f"ti{bit}" for bit in range(4, -1, -1)])])
+    control = "\n".join([
+        f"save {CODE_VECTORS}", f"tran 10n {stop:.4e}", f"linearize {CODE_VECTORS}",
+        f"wrdata {name}.data {CODE_VECTORS}"])
+    log = run(folder, name, deck(f"boundary_ramp: {name}", stimulus, control))
+    codes, stamps = read_codes(folder / f"{name}.data")
+    period = 1 / float(os.environ["SIGNOFF_FCLK"])
+    return code_of_each_level(codes, stamps, period, len(levels_v)), printed(log, "ngspice_cpu_s")
+
+
+def code_of_each_level(codes, stamps, period, count):
+    """The last code whose sample was taken on a settled level."""
+    found = {}
+    for code, stamp in zip(codes, stamps):
+        sampled = stamp - SAMPLE_BEFORE_VALID_CYCLES * period - LEVEL_START_S
+        index = max(int(sampled // HOLD_S), 0)
+        if index < count and sampled - index * HOLD_S > SETTLE_S:
+            found[index] = code
+    if len(found) != count:
+        raise measure.MeasureError(f"codes for {len(found)} of {count} levels")
+    return [found[index] for index in range(count)]
+
+
+def fine_span(levels_v, codes):
+    """From the last coarse level below code 31 to the first above code 32."""
+    codes = np.asarray(codes)
+    below = np.flatnonzero(codes <= 30)
+    above = np.flatnonzero(codes >= 33)
+    if not len(below) or not len(above) or below[-1] >= above[0]:
+        raise measure.MeasureError("the coarse levels read codes " + " ".join(map(str, codes))
+                                   + ", which do not bracket codes 31 and 32")
+    return levels_v[below[-1]], levels_v[above[0]]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    log = run(folder, "calibration", calibration_deck())
+    trim_code = int(round(printed(log, "trim_code")))
+    port_raw, port_step = printed(log, "raw_error_lsb"), printed(log, "step_error_lsb")
+    print(f"calibration_cpu_s = {printed(log, 'ngspice_cpu_s'):.0f}")
+
+    coarse_v = [(code - 511.5) * LSB for code in COARSE_CODES]
+    coarse_codes, cpu = convert_levels(folder, "coarse", coarse_v, trim_code)
+    print(f"coarse_cpu_s = {cpu:.0f}")
+    print("coarse codes: " + " ".join(map(str, coarse_codes)))
+    low, high = fine_span(coarse_v, coarse_codes)
+
+    # The fine ramp is split into runs of equal length, each under 10 minutes
+    # of CPU, and run side by side in processes of their own, so each one's
+    # CPU time counts its own ngspice alone.
+    count = int(round((high - low) / LSB * STEPS_PER_LSB)) + 1
+    levels = low + np.arange(count) * LSB / STEPS_PER_LSB
+    parts = [list(part) for part in np.array_split(levels, RUNS)]
+    with ProcessPoolExecutor(RUNS) as pool:
+        results = list(pool.map(convert_levels, [folder] * RUNS, [f"fine_{index}" for index in range(RUNS)],
+                                parts, [trim_code] * RUNS))
+    codes = [code for part_codes, _ in results for code in part_codes]
+    for index, (_, cpu) in enumerate(results):
+        print(f"fine_{index}_cpu_s = {cpu:.0f}")
+
+    result = ramp.boundary_step(levels, codes)
+    with open(folder / "ramp.txt", "w") as table:
+        for level, code in zip(levels, codes):
+            table.write(f"{level / LSB:+.4f} {code}\n")
+    print(f"trim_code = {trim_code}")
+    print(f"levels = {count}")
+    print(f"steps_per_lsb = {STEPS_PER_LSB}")
+    print(f"width_31_lsb = {result['width_below_lsb']:.4f}")
+    print(f"width_32_lsb = {result['width_above_lsb']:.4f}")
+    print(f"ramp_step_error_lsb = {result['step_error_lsb']:.4f}")
+    print(f"port_raw_error_lsb = {port_raw:.4f}")
+    print(f"port_step_error_lsb = {port_step:.4f}")
+    print(f"ramp_minus_port_lsb = {result['step_error_lsb'] - port_step:.4f}")
+
+
+if __name__ == "__main__":
+    command(main)

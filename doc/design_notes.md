@@ -81,6 +81,23 @@ mid-scale. The first two-run bench also drove each input with half the
 amplitude, so the fit read 242 LSB and 55.3 dB. Each input now swings 0.378 V,
 and the bench prints the fitted amplitude (convert, tt, schematic, 62.1 dB).
 
+### 1.6 Run time with the drawn CDAC
+
+With every whole-circuit bench on the extracted CDAC and eight runs sharing
+the machine, the calibrated run of the convert bench took 537 s of CPU and
+the offset bench 463 s, close to the 10 minutes allowed to one ngspice run.
+The extraction itself costs little (calibrate, tt, 126 s extracted against
+124 s from the schematic on an idle machine), and the rise comes from the
+load. The convert bench now makes three runs, calibration with 10 conversions
+and two preloaded runs of 11, still 32 conversions in one fit (395 s, 340 s
+and 317 s at tt, with one other run beside it). The first three-run bench
+took the sine of both preloaded runs a whole number of periods on, so their
+samples fell on the same phases and the third run repeated the second run's
+11 codes. The second preloaded run now takes the sine half a period further,
+still starting at mid-scale (convert, tt, extracted, 61.4 dB). The offset bench ramps over ten conversions instead of
+thirteen and stops at 12 us, which leaves 9 conversions on the ramp against
+the 8 that its readout needs (367 s at tt).
+
 ## 2 Blocks
 
 ### 2.1 Bottom-plate drivers
@@ -195,6 +212,38 @@ chance. Each level is now held 1 us with its sample 0.5 us in, and applied half
 an LSB higher, in the middle of a code. Every level then reads 0 LSB at tt,
 ss_cold and ff_hot (dc_levels, schematic).
 
+### 2.10 Gate-generator stress at ff_hot
+
+The sample bench reads 1.337 V across a gate-generator device at ff_hot,
+against the row's 1.32 V (sample, ff_hot, schematic). At 1.32 V of supply
+every bootstrap device already sits across the full supply, so any edge that
+couples in takes it past the limit: the kick into the gate line, the input
+step onto the capacitor's plate, the Miller dip of the driving inverters, and
+the recharge that pushes pass_gate above vdd. Three attempts were recorded
+(sample, schematic, ff_hot / tt / ss_cold), and none met the row.
+
+1. Local rails 30 mV inside vdd and ground (boost_high and boost_low from a
+   bleed string), the main gate lines resting at vrefn, the top-plate gate
+   at boost_low, and the kick pulling pass_gate to vrefn and held until the
+   input gate opens: 1.345 / 1.201 / 1.105 V. pass_gate lagged the rising
+   plate while the kick was still on, so the kick must end no later than the
+   input gate opens.
+2. The clamp as a turn-on pulse to vrefn, with no clamp to ground while off:
+   1.455 V at ff_hot, and the bench's measures failed at tt and ss_cold. The
+   plate lost its hold at turn-off and pass_gate fell to -135 mV.
+3. The clamp restored, with a lift pulse that raises the plate to vrefn before
+   the kick ends: 1.348 / 1.229 / 1.112 V. In the top-plate generator the lift
+   window closed before it opened, because its delay chain is four fast
+   inverters and reset_off is heavily loaded.
+
+The row stays open with its best figure, 1.337 V, from the committed cell. A
+further variant, whose top-plate lift comes from a light inverter with two slow
+delay stages on top of the third attempt, read 1.309 / 1.189 / 1.096 V with
+every other sample row met. It moves the off level of every main switch to
+vrefn, lowers the boosted gate-source voltage by 11 to 22 mV, grew the vcm
+swing at track start from 34 to 52 mV (tt) for a cause not yet found, and has
+not been run in the whole converter, so it is not taken into the cell.
+
 ## 3 Drawn CDAC
 
 ### 3.1 Narrow switch devices from the kit's generator
@@ -279,4 +328,6 @@ nominal part lands on code 15 and keeps nearly a whole step. The bridge is now
 5.75 um in the schematic and the layout, which puts E(16) at -0.203 LSB and
 E(17) at +0.047 LSB (cdac_trim, tt, extracted), half a step either side of
 zero, and the corners move E(16) by about -0.15 LSB (ss_cold) and +0.18 LSB
-(ff_hot).
+(ff_hot). The boundary ramp agrees: at 5.73 um calibration kept code 15 and
+the ramp read -0.375 LSB, at 5.75 um it keeps code 16 and reads -0.188 LSB
+(make boundary-ramp, tt, extracted).

@@ -1,0 +1,202 @@
+# tapir-column corner crossings
+
+The locked corners pair slow transistors with a cold, low supply and fast
+transistors with a hot, high one. The crossings below take the other ends of
+the specification's ranges (supply 1.08 to 1.32 V, temperature -20 to 85 C)
+and set the passives against the transistors. Each block's shortest bench and
+the calibrate bench run once at every crossing, outside CI, and signoff judges
+every row of the sign-off configuration at each of them.
+
+## 1 Corners
+
+The configuration bench/crossings.toml includes signoff/tapir.toml and adds
+the four corners in Table 1.1. Every corner keeps the references at 0.2 V and
+1.0 V and the clock at 14 MHz.
+
+| Corner | MOS | Supply (V) | Temperature (C) | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold_1v32 | ss | 1.32 | -20 | wcs |
+| ff_hot_1v08 | ff | 1.08 | 85 | bcs |
+| ss_cold_bcs | ss | 1.08 | -20 | bcs |
+| ff_hot_wcs | ff | 1.32 | 85 | wcs |
+
+## 2 Results
+
+`make crossings` runs bench/crossings.py, which calls
+`signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0 --out build/crossings/BENCH_CORNER`
+for the benches sample, comparator, noise, startup and calibrate at each
+corner, three at a time, and writes Tables 2.1 and 2.2 from what the runs
+printed. The tables are generated, so they are changed only by running the
+target again. Mismatch samples are left out. The sample, comparator, noise
+and startup benches simulate their own block from its schematic (the sample
+bench carries its own CDAC load). The calibrate bench simulates the whole
+circuit with the CDAC extracted from its drawn layout and the other blocks
+from their schematics, and the Source column names the netlists that
+signoff reported for each run. The drawn CDAC was not yet committed when
+these runs were made, so the calibrate figures hold for its extraction at
+that time.
+
+<!-- crossings table: written by bench/crossings.py -->
+Table 2.1 gives every row that the runs printed, as signoff judged it at the crossing.
+
+| Corner | Bench | Row | Result | Source |
+|---|---|---|---|---|
+| ss_cold_1v32 | sample | sample_tracking | met: 0.00724486 mV (at most 0.2) | schematic |
+| ss_cold_1v32 | sample | sample_top_reset | met: 0.0117726 mV (at most 0.2) | schematic |
+| ss_cold_1v32 | sample | sample_order | met: 0.9139 ns (at least 0.2) | schematic |
+| ss_cold_1v32 | sample | sample_gate_drive | met: 1.22383 V (at most 1.32) | schematic |
+| ss_cold_1v32 | sample | sample_device_stress | missed: 1.34085 V (at most 1.32) | schematic |
+| ss_cold_1v32 | sample | sample_measures | met: 0 measures (at most 0) | schematic |
+| ss_cold_1v32 | comparator | comparator_decisions | met: 0 decisions (at most 0) | schematic |
+| ss_cold_1v32 | noise | comparator_noise | met: 0.1544405 mV (at most 0.4) | schematic |
+| ss_cold_1v32 | noise | comparator_noise_stretch | met: 0.1544405 mV (at most 0.25) | schematic |
+| ss_cold_1v32 | startup | bias_startup | met: 0.9999992 ratio (at least 0.9, at most 1.1) | schematic |
+| ss_cold_1v32 | startup | bias_startup_level | met: 1.000001 ratio (at least 0.8, at most 1.2) | schematic |
+| ss_cold_1v32 | calibrate | boundary_calibrated | met: -0.11059 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
+| ss_cold_1v32 | calibrate | boundary_raw | measured: -0.3657753 LSB (no limit) | schematic, CDAC extracted |
+| ss_cold_1v32 | calibrate | calibration_cycles | met: 51 cycles (at most 80) | schematic, CDAC extracted |
+| ss_cold_1v32 | calibrate | trim_plates_calibrate | met: 0.003819558 V (at least -0.1) | schematic, CDAC extracted |
+| ff_hot_1v08 | sample | sample_tracking | met: 0.00906829 mV (at most 0.2) | schematic |
+| ff_hot_1v08 | sample | sample_top_reset | met: 0.0330051 mV (at most 0.2) | schematic |
+| ff_hot_1v08 | sample | sample_order | met: 0.9561 ns (at least 0.2) | schematic |
+| ff_hot_1v08 | sample | sample_gate_drive | met: 0.98955 V (at most 1.32) | schematic |
+| ff_hot_1v08 | sample | sample_device_stress | met: 1.09603 V (at most 1.32) | schematic |
+| ff_hot_1v08 | sample | sample_measures | met: 0 measures (at most 0) | schematic |
+| ff_hot_1v08 | comparator | comparator_decisions | met: 0 decisions (at most 0) | schematic |
+| ff_hot_1v08 | noise | comparator_noise | met: 0.1914975 mV (at most 0.4) | schematic |
+| ff_hot_1v08 | noise | comparator_noise_stretch | met: 0.1914975 mV (at most 0.25) | schematic |
+| ff_hot_1v08 | startup | bias_startup | met: 1 ratio (at least 0.9, at most 1.1) | schematic |
+| ff_hot_1v08 | startup | bias_startup_level | met: 1 ratio (at least 0.8, at most 1.2) | schematic |
+| ff_hot_1v08 | calibrate | boundary_calibrated | met: 0.02332749 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
+| ff_hot_1v08 | calibrate | boundary_raw | measured: 0.5079898 LSB (no limit) | schematic, CDAC extracted |
+| ff_hot_1v08 | calibrate | calibration_cycles | met: 51 cycles (at most 80) | schematic, CDAC extracted |
+| ff_hot_1v08 | calibrate | trim_plates_calibrate | met: 0.004489869 V (at least -0.1) | schematic, CDAC extracted |
+| ss_cold_bcs | sample | sample_tracking | met: 0.00806301 mV (at most 0.2) | schematic |
+| ss_cold_bcs | sample | sample_top_reset | met: 0.0231153 mV (at most 0.2) | schematic |
+| ss_cold_bcs | sample | sample_order | met: 1.1785 ns (at least 0.2) | schematic |
+| ss_cold_bcs | sample | sample_gate_drive | met: 0.987533 V (at most 1.32) | schematic |
+| ss_cold_bcs | sample | sample_device_stress | met: 1.10386 V (at most 1.32) | schematic |
+| ss_cold_bcs | sample | sample_measures | met: 0 measures (at most 0) | schematic |
+| ss_cold_bcs | comparator | comparator_decisions | met: 0 decisions (at most 0) | schematic |
+| ss_cold_bcs | noise | comparator_noise | met: 0.182985 mV (at most 0.4) | schematic |
+| ss_cold_bcs | noise | comparator_noise_stretch | met: 0.182985 mV (at most 0.25) | schematic |
+| ss_cold_bcs | startup | bias_startup | met: 0.999999 ratio (at least 0.9, at most 1.1) | schematic |
+| ss_cold_bcs | startup | bias_startup_level | met: 1.000001 ratio (at least 0.8, at most 1.2) | schematic |
+| ss_cold_bcs | calibrate | boundary_calibrated | met: -0.008103945 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
+| ss_cold_bcs | calibrate | boundary_raw | measured: -0.008039013 LSB (no limit) | schematic, CDAC extracted |
+| ss_cold_bcs | calibrate | calibration_cycles | met: 51 cycles (at most 80) | schematic, CDAC extracted |
+| ss_cold_bcs | calibrate | trim_plates_calibrate | met: 0.004038867 V (at least -0.1) | schematic, CDAC extracted |
+| ff_hot_wcs | sample | sample_tracking | met: 0.022956 mV (at most 0.2) | schematic |
+| ff_hot_wcs | sample | sample_top_reset | met: 0.0335261 mV (at most 0.2) | schematic |
+| ff_hot_wcs | sample | sample_order | met: 0.8223 ns (at least 0.2) | schematic |
+| ff_hot_wcs | sample | sample_gate_drive | met: 1.2229 V (at most 1.32) | schematic |
+| ff_hot_wcs | sample | sample_device_stress | missed: 1.34251 V (at most 1.32) | schematic |
+| ff_hot_wcs | sample | sample_measures | met: 0 measures (at most 0) | schematic |
+| ff_hot_wcs | comparator | comparator_decisions | met: 0 decisions (at most 0) | schematic |
+| ff_hot_wcs | noise | comparator_noise | met: 0.1670662 mV (at most 0.4) | schematic |
+| ff_hot_wcs | noise | comparator_noise_stretch | met: 0.1670662 mV (at most 0.25) | schematic |
+| ff_hot_wcs | startup | bias_startup | met: 1 ratio (at least 0.9, at most 1.1) | schematic |
+| ff_hot_wcs | startup | bias_startup_level | met: 1 ratio (at least 0.8, at most 1.2) | schematic |
+| ff_hot_wcs | calibrate | boundary_calibrated | met: -0.1103653 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
+| ff_hot_wcs | calibrate | boundary_raw | measured: -0.364821 LSB (no limit) | schematic, CDAC extracted |
+| ff_hot_wcs | calibrate | calibration_cycles | met: 51 cycles (at most 80) | schematic, CDAC extracted |
+| ff_hot_wcs | calibrate | trim_plates_calibrate | met: 0.004201412 V (at least -0.1) | schematic, CDAC extracted |
+
+Table 2.2 gives the exit status of each run and the CPU time of its signoff process with the ngspice runs under it.
+
+| Corner | Bench | Exit | CPU (s) |
+|---|---|---|---|
+| ss_cold_1v32 | sample | 1 | 35 |
+| ss_cold_1v32 | comparator | 0 | 3 |
+| ss_cold_1v32 | noise | 0 | 2 |
+| ss_cold_1v32 | startup | 0 | 56 |
+| ss_cold_1v32 | calibrate | 0 | 149 |
+| ff_hot_1v08 | sample | 0 | 36 |
+| ff_hot_1v08 | comparator | 0 | 3 |
+| ff_hot_1v08 | noise | 0 | 2 |
+| ff_hot_1v08 | startup | 0 | 57 |
+| ff_hot_1v08 | calibrate | 0 | 135 |
+| ss_cold_bcs | sample | 0 | 33 |
+| ss_cold_bcs | comparator | 0 | 3 |
+| ss_cold_bcs | noise | 0 | 2 |
+| ss_cold_bcs | startup | 0 | 49 |
+| ss_cold_bcs | calibrate | 0 | 129 |
+| ff_hot_wcs | sample | 1 | 29 |
+| ff_hot_wcs | comparator | 0 | 3 |
+| ff_hot_wcs | noise | 0 | 2 |
+| ff_hot_wcs | startup | 0 | 52 |
+| ff_hot_wcs | calibrate | 0 | 142 |
+<!-- end of crossings table -->
+
+## 3 Cases outside the rows
+
+Every block works at every crossing, and every row is met but one. The
+largest voltage across a gate-generator device of the sampling switches is
+1.341 V at ss_cold_1v32 and 1.343 V at ff_hot_wcs, against the limit of
+1.32 V. Both crossings have a supply of 1.32 V, as the locked corner ff_hot
+has, where the same row reads 1.337 V, and the cause is the same (the design
+notes, section 2.10). The row stands open in signoff/pending with these
+figures.
+
+An earlier run of the sampling cell read a top-plate settling error of
+0.0037 mV at ss_cold_1v32, which signoff took for a figure printed in the
+wrong unit, so it reported sample_top_reset as not measured. The sample bench
+now lists top_settle_mv under as_printed, and the run above reads 0.012 mV.
+
+## 4 Boundary ramp
+
+The test port reads the boundary step through the same drivers, switches
+and trim plates that the calibration uses, so an error that both share would
+pass unseen. The boundary ramp reads the same step from the converter's own
+code transitions instead. The command bench bench/boundary_ramp.py runs at
+the typical corner through
+`make boundary-ramp` (that is,
+`signoff sim bench/crossings.toml boundary_ramp --corner tt --samples 0 --out build/boundary_ramp`)
+in the following steps:
+
+1. The calibrate bench's own test-port sequence and calibration run once, and
+   give the trim code and the test-port readings before and after it.
+2. With that trim code preloaded, nine levels in the middle of codes 28 to 36
+   of an ideal converter locate codes 31 and 32.
+3. A ramp of 16 levels per LSB (one LSB is 1.5625 mV differential) runs from
+   the coarse level that read code 30 to the one that read code 33, split into
+   three runs side by side. Each level is held for one conversion, as in the
+   dc_levels bench.
+4. model/ramp.py places each transition from the number of levels below it,
+   takes the widths of codes 31 and 32 from the transitions, and gives the
+   step error as the width of code 31 over that of code 32, less one.
+
+The step error of the ramp is in units of the local LSB, as the test-port
+reading is. Each transition is resolved to 1/16 LSB, so the ramp's step error
+carries about 0.1 LSB of quantization. Table 4.1 gives the result of one run
+(tt, no mismatch, the CDAC extracted from its drawn layout with the bridge
+of 5.75 um, the other blocks from their schematics).
+
+| Figure | Value |
+|---|---|
+| trim code found | 16 |
+| width of code 31 | 0.8125 LSB |
+| width of code 32 | 1.000 LSB |
+| step error from the ramp | -0.188 LSB |
+| step error from the test port, after calibration | -0.205 LSB |
+| step error from the test port, at the reset code 16 | -0.205 LSB |
+| ramp less test port | +0.018 LSB |
+
+The ramp read 13 levels of code 30, 13 of code 31, 16 of code 32 and 7 of
+code 33, with no code out of order. The two readings agree within the ramp's
+resolution, so no error that the test port and the calibration share shows
+at this corner. An earlier run on the drawn cell with a bridge of 5.73 um
+found code 15 and read -0.375 LSB from the ramp against -0.395 LSB from the
+test port, the case that set the bridge to 5.75 um (design notes, section
+3.8).
+
+Table 4.2 gives the CPU time of each ngspice run of the bench. Every run stays
+under 10 minutes.
+
+| Run | Simulated | CPU (s) |
+|---|---|---|
+| test port and calibration | 6 us | 139 |
+| coarse levels | 10.2 us | 249 |
+| ramp, part 1 (17 levels) | 18.2 us | 462 |
+| ramp, part 2 (16 levels) | 17.2 us | 432 |
+| ramp, part 3 (16 levels) | 17.2 us | 412 |
