@@ -5,12 +5,13 @@
 # The whole circuit runs from reset through calibration and 10 conversions of
 # the sine. Two more runs start from reset with the trim code of the first
 # preloaded and convert 11 samples each of the same sine, taken later than
-# those of the run before. One fit over the 32 codes and their instants gives
-# SNDR and the worst error. Three runs keep each ngspice process well under
-# 10 minutes of CPU on a loaded machine.
+# those of the run before, side by side. One fit over the 32 codes and their
+# instants gives SNDR and the worst error. Three runs keep each ngspice
+# process well under 10 minutes of CPU on a loaded machine.
 
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -83,27 +84,36 @@ def convert_runs(folder, period):
     print(f"calibrated_cpu_s = {printed(log, 'ngspice_cpu_s'):.0f}")
     all_codes, all_cycles = [codes], [cycles]
 
-    # Each later run takes the same sine a whole or half number of input
-    # periods on, past the last sample of the run before, so every run starts
-    # it at mid-scale. A sine already off mid-scale while the supply ramped up
-    # stopped the run at ss_cold. The preloaded runs start their samples at
-    # the same instant, so the second of them takes the sine half a period
-    # on, or it would repeat the first one's codes.
-    phase_s = 0.0
-    for index in range(1, PRELOADED_RUNS + 1):
-        after_s = phase_s + (cycles[-1] + CYCLES_PER_CONVERSION) * period - PRELOADED_FIRST_SAMPLE_S
-        phase_s = (math.ceil(after_s * INPUT_HZ) + 0.5 * (index - 1)) / INPUT_HZ
-        folder_run = folder / f"preloaded_{index}"
+    # The preloaded runs take the same sine a whole or half number of input
+    # periods on, past the last sample of the calibrated run, so every run
+    # starts it at mid-scale. A sine already off mid-scale while the supply
+    # ramped up stopped the run at ss_cold. Both preloaded runs start their
+    # samples at the same instant, so the second takes the sine at least a
+    # run's length and half a period further, or it would repeat the codes
+    # of the first. They do not depend on each other and run side by side.
+    after_s = (cycles[-1] + CYCLES_PER_CONVERSION) * period - PRELOADED_FIRST_SAMPLE_S
+    span_periods = math.ceil(PRELOADED_CONVERSIONS * CYCLES_PER_CONVERSION * period * INPUT_HZ)
+    phases = [(math.ceil(after_s * INPUT_HZ) + index * (span_periods + 0.5)) / INPUT_HZ
+              for index in range(PRELOADED_RUNS)]
+
+    def preloaded(index):
+        folder_run = folder / f"preloaded_{index + 1}"
         folder_run.mkdir(exist_ok=True)
         log = run(folder_run, "convert", deck("convert: the sine with the trim preloaded",
-                                              stimulus(phase_s, trim_code), control(PRELOADED_STOP_S)))
+                                              stimulus(phases[index], trim_code), control(PRELOADED_STOP_S)))
+        return log, *conversions(folder_run, period, PRELOADED_CONVERSIONS)
+
+    with ThreadPoolExecutor(PRELOADED_RUNS) as pool:
+        results = list(pool.map(preloaded, range(PRELOADED_RUNS)))
+    for index, (log, codes, cycles) in enumerate(results):
         plate_min = min(plate_min, printed(log, "trim_plate_min_v"))
-        codes, cycles = conversions(folder_run, period, PRELOADED_CONVERSIONS)
-        print(f"preloaded_{index}_cpu_s = {printed(log, 'ngspice_cpu_s'):.0f}")
+        print(f"preloaded_{index + 1}_cpu_s = {printed(log, 'ngspice_cpu_s'):.0f}")
         all_codes.append(codes)
-        all_cycles.append(cycles + phase_s / period)
+        all_cycles.append(cycles + phases[index] / period)
 
     times = np.concatenate(all_cycles) / CYCLES_PER_CONVERSION
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("the sampling instants of the three runs overlap")
     return trim_code, plate_min, np.concatenate(all_codes), times
 
 

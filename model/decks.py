@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -71,17 +70,24 @@ xpin_rst_n rst_n 0 cparasitic c=1p"""
 
 
 def run(folder, name, text):
-    """Run a deck in its folder; the log ends with the CPU time of ngspice."""
+    """Run a deck in its folder; the log ends with the CPU time of ngspice.
+
+    The CPU time is that of this ngspice process alone, so runs may go side
+    by side in threads.
+    """
     path = folder / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    log = done.stdout + done.stderr + f"\nngspice_cpu_s = {cpu:.1f}\n"
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text() + f"\nngspice_cpu_s = {usage.ru_utime:.1f}\n"
+    log_path.write_text(log)
     bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", line)]
-    if done.returncode or bad:
-        raise measure.MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    if returncode or bad:
+        raise measure.MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % returncode])[0]}")
     return log
 
 

@@ -45,77 +45,150 @@ Verilator library that `make cosim` builds with `ngspice vlnggen`.
 
 ## 2 Results
 
-The figures below come from schematic runs of the benches in
-`signoff/tapir.toml` at the design as committed, one bench at one corner each
-(`signoff sim signoff/tapir.toml BENCH --corner CORNER`). The behavioural model
-is not built yet, so no figure comes from it, and no layout is drawn yet, so
-none comes from extraction. Rows under a limit of the specification come
-first, then the project's own rows.
+The figures below come from the whole `signoff run` of `signoff/tapir.toml` in
+a clean clone, as CI runs it, at the design as committed. Every whole-circuit
+bench simulates the CDAC of both sides from the netlist extracted from its
+drawn layout, and tapir_sample, tapir_driver, tapir_comparator and the kit
+cells from their schematics, so a row of a whole-circuit bench is marked
+extracted in the Source column. signoff words such a row as met on the
+schematic, because not every cell is extracted, and its notes list the cells
+that were simulated from their schematics. The block benches hold no CDAC
+and are schematic runs. The behavioural model is not built yet, so no figure
+comes from it. Rows under a limit of the specification come first, then the
+project's own rows.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| boundary_calibrated | within 0.5 LSB | -0.085 LSB | -0.108 LSB | -0.045 LSB | calibrate |
-| boundary_calibrated_mismatch | within 0.5 LSB | -0.096 to +0.055 LSB, 6 seeds | | | calibrate |
-| boundary_raw | reported | -0.085 LSB | -0.108 LSB | -0.045 LSB | calibrate |
-| calibration_cycles | 80 cycles | 51 | 51 | 51 | calibrate |
-| dc_levels | 2 LSB | 0 LSB | 0 LSB | 0 LSB | dc_levels |
-| midscale_offset | reported | 1.17 LSB sigma, 8 seeds | | | offset |
-| conversion_tt | 56 dB | 62.1 dB | (61.9 dB) | (62.4 dB) | convert |
-| conversion_corners | 2 LSB | 0.52 LSB | 0.67 LSB | 0.45 LSB | convert |
-| comparator_noise | 0.4 mV | 0.170 mV | 0.169 mV | 0.180 mV | noise |
-| comparator_noise_stretch | 0.25 mV | 0.170 mV | 0.169 mV | 0.180 mV | noise |
-| power | 120 uW | 65.3 uW | | | power |
-| bias_startup | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | startup |
-| controller_bench | 0 failures | 0 of 459 890 checks | | | controller |
-| trim_plates_calibrate | above -0.1 V | +3.7 mV (-34 mV over 6 seeds) | +3.2 mV | +4.5 mV | calibrate |
-| trim_plates_convert | above -0.1 V | +3.7 mV | +3.2 mV | +4.5 mV | convert |
-| calibrate_case17_code, _step | 17, within 0.5 LSB | 17, -0.153 LSB | | | calibrate_17 |
-| calibrate_case18_code, _step | 18, within 0.5 LSB | 18, -0.175 LSB | | | calibrate_18 |
-| comparator_offset | reported | 1.21 mV sigma, 8 seeds | | | offset |
-| bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | startup |
-| comparator_decisions | 0 wrong | 0 | 0 | 0 | comparator |
-| sample_tracking | 0.2 mV | 0.008 mV | 0.006 mV | 0.023 mV | sample |
-| sample_top_reset | 0.2 mV | 0.024 mV | 0.021 mV | 0.029 mV | sample |
-| sample_order | 0.2 ns | 0.92 ns | 1.25 ns | 0.78 ns | sample |
-| sample_gate_drive | 1.32 V | 1.106 V | 0.997 V | 1.211 V | sample |
-| sample_device_stress | 1.32 V | 1.217 V | 1.107 V | 1.337 V (missed) | sample |
-| cosim_order | 0 words | 0 | | | cosim_order |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| boundary_calibrated | within 0.5 LSB | -0.205 LSB | -0.106 LSB | -0.014 LSB | extracted | calibrate |
+| boundary_calibrated_mismatch | within 0.5 LSB | -0.217 to +0.274 LSB, 6 seeds | | | extracted | calibrate |
+| boundary_raw | reported | -0.205 LSB | -0.361 LSB | -0.014 LSB | extracted | calibrate |
+| calibration_cycles | 80 cycles | 51 | 51 | 51 | extracted | calibrate |
+| dc_levels | 2 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | dc_levels |
+| midscale_offset | reported | 1.73 LSB sigma, 8 seeds | | | extracted | offset |
+| conversion_tt | 56 dB | 61.4 dB | | | extracted | convert |
+| conversion_corners | 2 LSB | 0.64 LSB | 0.65 LSB | 0.46 LSB | extracted | convert |
+| comparator_noise | 0.4 mV | 0.170 mV | 0.169 mV | 0.180 mV | schematic | noise |
+| comparator_noise_stretch | 0.25 mV | 0.170 mV | 0.169 mV | 0.180 mV | schematic | noise |
+| power | 120 uW | 65.9 uW | | | extracted | power |
+| bias_startup | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic | startup |
+| controller_bench | 0 failures | 0 of 459 891 checks | | | logic | controller |
+| trim_plates_calibrate | above -0.1 V | +4.1 mV | +3.8 mV | +4.5 mV | extracted | calibrate |
+| trim_plates_convert | above -0.1 V | +4.1 mV | +3.8 mV | +4.5 mV | extracted | convert |
+| calibrate_case17_code, _step | 17, within 0.5 LSB | 17, -0.137 LSB | | | extracted | calibrate_17 |
+| calibrate_case18_code, _step | 18, within 0.5 LSB | 18, -0.071 LSB | | | extracted | calibrate_18 |
+| calibrate_bridge_step | within 0.5 LSB | -0.107 LSB | | | extracted | calibrate_bridge |
+| calibrate_bridge_raw | reported | -3.06 LSB | | | extracted | calibrate_bridge |
+| comparator_offset | reported | 2.81 mV sigma, 8 seeds | | | schematic | offset |
+| bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | schematic | startup |
+| comparator_decisions | 0 wrong | 0 | 0 | 0 | schematic | comparator |
+| sample_tracking | 0.2 mV | 0.008 mV | 0.006 mV | 0.023 mV | schematic | sample |
+| sample_top_reset | 0.2 mV | 0.024 mV | 0.021 mV | 0.029 mV | schematic | sample |
+| sample_order | 0.2 ns | 0.92 ns | 1.25 ns | 0.78 ns | schematic | sample |
+| sample_gate_drive | 1.32 V | 1.106 V | 0.997 V | 1.211 V | schematic | sample |
+| sample_device_stress | 1.32 V | 1.217 V | 1.107 V | 1.337 V (missed) | schematic | sample |
+| cosim_order | 0 words | 0 | | | logic | cosim_order |
 
-conversion_tt is held at the typical corner only, and the figures in
-parentheses are the same bench's SNDR at the other corners. The convert bench
-makes two runs, calibration and 16 conversions from reset, then 16 more
+conversion_tt is held at the typical corner only. The convert bench makes
+three runs, calibration with 10 conversions from reset, then two runs of 11
 conversions of the same sine with the trim code preloaded, and fits one sine
 to the 32 codes. The figure `doc/convert_tt.png`, written by
-`model/plot_convert.py` from the convert run at tt, shows the codes against the
-fitted sine. The model rows (model_sndr, model_inl, model_agreement), the
-controller's reset test and its flow rows are not built yet and stand in
-`signoff/pending`, with every other row or part still open.
+`model/plot_convert.py` from the convert run at tt, shows the codes against
+the fitted sine. calibrate_bridge draws both bridges 4.7 fF large (the case
+`tests/cases/bridge_plus_4p7f.spice`), and calibrate_17 and calibrate_18 add
+coupling across both bridges so that the best code moves to 17 and 18. The
+model rows (model_sndr, model_inl, model_agreement), the controller's reset
+test and its flow rows are not built yet and stand in `signoff/pending`, with
+every other row or part still open.
 
-The CPU time of each bench at the typical corner, on one core, is given in the
-table below (`signoff sim`, user time on this machine). No single ngspice run
-took more than 330 s in these runs. A whole run of `.ci/run` in a fresh clone
-with an empty HOME took 21 minutes on 8 cores (7520 s of CPU) and ended in
-SIGNOFF OPEN, every failing item standing in `signoff/pending`.
+The comparator_offset and midscale_offset figures rose from 1.21 mV and
+1.40 LSB sigma with the schematic CDAC (offset, tt, 8 seeds, `signoff sim
+--schematic`) to the figures above with the extracted one, on the same seeds.
+The lone comparator of that bench shares no device with the CDAC, so the
+change comes from the mismatch draws that each device receives once the
+extracted netlist, with its dummy units, stands in the deck. Eight samples
+give a wide estimate of a sigma, and the design notes (section 2.11) keep the
+case open for the model's seeded offset runs.
+
+`signoff run signoff/cdac.toml` ends in SIGNOFF PASS, with the figures of
+section 3.
+
+## 3 Drawn CDAC
+
+The positive-side tapir_cdac is drawn by `layout/tapir_cdac.tcl` in Magic from
+the kit's generators (sg13g2::cap_cmim for every capacitor, the kit's fet
+generator for the trim switches). The cell is a strip 50.4 um wide and 222 um
+tall (11 191 um2). From the top it holds the MSB array on a 5 by 7 grid, the
+bridge, the LSB array on a 4 by 8 grid, the trim array on the MSB array's map
+at 5.1 um pitch, and the row of five trim switches. Each array is closed by a
+ring of dummy units tied to vss, and every bit is spread about its array's
+centre. Top plates are joined on TopMetal2, bit lines leave on Metal3 and
+Metal4 on the side away from the other array, and the ports x and y sit on
+the west edge, which faces tapir_sample. The picture `doc/tapir_cdac.png` is
+rendered from the GDS by `layout/plot_layout.py`.
+
+![tapir_cdac](doc/tapir_cdac.png)
+
+The table below gives the figures of the drawn cell from the CI run of
+`signoff run signoff/cdac.toml` (DRC, LVS and extraction by signoff, the
+bench cdac_trim on the extracted cell with the top-plate reset switches of
+tapir_sample on x and y) and of `make rules` (the project's own measurement).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DRC, kit's KLayout deck | 0 errors | | |
+| LVS | 135 devices and 22 ports match | | |
+| C_xy, x to y less the bridge (limit 1 fF) | 0.704 fF | 0.704 fF | 0.704 fF |
+| E at trim codes 0, 8, 16, 24, 31 (LSB) | -5.77, -2.70, -0.20, +1.71, +3.07 | -5.98, -2.88, -0.36, +1.59, +2.99 | -5.51, -2.48, -0.02, +1.85, +3.17 |
+| smallest and largest trim step (LSB) | 0.170, 0.447 | 0.175, 0.448 | 0.164, 0.445 |
+| cdac_untrimmed, E at code 16 (LSB) | -0.203 | -0.360 | -0.020 |
+| cdac_trimmed, E at the bench's best code (LSB) | +0.047 (17) | -0.104 (17) | -0.020 (16) |
+| weight of bit 9, bit 4, bit 0 (MSB units) | 15.985, 0.5030, 0.03149 | 15.986, 0.5054, 0.03164 | 15.984, 0.5001, 0.03131 |
+| LU.b, farthest N+ from a substrate tie (limit 20 um) | 6.53 um | | |
+| wide-metal spacing on Metal1 to Metal5 and TopMetal2 | 0 violations | | |
+
+The raw boundary error of the converter at the reset code 16 moved as the
+CDAC was drawn. With the schematic cell and its estimated wire loads the
+calibrate bench read -0.085 LSB at tt (-0.108 LSB at ss_cold, -0.045 LSB at
+ff_hot). The first drawn cell, with the schematic's 5.7 um bridge, read
++0.593 LSB at tt (calibrate, tt, extracted), and the drawn cell as committed,
+with the trim wiring redrawn and a 5.75 um bridge, reads the figures of
+boundary_raw in section 2. The design notes (section 3) give the reasons for
+each change.
+
+## 4 Run time
+
+The table below gives the CPU time of each bench at the typical corner on
+the extracted CDAC, on one core, from `signoff sim signoff/tapir.toml BENCH
+--corner tt --samples 0` with up to eight other runs sharing the machine, as
+in CI.
+No single ngspice run took more than 465 s. The convert bench runs its two
+preloaded runs side by side, so it takes about 830 s from start to end. A
+whole run of `.ci/run` in a fresh clone with an empty HOME took RUNTIME on 8
+cores and ended in SIGNOFF OPEN, every failing item standing in
+`signoff/pending`.
 
 | Bench | CPU time |
 |---|---|
-| convert | 598 s, in two runs of 324 s and 273 s |
-| offset | 286 s per seed, 8 seeds |
-| dc_levels | 271 s, in two runs |
-| calibrate, calibrate_17, calibrate_18 | 97 s, 89 s, 93 s |
-| power | 77 s |
-| startup | 32 s |
-| sample | 20 s |
-| controller | 9 s |
-| comparator, noise, cosim_order | 2.5 s, 1.5 s, 1.3 s |
+| convert | 1193 s, in runs of 465 s, 360 s and 368 s |
+| offset | 367 s per seed, 8 seeds |
+| dc_levels | 373 s, in two runs |
+| calibrate_17, calibrate_18, calibrate_bridge | 184 s, 170 s, 170 s |
+| calibrate | 126 s, with one other run beside it |
+| power | 155 s |
+| startup | 66 s |
+| sample | 40 s |
+| cdac_trim (`signoff/cdac.toml`) | 10 s |
+| controller | 11 s |
+| comparator, noise, cosim_order | 4.3 s, 1.9 s, 1.3 s |
 
-## 3 Use
+## 5 Use
 
 The tools are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Verilator,
-Python 3 with the packages of `requirements.txt`, and the sign-off command
-`signoff`, which judges every row of the specification from the benches of
-`signoff/tapir.toml`. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off. SIGNOFF OPEN means that every failing item stands in
+Magic, Python 3 with the packages of `requirements.txt` (the klayout module
+among them), and the sign-off command `signoff`, which judges every row of the
+specification from the benches of `signoff/tapir.toml` and the drawn CDAC
+from `signoff/cdac.toml`. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`.
 
 The command below runs the whole converter at the typical corner on a 490 kHz
@@ -123,14 +196,31 @@ sine and writes `build/demo/convert_tt.png`.
 
     make demo
 
-The command below is the test that CI runs. It builds the controller library
-and the controller testbench from source, runs the unit tests, prints the
-rsil table below, then runs `signoff run` whole on each configuration in
-`signoff/` and prints `signoff/pending`.
+The command below is the test that CI runs. It builds the controller library,
+the controller testbench and the CDAC layout from source, runs the unit tests,
+prints the rsil table, measures LU.b and the wide-metal spacing on the drawn
+CDAC, then runs `signoff run` whole on each configuration in `signoff/` and
+prints `signoff/pending`.
 
     make test
+
+The commands below draw the CDAC into `build/layout/tapir_cdac.gds`, measure
+the two rules on it, and render `doc/tapir_cdac.png` from it.
+
+    make layout
+    make rules
+    make layout-plot
 
 The command below prints the squares and an estimate of the drawn area of
 every rsil resistor, cell by cell, from the kit's rsil rules.
 
     make rsil
+
+The two commands below run outside CI, and their results are recorded in
+`doc/crossings.md`. The first runs the shortest bench of each block and
+calibrate at four crossings of process, supply, temperature and passives. The
+second converts a fine ramp across codes 31 to 33 at the typical corner and
+reads the boundary step from the code transitions beside the test port.
+
+    make crossings
+    make boundary-ramp

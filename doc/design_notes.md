@@ -244,6 +244,21 @@ vrefn, lowers the boosted gate-source voltage by 11 to 22 mV, grew the vcm
 swing at track start from 34 to 52 mV (tt) for a cause not yet found, and has
 not been run in the whole converter, so it is not taken into the cell.
 
+### 2.11 Offset spread with the extracted CDAC
+
+With the extracted CDAC in the deck, the offset bench read 2.81 mV sigma for
+the lone comparator and 1.73 LSB sigma for the converter's mid-scale offset
+over its 8 seeds (offset, tt, extracted, CI run), against 1.21 mV and
+1.40 LSB for the same seeds and the same deck with the schematic CDAC
+(offset, tt, schematic). The lone comparator shares no device with the CDAC,
+and its trip point is a single clean edge in every sample, so the spread comes
+from the mismatch draws that each device receives once the extracted netlist,
+with its 92 dummy units, stands earlier in the deck. A ratio of 5 in variance
+over 8 samples is unlikely from the same distribution, so the cause is not
+settled. The calibrate mismatch row holds on the extracted CDAC (-0.217 to
++0.274 LSB over 6 seeds), and the model bench is to take its offset sigma
+from a larger set of seeded comparator runs at each corner.
+
 ## 3 Drawn CDAC
 
 ### 3.1 Narrow switch devices from the kit's generator
