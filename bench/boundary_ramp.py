@@ -108,8 +108,7 @@ def main():
     low, high = fine_span(coarse_v, coarse_codes)
 
     # The fine ramp is split into runs of equal length, each under 10 minutes
-    # of CPU, and run side by side in processes of their own, so each one's
-    # CPU time counts its own ngspice alone.
+    # of CPU, and run side by side.
     count = int(round((high - low) / LSB * STEPS_PER_LSB)) + 1
     levels = low + np.arange(count) * LSB / STEPS_PER_LSB
     parts = [list(part) for part in np.array_split(levels, RUNS)]

@@ -10,6 +10,7 @@ searches with a majority of three decisions per trial, and sets a 5-bit
 cap_cmim trim array on the LSB side before it converts any pixel. Full scale is
 1.6 Vpp differential between the references of 0.2 V and 1.0 V, so one LSB is
 1.5625 mV. The clock is 14 MHz and a conversion takes 14 cycles.
+
 The positive-side CDAC is drawn in Magic from the kit's generators, and its
 extracted netlist stands for the CDAC of both sides in every whole-circuit
 bench.
