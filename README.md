@@ -89,6 +89,13 @@ project's own rows.
 | sample_device_stress | 1.32 V | 1.217 V | 1.107 V | 1.337 V (missed) | schematic | sample |
 | cosim_order | 0 words | 0 | | | logic | cosim_order |
 
+The Source column names the CDAC that each bench simulated. For stretch
+rows signoff's notes say "measured on the schematic" whenever a bench holds
+any cell without a layout; its notes list, bench by bench, the cells
+simulated from their SPICE netlist, and tapir_cdac is in none of those
+lists, so boundary_raw, midscale_offset and calibrate_bridge_raw come from
+the extracted CDAC beside schematic blocks.
+
 conversion_tt is held at the typical corner only. The convert bench makes
 three runs, calibration with 10 conversions from reset, then two runs of 11
 conversions of the same sine with the trim code preloaded, and fits one sine
@@ -164,7 +171,7 @@ the extracted CDAC, on one core, from `signoff sim signoff/tapir.toml BENCH
 in CI.
 No single ngspice run took more than 465 s. The convert bench runs its two
 preloaded runs side by side, so it takes about 830 s from start to end. A
-whole run of `.ci/run` in a fresh clone with an empty HOME took RUNTIME on 8
+whole run of `.ci/run` in a fresh clone with an empty HOME took 24 min 27 s on 8
 cores and ended in SIGNOFF OPEN, every failing item standing in
 `signoff/pending`.
 
