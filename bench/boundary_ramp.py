@@ -5,7 +5,7 @@
 import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,20 +13,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure, ramp  # noqa: E402
-from model.decks import (PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES, CODE_VECTORS,  # noqa: E402
-                         adc_line, command, deck, preload_lines, printed, project_text, read_codes, run)
+from model.dc_levels import code_of_each_level, run_levels  # noqa: E402
+from model.decks import command, deck, printed, project_text, run  # noqa: E402
 
 LSB = measure.LSB_V
 STEPS_PER_LSB = 16
 RUNS = 3
 # coarse levels in the middle of codes 28 to 36 of an ideal converter
 COARSE_CODES = range(28, 37)
-
-# Levels follow the dc_levels timing: one conversion a microsecond, each level
-# starting 0.5 us ahead of its sample and read only once 0.3 us settled.
-LEVEL_START_S = PRELOADED_FIRST_SAMPLE_S - 0.5e-6
-HOLD_S = 1e-6
-SETTLE_S = 0.3e-6
 
 
 # ------------------------------------------------------------------------------
@@ -48,38 +42,10 @@ def calibration_deck():
 # ------------------------------------------------------------------------------
 
 def convert_levels(folder, name, levels_v, trim_code):
-    points_p, points_n = [], []
-    for index, level in enumerate(levels_v):
-        start, end = LEVEL_START_S + index * HOLD_S, LEVEL_START_S + (index + 1) * HOLD_S
-        points_p += [f"{start + 10e-9:.4e} {0.6 + level / 2:.7f}", f"{end:.4e} {0.6 + level / 2:.7f}"]
-        points_n += [f"{start + 10e-9:.4e} {0.6 - level / 2:.7f}", f"{end:.4e} {0.6 - level / 2:.7f}"]
-    stop = LEVEL_START_S + len(levels_v) * HOLD_S + 0.4e-6
-    stimulus = "\n".join([
-        f"vinp inp_src 0 pwl(0 {0.6 + levels_v[0] / 2:.7f} " + " ".join(points_p) + ")",
-        f"vinn inn_src 0 pwl(0 {0.6 - levels_v[0] / 2:.7f} " + " ".join(points_n) + ")",
-        "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
-        preload_lines(trim_code),
-        adc_line("tload", [f"ti{bit}" for bit in range(4, -1, -1)])])
-    control = "\n".join([
-        f"save {CODE_VECTORS}", f"tran 10n {stop:.4e}", f"linearize {CODE_VECTORS}",
-        f"wrdata {name}.data {CODE_VECTORS}"])
-    log = run(folder, name, deck(f"boundary_ramp: {name}", stimulus, control))
-    codes, stamps = read_codes(folder / f"{name}.data")
+    """Code of each level, held one conversion as in the dc_levels bench, and the CPU time."""
+    log, codes, stamps = run_levels(folder, name, f"boundary_ramp: {name}", levels_v, trim_code)
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
     return code_of_each_level(codes, stamps, period, len(levels_v)), printed(log, "ngspice_cpu_s")
-
-
-def code_of_each_level(codes, stamps, period, count):
-    """The last code whose sample was taken on a settled level."""
-    found = {}
-    for code, stamp in zip(codes, stamps):
-        sampled = stamp - SAMPLE_BEFORE_VALID_CYCLES * period - LEVEL_START_S
-        index = max(int(sampled // HOLD_S), 0)
-        if index < count and sampled - index * HOLD_S > SETTLE_S:
-            found[index] = code
-    if len(found) != count:
-        raise measure.MeasureError(f"codes for {len(found)} of {count} levels")
-    return [found[index] for index in range(count)]
 
 
 def fine_span(levels_v, codes):
@@ -112,7 +78,7 @@ def main():
     count = int(round((high - low) / LSB * STEPS_PER_LSB)) + 1
     levels = low + np.arange(count) * LSB / STEPS_PER_LSB
     parts = [list(part) for part in np.array_split(levels, RUNS)]
-    with ProcessPoolExecutor(RUNS) as pool:
+    with ThreadPoolExecutor(RUNS) as pool:
         results = list(pool.map(convert_levels, [folder] * RUNS, [f"fine_{index}" for index in range(RUNS)],
                                 parts, [trim_code] * RUNS))
     codes = [code for part_codes, _ in results for code in part_codes]

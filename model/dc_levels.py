@@ -42,47 +42,51 @@ def calibrate(folder):
     return int(round(printed(log, "trim_code")))
 
 
-def levels(folder, trim_code):
+def run_levels(folder, name, title, applied_v, trim_code):
+    """Convert each differential level in turn with the trim preloaded.
+
+    Every level is held for one conversion. Returns the log, the codes and
+    their valid instants.
+    """
     points_p, points_n = [], []
-    for index, level in enumerate(LEVELS_V):
+    for index, level in enumerate(applied_v):
         start, end = LEVEL_START_S + index * HOLD_S, LEVEL_START_S + (index + 1) * HOLD_S
-        applied = level + SHIFT_V
-        points_p += [f"{start + 10e-9:.4e} {0.6 + applied / 2:.6f}", f"{end:.4e} {0.6 + applied / 2:.6f}"]
-        points_n += [f"{start + 10e-9:.4e} {0.6 - applied / 2:.6f}", f"{end:.4e} {0.6 - applied / 2:.6f}"]
-    time = LEVEL_START_S + len(LEVELS_V) * HOLD_S + 0.4e-6
-    trim_bits = [f"ti{bit}" for bit in range(4, -1, -1)]
+        points_p += [f"{start + 10e-9:.4e} {0.6 + level / 2:.7f}", f"{end:.4e} {0.6 + level / 2:.7f}"]
+        points_n += [f"{start + 10e-9:.4e} {0.6 - level / 2:.7f}", f"{end:.4e} {0.6 - level / 2:.7f}"]
+    stop = LEVEL_START_S + len(applied_v) * HOLD_S + 0.4e-6
     stimulus = "\n".join([
-        f"vinp inp_src 0 pwl(0 {0.6 + (LEVELS_V[0] + SHIFT_V) / 2:.6f} " + " ".join(points_p) + ")",
-        f"vinn inn_src 0 pwl(0 {0.6 - (LEVELS_V[0] + SHIFT_V) / 2:.6f} " + " ".join(points_n) + ")",
+        f"vinp inp_src 0 pwl(0 {0.6 + applied_v[0] / 2:.7f} " + " ".join(points_p) + ")",
+        f"vinn inn_src 0 pwl(0 {0.6 - applied_v[0] / 2:.7f} " + " ".join(points_n) + ")",
         "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
         preload_lines(trim_code),
-        adc_line("tload", trim_bits)])
+        adc_line("tload", [f"ti{bit}" for bit in range(4, -1, -1)])])
     control = "\n".join([
-        f"save {CODE_VECTORS}", f"tran 10n {time:.4e}", f"linearize {CODE_VECTORS}",
-        f"wrdata levels.data {CODE_VECTORS}"])
-    run(folder, "levels", deck("dc_levels with the trim preloaded", stimulus, control))
-    return read_codes(folder / "levels.data")
+        f"save {CODE_VECTORS}", f"tran 10n {stop:.4e}", f"linearize {CODE_VECTORS}",
+        f"wrdata {name}.data {CODE_VECTORS}"])
+    log = run(folder, name, deck(title, stimulus, control))
+    return (log, *read_codes(folder / f"{name}.data"))
 
 
-def code_of_each_level(codes, stamps, period):
-    """The last code whose sample was taken on a settled level."""
+def code_of_each_level(codes, stamps, period, count):
+    """The last code whose sample was taken on a settled level, for each of count levels."""
     found = {}
     for code, stamp in zip(codes, stamps):
         sampled = stamp - SAMPLE_BEFORE_VALID_CYCLES * period - LEVEL_START_S
         index = max(int(sampled // HOLD_S), 0)
-        if index < len(LEVELS_V) and sampled - index * HOLD_S > SETTLE_S:
+        if index < count and sampled - index * HOLD_S > SETTLE_S:
             found[index] = code
-    if len(found) != len(LEVELS_V):
-        raise measure.MeasureError(f"codes for {len(found)} of {len(LEVELS_V)} levels")
-    return [found[index] for index in range(len(LEVELS_V))]
+    if len(found) != count:
+        raise measure.MeasureError(f"codes for {len(found)} of {count} levels")
+    return [found[index] for index in range(count)]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
     trim_code = calibrate(folder)
-    codes, stamps = levels(folder, trim_code)
-    per_level = code_of_each_level(codes, stamps, period)
+    _, codes, stamps = run_levels(folder, "levels", "dc_levels with the trim preloaded",
+                                  [level + SHIFT_V for level in LEVELS_V], trim_code)
+    per_level = code_of_each_level(codes, stamps, period, len(LEVELS_V))
     zero = per_level[LEVELS_V.index(0.0)]
     others = [(level, code) for level, code in zip(LEVELS_V, per_level) if level != 0.0]
     offset, errors = measure.dc_errors([level for level, _ in others], [code for _, code in others], zero)

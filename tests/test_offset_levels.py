@@ -69,7 +69,7 @@ def test_each_level_takes_its_last_settled_code():
             sample = dc_levels.LEVEL_START_S + index * dc_levels.HOLD_S + offset
             stamps.append(sample + dc_levels.SAMPLE_BEFORE_VALID_CYCLES * PERIOD)
             codes.append(code)
-    found = dc_levels.code_of_each_level(codes, stamps, PERIOD)
+    found = dc_levels.code_of_each_level(codes, stamps, PERIOD, len(dc_levels.LEVELS_V))
     assert found == [100 * index + 1 for index in range(len(dc_levels.LEVELS_V))]
 
 
@@ -81,9 +81,9 @@ def test_unsettled_sample_is_not_taken():
         codes.append(index)
     stamps[-1] -= 0.3e-6
     with pytest.raises(measure.MeasureError):
-        dc_levels.code_of_each_level(codes, stamps, PERIOD)
+        dc_levels.code_of_each_level(codes, stamps, PERIOD, len(dc_levels.LEVELS_V))
 
 
 def test_missing_level_fails():
     with pytest.raises(measure.MeasureError):
-        dc_levels.code_of_each_level([5], [0.9e-6], PERIOD)
+        dc_levels.code_of_each_level([5], [0.9e-6], PERIOD, len(dc_levels.LEVELS_V))
