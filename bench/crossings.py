@@ -3,15 +3,17 @@
 # ==============================================================================
 
 import json
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.decks import timed  # noqa: E402
+
 CONFIG = "bench/crossings.toml"
 BENCHES = ["sample", "comparator", "noise", "startup", "calibrate"]
 OUT = ROOT / "build" / "crossings"
@@ -35,12 +37,9 @@ def simulate(bench, corner):
     folder = OUT / f"{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "--out", str(folder.relative_to(ROOT))]
-    with open(OUT / f"{bench}_{corner}.log", "w") as log:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    status, usage = timed(command, ROOT, OUT / f"{bench}_{corner}.log")
     text = (OUT / f"{bench}_{corner}.log").read_text()
-    return {"bench": bench, "corner": corner, "status": process.returncode, "text": text,
+    return {"bench": bench, "corner": corner, "status": status, "text": text,
             "cpu_s": usage.ru_utime + usage.ru_stime, "command": " ".join(command)}
 
 

@@ -69,6 +69,19 @@ rrst rst_src rst_n 50
 xpin_rst_n rst_n 0 cparasitic c=1p"""
 
 
+def timed(command, folder, log_path):
+    """Run a command in folder with its output in log_path.
+
+    Returns its exit code and the resource use of that process and its
+    children alone, so runs may go side by side in threads.
+    """
+    with open(log_path, "w") as stream:
+        process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage
+
+
 def run(folder, name, text):
     """Run a deck in its folder; the log ends with the CPU time of ngspice.
 
@@ -78,11 +91,7 @@ def run(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
+    returncode, usage = timed(["ngspice", "-b", path.name], folder, log_path)
     log = log_path.read_text() + f"\nngspice_cpu_s = {usage.ru_utime:.1f}\n"
     log_path.write_text(log)
     bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", line)]
