@@ -171,7 +171,7 @@ the extracted CDAC, on one core, from `signoff sim signoff/tapir.toml BENCH
 in CI.
 No single ngspice run took more than 465 s. The convert bench runs its two
 preloaded runs side by side, so it takes about 830 s from start to end. A
-whole run of `.ci/run` in a fresh clone with an empty HOME took 24 min 27 s on 8
+whole run of `.ci/run` in a fresh clone with an empty HOME took 23 min 12 s on 8
 cores and ended in SIGNOFF OPEN, every failing item standing in
 `signoff/pending`.
 
