@@ -23,7 +23,7 @@ unit:
 
 # rsil squares and drawn area of every cell
 rsil:
-	$(PYTHON) -m model.rsil_area spice/*.spice
+	$(PYTHON) -m layout.rsil_area spice/*.spice
 
 # the project's own measurement of LU.b and the wide-metal spacing rules
 rules: layout
@@ -44,7 +44,7 @@ test: all unit rsil rules signoff
 
 demo: all
 	signoff sim signoff/tapir.toml convert --corner tt --out build/demo
-	$(PYTHON) -m model.plot_convert build/demo/spec/convert/tt/codes.txt build/demo/convert_tt.png
+	$(PYTHON) -m bench.plot_convert build/demo/spec/convert/tt/codes.txt build/demo/convert_tt.png
 
 clean:
 	rm -rf build

@@ -13,8 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure, ramp  # noqa: E402
-from model.dc_levels import code_of_each_level, run_levels  # noqa: E402
-from model.decks import command, deck, printed, project_text, run  # noqa: E402
+from bench.dc_levels import code_of_each_level, run_levels  # noqa: E402
+from bench.decks import command, deck, printed, project_text, run  # noqa: E402
 
 LSB = measure.LSB_V
 STEPS_PER_LSB = 16

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import cdac_measure as cm  # noqa: E402
-from model.decks import command, printed, run  # noqa: E402
+from bench.decks import command, printed, run  # noqa: E402
 from model.measure import MeasureError, read_wrdata  # noqa: E402
 
 LINES = cm.BITS

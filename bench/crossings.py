@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.decks import timed  # noqa: E402
+from bench.decks import timed  # noqa: E402
 
 CONFIG = "bench/crossings.toml"
 BENCHES = ["sample", "comparator", "noise", "startup", "calibrate"]

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from model import dc_levels, measure, offset_post
+from bench import dc_levels, offset_post
+from model import measure
 
 PERIOD = 1 / 14e6
 

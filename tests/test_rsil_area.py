@@ -4,7 +4,7 @@
 
 import pytest
 
-from model import rsil_area
+from layout import rsil_area
 
 
 def test_straight_resistor_squares_and_ohms():

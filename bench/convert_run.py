@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
-from model.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES, TRIM_VECTORS,
+from bench.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES, TRIM_VECTORS,
                          adc_line, command, deck, preload_lines, printed, project_text, read_codes, run,
                          trim_code_lines)
 

@@ -11,7 +11,7 @@
 # contact head at each end. Its rules are those of the kit's DRC deck (Rsil.a,
 # Rsil.e, GatPoly space).
 #
-#     python3 -m model.rsil_area spice/*.spice
+#     python3 -m layout.rsil_area spice/*.spice
 
 import re
 import sys

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from model import measure  # noqa: E402
-from model.convert_run import INPUT_HZ  # noqa: E402
+from bench.convert_run import INPUT_HZ  # noqa: E402
 
 
 def main(table, picture, sample_hz=1e6):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
-from model.decks import BITS, SAMPLE_BEFORE_VALID_CYCLES, command
+from bench.decks import BITS, SAMPLE_BEFORE_VALID_CYCLES, command
 
 COLUMNS = ["valid", *BITS, "vin_p", "vin_n", "x_p", "x_n", "cmp_out", "cmp_p", "cmp_n"]
 RAMP_DELAY_S = 1e-6

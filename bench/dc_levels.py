@@ -7,7 +7,7 @@ import re
 from pathlib import Path
 
 from model import measure
-from model.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES,
+from bench.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES,
                          TRIM_VECTORS, adc_line, command, deck, preload_lines, printed, read_codes, run,
                          trim_code_lines)
 

@@ -100,7 +100,7 @@ conversion_tt is held at the typical corner only. The convert bench makes
 three runs, calibration with 10 conversions from reset, then two runs of 11
 conversions of the same sine with the trim code preloaded, and fits one sine
 to the 32 codes. The figure `doc/convert_tt.png`, written by
-`model/plot_convert.py` from the convert run at tt, shows the codes against
+`bench/plot_convert.py` from the convert run at tt, shows the codes against
 the fitted sine. calibrate_bridge draws both bridges 4.7 fF large (the case
 `tests/cases/bridge_plus_4p7f.spice`), and calibrate_17 and calibrate_18 add
 coupling across both bridges so that the best code moves to 17 and 18. The
