@@ -125,12 +125,19 @@ def stimulus(plan):
         "roff off_src reset_off 1k",
         "",
         "* top-plate reset switches of tapir_sample on x and y",
-        "xrx  x gate_top  vcm 0   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        "xry  y gate_top  vcm 0   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-        "xrpx x reset_off vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-        "xrpy y reset_off vcm vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        reset_switches(),
     ]
     return "\n".join(text)
+
+
+def reset_switches(x="x", y="y", gate="gate_top", off="reset_off", vcm="vcm", name="r"):
+    """The top-plate reset devices of tapir_sample on x and y."""
+    return "\n".join([
+        f"x{name}x  {x} {gate} {vcm} 0   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        f"x{name}y  {y} {gate} {vcm} 0   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        f"x{name}px {x} {off} {vcm} vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        f"x{name}py {y} {off} {vcm} vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+    ])
 
 
 def cell_line(netlist):

@@ -33,13 +33,13 @@ def midscale_offset(table, period):
     return float(np.mean(errors[on_ramp])), residue * 1e3, int(on_ramp.sum())
 
 
-def comparator_offset(table, threshold):
+def comparator_offset(table, threshold, ramp_start=COMPARATOR_START_S):
     """Input offset of the lone comparator from where its output first rises.
 
-    Its ramp is held until COMPARATOR_START_S, and decisions before that are
-    left out, because the first ones come while its bias is still starting.
+    Its ramp is held until ramp_start, and decisions before that are left
+    out, because the first ones come while its bias is still starting.
     """
-    start = np.searchsorted(table["time"], COMPARATOR_START_S)
+    start = np.searchsorted(table["time"], ramp_start)
     high = table["cmp_out"][start:] > threshold
     if not len(high):
         raise measure.MeasureError("the run ends before the lone comparator's ramp")

@@ -1,0 +1,95 @@
+# ==============================================================================
+# agreement.py : model against transistors on the boundary step error
+# ==============================================================================
+
+import os
+from functools import partial
+from pathlib import Path
+
+from bench import model_params as params
+from bench.decks import command, deck, preload_lines, printed, run, trim_code_lines
+from bench.model_run import block_runs, nominal_side
+from model import cdac_measure as cm
+from model import cdac_model, measure
+
+CODES = (0, 8, 16, 24, 31)
+
+# Test-port reading with the trim preloaded. Reset is released early, the
+# first rising edge after it loads the code, and the top-plate reset then
+# returns every deselected trim plate to vcm before state A is read.
+RELEASE_CYCLES = 2.25
+TOP_ON_S = 0.25e-6
+TOP_OFF_S = 0.5e-6
+MSB_FALL_S = 0.65e-6
+LSB_RISE_S = 0.85e-6
+READS_S = (0.6e-6, 0.8e-6, 1.0e-6)
+STOP_S = 1.05e-6
+
+
+def pin(name, wave):
+    return [f"v{name} {name}_src 0 {wave}", f"r{name} {name}_src {name} 50",
+            f"xpin_{name} {name} 0 cparasitic c=1p"]
+
+
+def edge(time_s, before, after):
+    return f"{time_s:.4e} {before} {time_s + 200e-12:.4e} {after}"
+
+
+def test_port_deck(code):
+    stimulus = "\n".join([
+        "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200",
+        f".param tr={{{RELEASE_CYCLES}/fclk}}",
+        *pin("rst_n", "pwl(0 0 {tr} 0 {tr+200p} {vdd})"),
+        preload_lines(code),
+        *pin("ten", "{vdd}"),
+        *pin("ttop", f"pwl(0 0 {edge(TOP_ON_S, 0, '{vdd}')} {edge(TOP_OFF_S, '{vdd}', 0)})"),
+        *pin("td6", f"pwl(0 {{vdd}} {edge(MSB_FALL_S, '{vdd}', 0)})"),
+        *pin("tdl", f"pwl(0 0 {edge(LSB_RISE_S, 0, '{vdd}')})"),
+        "xadc vin_p vin_n vrefp vrefn clk rst_n tload ti4 ti3 ti2 ti1 ti0 ten ttop low low low low td6"
+        " tdl tdl tdl tdl tdl tdl q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc",
+    ])
+    control = "\n".join([
+        "save v(par_vdd) v(xadc.xcore.x_p) v(xadc.xcore.x_n) " +
+        " ".join(f"v(xadc.xcore.trim{bit})" for bit in range(5)),
+        f"tran 10n {STOP_S:.4e} uic",
+        "let xd = v(xadc.xcore.x_p) - v(xadc.xcore.x_n)",
+        *[f"meas tran read_{name} find xd at={time_s:.4e}" for name, time_s in zip(("a", "msb", "b"), READS_S)],
+        "print read_a read_msb read_b",
+        *trim_code_lines(READS_S[-1]),
+    ])
+    return deck(f"agreement: test-port reading at trim code {code}", stimulus, control)
+
+
+def transistor_error(folder, code):
+    """Boundary step error of the whole converter at a preloaded trim code."""
+    log = run(folder, "test_port", test_port_deck(code))
+    held = int(printed(log, "trim_code"))
+    if held != code:
+        raise measure.MeasureError(f"trim code {held} held where {code} was preloaded")
+    return cm.boundary_error_lsb(printed(log, "read_a"), printed(log, "read_msb"), printed(log, "read_b"))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    found = block_runs(folder, {
+        "weights": params.weight_run,
+        "capacitance": params.capacitance_run,
+        "loads": params.load_run,
+        **{f"code_{code:02d}": partial(transistor_error, code=code) for code in CODES},
+    })
+    nominal, _, load_y = nominal_side(found)
+    print(f"y_load_added_ff = {load_y * 1e15:.3f}")
+
+    worst = 0.0
+    for code in CODES:
+        model = float(cdac_model.boundary_error(nominal, nominal, code)[0])
+        transistors = found[f"code_{code:02d}"]
+        difference = model - transistors
+        worst = max(worst, abs(difference))
+        print(f"code {code:2d}: model {model:+.4f} LSB, transistors {transistors:+.4f} LSB")
+        print(f"step_error_diff_code_{code:02d}_lsb = {difference:.4f}")
+    print(f"step_error_diff_lsb = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    command(main)

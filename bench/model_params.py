@@ -1,0 +1,296 @@
+# ==============================================================================
+# model_params.py : block runs that give the model its parameters
+# ==============================================================================
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from bench import cdac_trim
+from bench.decks import printed, project_text, run
+from bench.offset_post import comparator_offset
+from model import cdac_measure as cm
+from model import cdac_model, measure
+
+AC_HZ = 1e6
+GATE_OFF_V = cdac_trim.GATE_OFF
+
+# The comparators of an offset run sit on one slow ramp, each with its own
+# mismatch draw, because a run keeps its draw for every instance it holds. Two
+# runs side by side give 16 samples. The ramp moves 0.7 mV a clock period.
+OFFSET_SEEDS = (11, 12)
+OFFSET_COMPARATORS = 8
+OFFSET_RAMP_MV = 10.0
+OFFSET_START_S = 0.3e-6
+OFFSET_STOP_S = 2.3e-6
+
+
+def includes():
+    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
+
+
+def corner_value(name):
+    return float(os.environ[f"SIGNOFF_{name.upper()}"])
+
+
+def farads(current_a):
+    """Capacitance from the current of a 1 V ac source at AC_HZ."""
+    if not math.isfinite(current_a) or current_a <= 0:
+        raise measure.MeasureError(f"ac current {current_a} A does not give a capacitance")
+    return current_a / (2 * math.pi * AC_HZ)
+
+
+# ------------------------------------------------------------------------------
+# Weights of the CDAC
+# ------------------------------------------------------------------------------
+
+def weight_run(folder):
+    """The cdac_trim sequence on the cell: relative weights, LSB table and the MSB unit's gain."""
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    plan = cdac_trim.cycles()
+    run(folder, "weights", cdac_trim.deck(plan, netlist))
+    values = cdac_trim.readings(folder, plan)
+    steps = {bit: cm.step_size(*values[index]) for index, bit in enumerate(cm.BITS)}
+    table = [cm.lsb_array_weight(*row) for row in values[len(cm.BITS):]]
+    span = corner_value("vrefp") - corner_value("vrefn")
+    return {"weights": cm.bit_weights(steps), "lsb_table": table, "unit_gain": steps[cm.MSB_UNIT] / span}
+
+
+# ------------------------------------------------------------------------------
+# Capacitances of the cell and of its loads
+# ------------------------------------------------------------------------------
+
+def held_lines(trim_code):
+    lines = [f"v{line} {line} 0 {{vrefn}}" for line in cm.BITS]
+    lines += [f"vtrim{bit} trim{bit} 0 {'{vdd}' if trim_code >> bit & 1 else 0}" for bit in range(5)]
+    return lines
+
+
+def ac_pair(first, second):
+    """Two ac runs, the first with first driven and the second with second driven."""
+    return [
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        f"let i_{first}_{first} = mag(i(v{first}))",
+        f"let i_{first}_{second} = mag(i(v{second}))",
+        f"print i_{first}_{first} i_{first}_{second}",
+        f"alter v{first} acmag=0",
+        f"alter v{second} acmag=1",
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        f"let i_{second}_{second} = mag(i(v{second}))",
+        f"print i_{second}_{second}",
+    ]
+
+
+def capacitance_run(folder):
+    """C_xx, C_yy and the x-to-y capacitance at the reset code, with x and y held at vcm.
+
+    The cell sits as in the weight run, with the same reset switches, and is
+    read with every line and the other top plate at ac ground.
+    """
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    text = "\n".join([
+        "model_params: capacitances of tapir_cdac at the reset code",
+        includes(),
+        ".param vcm_level={(vrefp+vrefn)/2}",
+        "vsup vdd 0 {vdd}",
+        "vvcm vcm_src 0 {vcm_level}",
+        "rvcm vcm_src vcm 10",
+        *held_lines(cm.RESET_CODE),
+        "vtop top_rst 0 0",
+        f"vgate gate_top 0 {GATE_OFF_V}",
+        "voff reset_off 0 {vdd}",
+        cdac_trim.reset_switches(),
+        "vx x 0 dc {vcm_level} ac 1",
+        "vy y 0 dc {vcm_level} ac 0",
+        cdac_trim.cell_line(netlist),
+        ".control",
+        *ac_pair("x", "y"),
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = run(folder, "capacitance", text)
+    return {"c_xx": farads(printed(log, "i_x_x")), "c_bridge": farads(printed(log, "i_x_y")),
+            "c_yy": farads(printed(log, "i_y_y"))}
+
+
+def load_run(folder):
+    """Capacitance of tapir_sample and the comparator on x and y, and of the weight run's switches.
+
+    tapir_sample is held as it converts, track and top_rst low, with every
+    bottom plate on a reference. The model adds the difference to the cell,
+    because the weight run already holds the switches.
+    """
+    plates = [f"b_{side}{bit}" for side in "pn" for bit in range(9, -1, -1)]
+    plates = [*plates[:10], "be_p", *plates[10:], "be_n"]
+    text = "\n".join([
+        "model_params: loads of tapir_sample and tapir_comparator on x and y",
+        includes(),
+        ".param vcm_level={(vrefp+vrefn)/2}",
+        "vsup vdd 0 {vdd}",
+        "vrp vrefp 0 {vrefp}",
+        "vrn vrefn 0 {vrefn}",
+        "vin in_src 0 {vcm_level}",
+        "rinp in_src vin_p 200",
+        "rinn in_src vin_n 200",
+        *[f"v{plate} {plate} 0 {{vrefn}}" for plate in plates],
+        "vtrack track 0 0",
+        "vtop top_rst 0 0",
+        "vclock clk 0 0",
+        "venable cmp_en 0 {vdd}",
+        "xsample vin_p vin_n " + " ".join(plates) + " x_p y_p x_n y_n vcm track top_rst vrefp vrefn vdd 0 tapir_sample",
+        "xcmp x_p x_n clk cmp_en comp vdd 0 tapir_comparator",
+        "xload comp_load comp vdd 0 sg13g2_buf_1",
+        "vx_p x_p 0 dc {vcm_level} ac 1",
+        "vy_p y_p 0 dc {vcm_level} ac 0",
+        "vx_n x_n 0 {vcm_level}",
+        "vy_n y_n 0 {vcm_level}",
+        "",
+        "* the weight run's reset switches alone",
+        "vbvcm bvcm 0 {vcm_level}",
+        f"vbgate bgate 0 {GATE_OFF_V}",
+        "vboff boff 0 {vdd}",
+        cdac_trim.reset_switches("bx", "by", "bgate", "boff", "bvcm", "bench"),
+        "vbx bx 0 dc {vcm_level} ac 1",
+        "vby by 0 dc {vcm_level} ac 0",
+        ".control",
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "let i_x_p = mag(i(vx_p))",
+        "let i_bx = mag(i(vbx))",
+        "print i_x_p i_bx",
+        "alter vx_p acmag=0",
+        "alter vbx acmag=0",
+        "alter vy_p acmag=1",
+        "alter vby acmag=1",
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "let i_y_p = mag(i(vy_p))",
+        "let i_by = mag(i(vby))",
+        "print i_y_p i_by",
+        ".endc",
+        ".end",
+        "",
+    ])
+    log = run(folder, "loads", text)
+    return {"sample_x": farads(printed(log, "i_x_p")), "sample_y": farads(printed(log, "i_y_p")),
+            "switches_x": farads(printed(log, "i_bx")), "switches_y": farads(printed(log, "i_by"))}
+
+
+# ------------------------------------------------------------------------------
+# Comparator noise and offset
+# ------------------------------------------------------------------------------
+
+def noise_run(folder):
+    """Input-referred noise of the comparator, the noise bench's own .noise estimate."""
+    title, body = (Path(cdac_trim.ROOT) / "bench" / "noise.sp").read_text().split("\n", 1)
+    log = run(folder, "noise", "\n".join([title, includes(), body]))
+    return printed(log, "vn_rms_mv") * 1e-3
+
+
+def mismatch_header(seed):
+    """The corner's header with the kit's mismatch sections and a seed."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    sections = r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(?:_mismatch)?\s*$"
+    text, count = re.subn(sections, r"\1\2_mismatch", text, flags=re.M)
+    if count != 5:
+        raise measure.MeasureError(f"the header names {count} of the kit's five mismatch libraries")
+    return text + f"\n.option seed={seed}\n"
+
+
+def offset_deck(seed):
+    """Lone comparators loaded as in the core, from an operating point.
+
+    The run starts from its operating point with the supply already up,
+    because a supply ramp with the mismatch models stopped with a time step
+    too small at the comparators' start-up.
+    """
+    ramp = OFFSET_RAMP_MV * 1e-3
+    lines = [
+        "model_params: offsets of lone comparators on a slow ramp",
+        mismatch_header(seed),
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "vsup vdd 0 {vdd}",
+        "vclk clk_src 0 pulse(0 {vdd} {0.5/fclk} 200p 200p {0.5/fclk-200p} {1/fclk})",
+        "rclk clk_src clk 50",
+        "xpin_clk clk 0 cparasitic c=1p",
+        f"vcp cp_src 0 pwl(0 {{0.6-{ramp}}} {OFFSET_START_S} {{0.6-{ramp}}} {OFFSET_STOP_S} {{0.6+{ramp}}})",
+        f"vcn cn_src 0 pwl(0 {{0.6+{ramp}}} {OFFSET_START_S} {{0.6+{ramp}}} {OFFSET_STOP_S} {{0.6-{ramp}}})",
+        "vhigh high 0 {vdd}",
+    ]
+    saved = []
+    for index in range(OFFSET_COMPARATORS):
+        lines += [
+            f"rcp{index} cp_src cmp_p{index} 1k",
+            f"rcn{index} cn_src cmp_n{index} 1k",
+            f"xcxp{index} cmp_p{index} 0 cparasitic c=1.3p",
+            f"xcxn{index} cmp_n{index} 0 cparasitic c=1.3p",
+            f"xbcl{index} clk_b{index} clk vdd 0 sg13g2_buf_2",
+            f"xcmp{index} cmp_p{index} cmp_n{index} clk_b{index} high out{index} vdd 0 tapir_comparator",
+            f"xlcmp{index} load{index} out{index} vdd 0 sg13g2_buf_1",
+        ]
+        saved += [f"v(out{index})", f"v(cmp_p{index})", f"v(cmp_n{index})"]
+    lines += [
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 10n {OFFSET_STOP_S:g}",
+        "linearize " + " ".join(saved),
+        "wrdata offsets.data " + " ".join(saved),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def offset_run(folder, seed):
+    """Offsets in volts of OFFSET_COMPARATORS lone comparators, each its own draw."""
+    run(folder, "offsets", offset_deck(seed))
+    names = [f"{kind}{index}" for index in range(OFFSET_COMPARATORS) for kind in ("out", "cmp_p", "cmp_n")]
+    table = measure.read_wrdata(folder / "offsets.data", names)
+    threshold = corner_value("vdd") / 2
+    offsets = []
+    for index in range(OFFSET_COMPARATORS):
+        single = {"time": table["time"], "cmp_out": table[f"out{index}"],
+                  "cmp_p": table[f"cmp_p{index}"], "cmp_n": table[f"cmp_n{index}"]}
+        offsets.append(comparator_offset(single, threshold, OFFSET_START_S) * 1e-3)
+    return np.array(offsets)
+
+
+# ------------------------------------------------------------------------------
+# Drawn areas
+# ------------------------------------------------------------------------------
+
+def mim_areas(netlist, cell="tapir_cdac"):
+    """Area of every MIM unit of each line and trim bit, and of the bridge.
+
+    The areas are taken as drawn, so a unit of the wrong size or a missing
+    one reaches the model through its weights and its mismatch alike.
+    """
+    _, body = cm.subckt_body(cm.logical_lines(Path(netlist).read_text()), cell)
+    found = {}
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() != "x":
+            continue
+        nodes, device, settings = cm.instance_parts(words)
+        if device not in cm.BRIDGE_DEVICES:
+            continue
+        if "w" not in settings or "l" not in settings:
+            raise measure.MeasureError(f"MIM without w and l: {line!r}")
+        top, bottom = (re.sub(r"__\d+$", "", node.lower()) for node in nodes[:2])
+        area = cm.spice_value(settings["w"]) * cm.spice_value(settings["l"]) * 1e12
+        found.setdefault((top, bottom), []).append(area)
+
+    def units(top, bottom):
+        if (top, bottom) not in found:
+            raise measure.MeasureError(f"{cell} holds no MIM from {top} to {bottom}")
+        return found[(top, bottom)]
+
+    lines = {line: units("x" if line in cdac_model.MSB_LINES else "y", line) for line in cm.BITS}
+    bridge = units("y", "x")
+    if len(bridge) != 1:
+        raise measure.MeasureError(f"{cell} holds {len(bridge)} bridge devices, one expected")
+    trim = {bit: units("y", f"t{bit}") for bit in range(len(cdac_model.TRIM_UNITS))}
+    return cdac_model.Areas(lines, bridge[0], trim)

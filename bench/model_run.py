@@ -1,0 +1,84 @@
+# ==============================================================================
+# model_run.py : behavioural model at one corner, from its block runs
+# ==============================================================================
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
+from pathlib import Path
+
+import numpy as np
+
+from bench import model_params as params
+from bench.decks import command
+from model import analysis, cdac_model
+
+
+def block_runs(folder, runs):
+    """Each block run in its own folder, side by side."""
+    for name in runs:
+        (folder / name).mkdir(exist_ok=True)
+    with ThreadPoolExecutor(len(runs)) as pool:
+        futures = {name: pool.submit(job, folder / name) for name, job in runs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def nominal_side(found):
+    """The extracted cell's nominal side with tapir_sample and the comparator added on x and y."""
+    weights, capacitance, loads = found["weights"], found["capacitance"], found["loads"]
+    side = cdac_model.from_measurements(weights["weights"], weights["lsb_table"], weights["unit_gain"],
+                                        capacitance["c_xx"], capacitance["c_yy"], capacitance["c_bridge"])
+    load_x = loads["sample_x"] - loads["switches_x"]
+    load_y = loads["sample_y"] - loads["switches_y"]
+    return cdac_model.with_loads(side, load_x, load_y), load_x, load_y
+
+
+def write_records(folder, records):
+    """INL and DNL of the worst draw and the spectrum of the worst SNDR, for the datasheet's plots."""
+    codes = np.arange(len(records["inl"]))
+    np.savetxt(folder / "model_inl.txt", np.column_stack([codes, records["inl"], np.append(records["dnl"], np.nan)]),
+               header="transition inl_lsb dnl_lsb_of_next_code", fmt="%.6g")
+    spectrum = records["spectrum"]
+    np.savetxt(folder / "model_spectrum.txt", np.column_stack([np.arange(len(spectrum)), spectrum]),
+               header=f"bin power_code2 signal_bin={records['cycles']}", fmt="%.6g")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    os.environ["OMP_NUM_THREADS"] = "1"
+    found = block_runs(folder, {
+        "weights": params.weight_run,
+        "capacitance": params.capacitance_run,
+        "loads": params.load_run,
+        "noise": params.noise_run,
+        **{f"offset_{seed}": partial(params.offset_run, seed=seed) for seed in params.OFFSET_SEEDS},
+    })
+    offsets = np.concatenate([found[f"offset_{seed}"] for seed in params.OFFSET_SEEDS])
+    nominal, load_x, load_y = nominal_side(found)
+    areas = params.mim_areas(os.environ["SIGNOFF_NETLIST"])
+    noise = found["noise"]
+    offset_sigma = float(np.std(offsets, ddof=1))
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    records, figures = analysis.performance(nominal, areas, offset_sigma, noise, temperature)
+    write_records(folder, records)
+    yields = analysis.calibration_yield(nominal, areas, offset_sigma, noise, temperature)
+
+    print(f"y_load_ff = {found['loads']['sample_y'] * 1e15:.3f}")
+    print(f"y_load_added_ff = {load_y * 1e15:.3f}")
+    print(f"x_load_added_ff = {load_x * 1e15:.3f}")
+    print(f"offset_sigma_mv = {offset_sigma * 1e3:.3f}")
+    print(f"offset_samples = {len(offsets)}")
+    print(f"noise_mv = {noise * 1e3:.4f}")
+    print(f"bridge_ff = {float(nominal.bridge[0]) * 1e15:.3f}")
+    print(f"raw_error_lsb = {float(cdac_model.boundary_error(nominal, nominal, 16)[0]):.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, case in yields.items():
+        print(f"calibration_raw_{name}_lsb = {case['raw_lsb']:.3f}")
+        print(f"calibration_outside_{name} = {case['outside']:.5f}")
+        print(f"calibration_worst_{name}_lsb = {case['worst_lsb']:.3f}")
+
+
+if __name__ == "__main__":
+    command(main)
