@@ -2,6 +2,7 @@
 # agreement.py : model against transistors on the boundary step error
 # ==============================================================================
 
+import math
 import os
 from functools import partial
 from pathlib import Path
@@ -69,6 +70,16 @@ def transistor_error(folder, code):
     return cm.boundary_error_lsb(printed(log, "read_a"), printed(log, "read_msb"), printed(log, "read_b"))
 
 
+def worst_difference(model, transistors):
+    """Largest |model - transistors| over the trim codes, which both must hold."""
+    if sorted(model) != sorted(transistors) or not model:
+        raise measure.MeasureError("the model and the transistors hold different trim codes")
+    differences = [abs(model[code] - transistors[code]) for code in model]
+    if not all(math.isfinite(value) for value in differences):
+        raise measure.MeasureError("a boundary step error is not a number")
+    return max(differences)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = block_runs(folder, {
@@ -80,15 +91,12 @@ def main():
     nominal, _, load_y = nominal_side(found)
     print(f"y_load_added_ff = {load_y * 1e15:.3f}")
 
-    worst = 0.0
+    model = {code: float(cdac_model.boundary_error(nominal, nominal, code)[0]) for code in CODES}
+    transistors = {code: found[f"code_{code:02d}"] for code in CODES}
     for code in CODES:
-        model = float(cdac_model.boundary_error(nominal, nominal, code)[0])
-        transistors = found[f"code_{code:02d}"]
-        difference = model - transistors
-        worst = max(worst, abs(difference))
-        print(f"code {code:2d}: model {model:+.4f} LSB, transistors {transistors:+.4f} LSB")
-        print(f"step_error_diff_code_{code:02d}_lsb = {difference:.4f}")
-    print(f"step_error_diff_lsb = {worst:.4f}")
+        print(f"code {code:2d}: model {model[code]:+.4f} LSB, transistors {transistors[code]:+.4f} LSB")
+        print(f"step_error_diff_code_{code:02d}_lsb = {model[code] - transistors[code]:.4f}")
+    print(f"step_error_diff_lsb = {worst_difference(model, transistors):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,423 @@
+# ==============================================================================
+# test_model.py : known answers of the behavioural model
+# ==============================================================================
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import agreement, model_params
+from model import adc, analysis, cdac_model, linearity
+from model.cdac_measure import BITS, TRIM_CODES
+from model.measure import LSB_V, MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+FF = 1e-15
+CU = 38.3 * FF
+CT = 14.9 * FF
+CP = 75 * FF
+
+
+def errors(side):
+    """E(code) in LSB at every trim code, both sides alike."""
+    return np.array([float(cdac_model.boundary_error(side, side, code)[0]) for code in range(TRIM_CODES)])
+
+
+def trim_of(side, offset_v=0.0, noise_v=0.0, seed=0):
+    converter = adc.Converter(side, side, np.array([offset_v]), noise_v, 0.0)
+    return int(adc.calibrate(converter, np.random.default_rng(seed))[0])
+
+
+def printed_table(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("#") or " = " not in line:
+            continue
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Trim codes by hand
+# ------------------------------------------------------------------------------
+
+# With Cu = 38.3 fF, Ct = 14.9 fF and Cp = 75 fF on y, an LSB unit weighs
+# Cb / C_yy(code) of an MSB unit, with C_yy(code) = 32 Cu + Cb + Cp + code Ct.
+# E(code) = 32 (1 - Cb 32 Cu / (C_yy(code) Cu5)) crosses zero where
+# C_yy = 32 Cb Cu / Cu5. The ideal side takes Cb = (32 Cu + Cp + 16 Ct) / 31
+# = 49.645 fF, so the crossing lies at code 16.
+#
+# The controller's searches keep the last code whose step is low, so without
+# offset or noise both return the code below the crossing, and so does their
+# rounded mean.
+
+def test_ideal_side_crosses_at_the_reset_code():
+    side = cdac_model.ideal()
+    assert float(side.bridge[0]) == pytest.approx((32 * CU + CP + 16 * CT) / 31)
+    assert float(side.bridge[0]) / FF == pytest.approx(49.645, abs=1e-3)
+    assert abs(errors(side)[16]) < 1e-9
+
+    # the crossing sits exactly on code 16, so the searches keep 15
+    assert trim_of(side) == 15
+
+
+def test_bridge_one_femtofarad_large():
+    # t* = 16 + 31 x 1 fF / Ct = 16 + 31 / 14.9 = 18.08, so code 18
+    side = cdac_model.ideal(bridge_extra=1 * FF)
+    crossing = 16 + 31 * 1 / 14.9
+    assert crossing == pytest.approx(18.08, abs=0.01)
+    table = errors(side)
+    assert table[18] < 0 < table[19]
+    assert trim_of(side) == 18
+
+
+def test_msb_unit_one_percent_heavy():
+    # C_yy = 32 Cb / 1.01, so t* = 16 - 32 Cb (0.01 / 1.01) / Ct
+    #      = 16 - 32 x 49.645 x 0.0099 / 14.9 = 14.94, so code 14
+    nominal = cdac_model.ideal()
+    line_x = nominal.line_x.copy()
+    line_x[0, cdac_model.UNIT] *= 1.01
+    side = replace(nominal, line_x=line_x)
+
+    crossing = 16 - 32 * 49.645 * (0.01 / 1.01) / 14.9
+    assert crossing == pytest.approx(14.94, abs=0.01)
+    table = errors(side)
+    assert table[14] < 0 < table[15]
+    assert trim_of(side) == 14
+
+
+def test_rounded_mean_cancels_the_offset():
+    # A trim code moves the calibration step by about 0.47 mV at the top
+    # plates, and the step crosses zero between codes 18 and 19. An offset of
+    # 1 mV holds the A-to-B search up to code 20 (step -0.86 mV) and the
+    # B-to-A search down to code 15 (step +0.97 mV). (20 + 15 + 1) >> 1 = 18.
+    side = cdac_model.ideal(bridge_extra=1 * FF)
+    for offset, first_code, second_code in ((1e-3, 20, 15), (-1e-3, 15, 20)):
+        converter = adc.Converter(side, side, np.array([offset]), 0.0, 0.0)
+        steps, noise = adc.calibration_steps(converter)
+        rng = np.random.default_rng(0)
+        assert int(adc.search(steps, noise, converter, rng, +1)[0]) == first_code
+        assert int(adc.search(steps, noise, converter, rng, -1)[0]) == second_code
+        assert trim_of(side, offset_v=offset) == 18
+
+
+# ------------------------------------------------------------------------------
+# The schematic cell's table
+# ------------------------------------------------------------------------------
+
+def test_schematic_table_gives_its_boundary_errors():
+    values = printed_table(CASES / "cdac_trim_schematic_tt.txt")
+    weights = {line: values[f"weight_{line}"] for line in BITS}
+    table = [values[f"lsb_code_{code:02d}"] for code in range(TRIM_CODES)]
+
+    # capacitances near those of the cell, which set C_x but not E
+    side = cdac_model.from_measurements(weights, table, 0.03, 1290 * FF, 1590 * FF, 51 * FF)
+    table_errors = errors(side)
+    assert table_errors[0] == pytest.approx(-5.26, abs=0.05)
+    assert table_errors[16] == pytest.approx(-0.08, abs=0.05)
+    assert table_errors[31] == pytest.approx(3.56, abs=0.05)
+
+    # the LSB unit's step at code 16 is Cb / C_yy(16) of the MSB unit's
+    gains = side.gains(16)[0]
+    c_yy = float(side.c_yy(16)[0])
+    ratio = gains[BITS.index("b0")] / gains[cdac_model.UNIT]
+    assert ratio == pytest.approx(51 * FF / c_yy * side.line_y[0, BITS.index("b0")] / side.line_x[0, cdac_model.UNIT],
+                                  rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# SNDR, INL and DNL
+# ------------------------------------------------------------------------------
+
+def test_ideal_converter_gives_61_5_db():
+    side = cdac_model.ideal()
+    converter = analysis.nominal_converter(side)
+    sine, cycles = analysis.sine_record()
+    codes = adc.convert(converter, np.array([16]), sine, None, noisy=False)
+    assert linearity.sndr_db(codes[0], cycles) == pytest.approx(61.5, abs=0.1)
+
+
+def test_ideal_converter_is_linear():
+    converter = analysis.nominal_converter(cdac_model.ideal())
+    worst_inl, worst_dnl, _, _ = analysis.linearity_of(converter, np.array([16]))
+    assert worst_inl[0] < 0.01
+    assert worst_dnl[0] < 0.01
+
+
+def test_heavy_msb_bit_shows_in_inl_and_dnl():
+    # b9 one MSB unit heavy is 32 LSB: code 511 spans 33 LSB and the ramp
+    # 1054 LSB, so the end-point LSB is 1 + 32 / 1022 and code 511 has
+    # DNL 33 / (1 + 32 / 1022) - 1 = 31.0. The step splits about the
+    # end-point line, so the worst INL is 15.5.
+    nominal = cdac_model.ideal()
+    line_x = nominal.line_x.copy()
+    line_x[0, BITS.index("b9")] *= 17 / 16
+    converter = analysis.nominal_converter(replace(nominal, line_x=line_x))
+    worst_inl, worst_dnl, levels, codes = analysis.linearity_of(converter, np.array([16]))
+    inl, dnl = linearity.inl_dnl(levels, codes[0])
+    assert dnl[510] == pytest.approx(33 / (1 + 32 / 1022) - 1, abs=0.05)
+    assert worst_dnl[0] == pytest.approx(31.0, abs=0.05)
+    assert worst_inl[0] == pytest.approx(15.5, abs=0.05)
+
+
+def test_inl_and_dnl_of_a_missing_code():
+    levels = (np.arange(1024 * 16) + 0.5) / 16
+    codes = np.floor(levels).astype(int)
+    codes[codes == 300] = 301
+    inl, dnl = linearity.inl_dnl(levels, codes)
+    assert dnl[299] == pytest.approx(-1, abs=0.01)
+    assert dnl[300] == pytest.approx(1, abs=0.01)
+    assert np.max(np.abs(inl)) == pytest.approx(1, abs=0.02)
+
+
+def test_spectrum_of_a_record_without_signal_fails():
+    with pytest.raises(MeasureError):
+        linearity.sndr_db(np.full(4096, 512.0), 2007)
+    with pytest.raises(MeasureError):
+        linearity.power_spectrum([1.0, float("nan")] * 100)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def attenuation_by_hand(side):
+    """k = (C_yy sum C_MSB + Cb sum C_LSB) / (C_xx C_yy - Cb^2) at code 16."""
+    c_xx = float(side.c_xx()[0])
+    c_yy = float(side.c_yy(16)[0])
+    bridge = float(side.bridge[0])
+    msb, lsb = side.line_x.sum(), side.line_y.sum()
+    return (c_yy * msb + bridge * lsb) / (c_xx * c_yy - bridge ** 2)
+
+
+def ground_for_attenuation(side, k):
+    """ground_x that sets k at code 16, from the same expression."""
+    c_yy = float(side.c_yy(16)[0])
+    bridge = float(side.bridge[0])
+    msb, lsb = side.line_x.sum(), side.line_y.sum()
+    c_xx = (c_yy * msb + bridge * lsb) / (k * c_yy) + bridge ** 2 / c_yy
+    return c_xx - float(side.c_xx()[0])
+
+
+def test_ktc_alone_is_kt_over_c_x_at_the_input():
+    # C_xx = 31 Cu + Cb = 1236.95 fF and C_yy(16) = 32 Cb = 1588.65 fF, so
+    # C_x = C_xx - Cb^2 / C_yy = 1236.95 - 1.55 = 1235.39 fF
+    side = cdac_model.ideal()
+    c_x = float(side.c_x(16)[0])
+    assert c_x / FF == pytest.approx(1235.39, abs=0.05)
+
+    temperature = 358.15
+    converter = analysis.nominal_converter(side, 0.0, temperature)
+    k = float(adc.attenuation(converter, 16)[0])
+    assert k == pytest.approx(attenuation_by_hand(side), rel=1e-9)
+
+    per_side = math.sqrt(adc.BOLTZMANN * temperature / c_x) / k
+    differential = float(adc.ktc_rms(converter, 16)[0]) / k
+    assert differential == pytest.approx(math.sqrt(2) * per_side, rel=1e-9)
+    # sqrt(1.381e-23 x 358.15 / 1235.39 fF) = 63.27 uV, over k = 0.9921
+    assert k == pytest.approx(0.9921, abs=1e-4)
+    assert per_side / 1e-6 == pytest.approx(63.78, abs=0.05)
+
+
+def test_ktc_alone_spreads_the_codes():
+    # a hot side spreads a mid-code input over about 3 LSB rms
+    side = cdac_model.ideal()
+    c_x = float(side.c_x(16)[0])
+    k = attenuation_by_hand(side)
+    temperature = (3 * LSB_V * k) ** 2 * c_x / (2 * adc.BOLTZMANN)
+    converter = analysis.nominal_converter(side, 0.0, temperature)
+    inputs = np.full(20000, 0.5 * LSB_V)
+    codes = adc.convert(converter, np.array([16]), inputs, np.random.default_rng(5))[0]
+    assert np.std(codes) == pytest.approx(math.sqrt(9 + 1 / 12), rel=0.03)
+
+
+def test_noise_at_half_attenuation_costs_four_in_lsb_squared():
+    side = cdac_model.ideal()
+    k = attenuation_by_hand(side)
+    half = cdac_model.with_loads(side, ground_for_attenuation(side, k / 2), 0.0)
+    assert attenuation_by_hand(half) == pytest.approx(k / 2, rel=1e-9)
+
+    noise = 0.4e-3
+    full_terms = analysis.budget(side, noise, 0.0)
+    half_terms = analysis.budget(half, noise, 0.0)
+    assert half_terms["k"] == pytest.approx(full_terms["k"] / 2, rel=1e-9)
+    assert half_terms["comparator_noise_lsb2"] == pytest.approx(4 * full_terms["comparator_noise_lsb2"], rel=1e-9)
+    assert full_terms["comparator_noise_lsb2"] == pytest.approx((noise / (k * LSB_V)) ** 2, rel=1e-9)
+
+
+def test_comparator_noise_at_half_attenuation_in_the_codes():
+    # an input one noise sigma over a transition, referred through k, is
+    # decided high with probability Phi(1) = 0.841; at k/2 the same input
+    # is only half a sigma over, Phi(0.5) = 0.691
+    side = cdac_model.ideal()
+    k = attenuation_by_hand(side)
+    half = cdac_model.with_loads(side, ground_for_attenuation(side, k / 2), 0.0)
+    noise = 0.1 * k * LSB_V
+    above = 0.1 * LSB_V
+    inputs = np.full(40000, above)
+    for cdac, expected in ((side, 0.841), (half, 0.691)):
+        converter = adc.Converter(cdac, cdac, np.zeros(1), noise, 0.0)
+        codes = adc.convert(converter, np.array([16]), inputs, np.random.default_rng(7))[0]
+        low = np.min(codes)
+        assert np.mean(codes > low) == pytest.approx(expected, abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Worst of the agreement
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("model, transistors, worst", [
+    ({0: -5.70, 16: -0.20}, {0: -5.75, 16: -0.10}, 0.10),
+    ({0: -5.70, 16: -0.20}, {0: -5.50, 16: -0.21}, 0.20),
+    ({0: 1.0, 16: -1.0}, {0: 1.0, 16: -0.7}, 0.30),
+])
+def test_agreement_picks_the_largest_difference_of_either_sign(model, transistors, worst):
+    assert agreement.worst_difference(model, transistors) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ({0: -5.7, 16: -0.2}, {0: -5.7}),
+    ({}, {}),
+    ({0: float("nan")}, {0: -5.7}),
+])
+def test_agreement_with_a_missing_or_garbled_code_fails(model, transistors):
+    with pytest.raises(MeasureError):
+        agreement.worst_difference(model, transistors)
+
+
+# ------------------------------------------------------------------------------
+# Missing or garbled parameters
+# ------------------------------------------------------------------------------
+
+def schematic_parameters():
+    values = printed_table(CASES / "cdac_trim_schematic_tt.txt")
+    weights = {line: values[f"weight_{line}"] for line in BITS}
+    table = [values[f"lsb_code_{code:02d}"] for code in range(TRIM_CODES)]
+    return weights, table
+
+
+@pytest.mark.parametrize("garble", ["missing weight", "nan weight", "short table", "negative table",
+                                    "nan capacitance", "zero bridge", "loads too large"])
+def test_garbled_measurement_fails(garble):
+    weights, table = schematic_parameters()
+    capacitances = [0.03, 1290 * FF, 1590 * FF, 51 * FF]
+    if garble == "missing weight":
+        del weights["b3"]
+    elif garble == "nan weight":
+        weights["b9"] = float("nan")
+    elif garble == "short table":
+        table = table[:31]
+    elif garble == "negative table":
+        table[5] = -table[5]
+    elif garble == "nan capacitance":
+        capacitances[1] = float("nan")
+    elif garble == "zero bridge":
+        capacitances[3] = 0.0
+    elif garble == "loads too large":
+        capacitances[0] = 0.06
+    with pytest.raises(MeasureError):
+        cdac_model.from_measurements(weights, table, *capacitances)
+
+
+@pytest.mark.parametrize("current", [float("nan"), 0.0, -1e-9, float("inf")])
+def test_ac_current_that_is_no_capacitance_fails(current):
+    with pytest.raises(MeasureError):
+        model_params.farads(current)
+
+
+def test_ac_current_gives_its_capacitance():
+    assert model_params.farads(2 * math.pi * 1e6 * 50 * FF) == pytest.approx(50 * FF)
+
+
+CELL = """\
+.subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim4 trim3 trim2 trim1 trim0
+{lines}
+.ends
+"""
+
+
+def cell_lines():
+    lines = []
+    for line in BITS:
+        top = "x" if line in cdac_model.MSB_LINES else "y"
+        for index in range(cdac_model.UNITS[line]):
+            lines.append(f"xc{line}_{index} {top} {line} cap_cmim w=5u l=5u")
+    lines.append("xcb y x cap_cmim w=5.7u l=5.7u")
+    for bit, units in enumerate(cdac_model.TRIM_UNITS):
+        for index in range(units):
+            lines.append(f"xct{bit}_{index} y t{bit} cap_cmim w=3u l=3u")
+    return lines
+
+
+def test_drawn_areas_are_read(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(CELL.format(lines="\n".join(cell_lines())))
+    areas = model_params.mim_areas(netlist)
+    assert areas.line["b9"] == pytest.approx([25.0] * 16)
+    assert areas.line["be"] == pytest.approx([25.0])
+    assert areas.bridge == pytest.approx(32.49)
+    assert areas.trim[4] == pytest.approx([9.0] * 16)
+
+
+@pytest.mark.parametrize("garble", ["no bridge", "two bridges", "no width", "no trim bit"])
+def test_garbled_cell_fails(tmp_path, garble):
+    lines = cell_lines()
+    if garble == "no bridge":
+        lines = [line for line in lines if not line.startswith("xcb ")]
+    elif garble == "two bridges":
+        lines.append("xcb2 y x cap_cmim w=5.7u l=5.7u")
+    elif garble == "no width":
+        lines[0] = lines[0].replace("w=5u ", "")
+    elif garble == "no trim bit":
+        lines = [line for line in lines if not line.startswith("xct2_")]
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(CELL.format(lines="\n".join(lines)))
+    with pytest.raises(MeasureError):
+        model_params.mim_areas(netlist)
+
+
+HEADER = """\
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerMOShv.lib mos_tt
+.lib /kit/cornerRES.lib res_typ
+.lib /kit/cornerCAP.lib cap_typ
+.lib /kit/cornerHBT.lib hbt_typ
+.param vdd=1.2
+"""
+
+
+def test_mismatch_header_names_the_five_sections(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = model_params.mismatch_header(11)
+    assert text.count("_mismatch") == 5
+    assert "mos_tt_mismatch" in text and "cap_typ_mismatch" in text
+    assert ".option seed=11" in text
+
+
+def test_mismatch_header_without_a_section_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".lib /kit/cornerHBT.lib hbt_typ\n", ""))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(MeasureError):
+        model_params.mismatch_header(11)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch draws
+# ------------------------------------------------------------------------------
+
+def test_unit_errors_follow_the_kit_matching():
+    # 16 units of 25 um2: each sigma 1 % / 5, summed sigma 0.2 % / 4 of the line
+    rng = np.random.default_rng(3)
+    line = 16 * CU
+    drawn = cdac_model.unit_errors(line, [25.0] * 16, 20000, rng)
+    assert np.std(drawn) / line == pytest.approx(0.002 / 4, rel=0.03)
+    with pytest.raises(MeasureError):
+        cdac_model.unit_errors(line, [], 10, rng)
