@@ -13,6 +13,7 @@ all: cosim layout
 include rtl/rtl.mk
 include layout/layout.mk
 include bench/bench.mk
+include flow/flow.mk
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -1,5 +1,5 @@
 # ==============================================================================
-# rtl.mk : controller d_cosim library, testbench and bit-order check
+# rtl.mk : controller d_cosim library, testbenches and bit-order check
 # ==============================================================================
 
 RTL_BUILD        := build/rtl
@@ -14,7 +14,7 @@ RTL_ORDER_DECK   := tests/cosim/order.sp
 RTL_JOBS         ?= 4
 NGSPICE_SHIM_SRC ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 
-.PHONY: cosim cosim-order controller-bench
+.PHONY: cosim cosim-order controller-bench reset-test
 
 # ------------------------------------------------------------------------------
 # d_cosim library
@@ -63,3 +63,10 @@ $(RTL_BENCH): rtl/tapir_ctrl.sv $(RTL_BENCH_SRC) rtl/rtl.mk
 
 controller-bench: $(RTL_BENCH)
 	$(RTL_BENCH)
+
+# ------------------------------------------------------------------------------
+# Reset test in Icarus
+# ------------------------------------------------------------------------------
+
+reset-test:
+	$(PYTHON) -m bench.reset_test --out build/reset_test

@@ -104,9 +104,8 @@ to the 32 codes. The figure `doc/convert_tt.png`, written by
 the fitted sine. calibrate_bridge draws both bridges 4.7 fF large (the case
 `tests/cases/bridge_plus_4p7f.spice`), and calibrate_17 and calibrate_18 add
 coupling across both bridges so that the best code moves to 17 and 18. The
-model rows (model_sndr, model_inl, model_agreement), the controller's reset
-test and its flow rows are not built yet and stand in `signoff/pending`, with
-every other row or part still open.
+model rows (model_sndr, model_inl, model_agreement) are not built yet and
+stand in `signoff/pending`, with every other row or part still open.
 
 The comparator_offset and midscale_offset figures rose from 1.21 mV and
 1.40 LSB sigma with the schematic CDAC (offset, tt, 8 seeds, `signoff sim
@@ -192,10 +191,11 @@ cores and ended in SIGNOFF OPEN, every failing item standing in
 ## 5 Use
 
 The tools are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Verilator,
-Magic, Python 3 with the packages of `requirements.txt` (the klayout module
-among them), and the sign-off command `signoff`, which judges every row of the
-specification from the benches of `signoff/tapir.toml` and the drawn CDAC
-from `signoff/cdac.toml`. Only a last line of SIGNOFF PASS from `signoff run`
+Icarus Verilog, Magic, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD,
+Yosys and KLayout, Python 3 with the packages of `requirements.txt` (the
+klayout module among them), and the sign-off command `signoff`, which judges
+every row of the specification from the benches of `signoff/tapir.toml` and
+the drawn CDAC from `signoff/cdac.toml`. Only a last line of SIGNOFF PASS from `signoff run`
 is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`.
 
