@@ -6,7 +6,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all unit rsil rules signoff test demo clean
+.PHONY: all unit rsil rules signoff test demo model-plots model-noise clean
 
 all: cosim layout
 
@@ -46,6 +46,17 @@ test: all unit rsil rules signoff
 demo: all
 	signoff sim signoff/tapir.toml convert --corner tt --out build/demo
 	$(PYTHON) -m bench.plot_convert build/demo/spec/convert/tt/codes.txt build/demo/convert_tt.png
+
+# model at tt for the datasheet's INL, DNL and spectrum plots
+model-plots: layout
+	signoff sim signoff/tapir.toml model --corner tt --out build/model
+	$(PYTHON) -m bench.plot_model build/model/spec/model/tt doc "tt, CDAC extracted"
+
+# model with the comparator noise forced to 0.4 mV at the outer corners
+model-noise:
+	@for corner in ss_cold ff_hot; do \
+	  MODEL_NOISE_MV=0.4 signoff sim signoff/tapir.toml model --corner $$corner --out build/model_noise || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -82,6 +82,16 @@ def timed(command, folder, log_path):
     return os.waitstatus_to_exitcode(status), usage
 
 
+# A d_cosim library that cannot be loaded leaves the controller out, and
+# ngspice goes on with its outputs at zero.
+FAILURES = re.compile(r"^\s*(Error|error:)|Timestep too small|aborted|Cannot open shared library|failed to load")
+
+
+def failures(log):
+    """Lines of an ngspice log that show the run failed."""
+    return [line for line in log.split("\n") if FAILURES.search(line)]
+
+
 def run(folder, name, text):
     """Run a deck in its folder; the log ends with the CPU time of ngspice.
 
@@ -94,7 +104,7 @@ def run(folder, name, text):
     returncode, usage = timed(["ngspice", "-b", path.name], folder, log_path)
     log = log_path.read_text() + f"\nngspice_cpu_s = {usage.ru_utime:.1f}\n"
     log_path.write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"^\s*(Error|error:)|Timestep too small|aborted", line)]
+    bad = failures(log)
     if returncode or bad:
         raise measure.MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % returncode])[0]}")
     return log

@@ -57,6 +57,10 @@ def main():
     nominal, load_x, load_y = nominal_side(found)
     areas = params.mim_areas(os.environ["SIGNOFF_NETLIST"])
     noise = found["noise"]
+    forced = os.environ.get("MODEL_NOISE_MV")
+    if forced:
+        noise = float(forced) * 1e-3
+        print(f"comparator noise forced to {forced} mV in place of the .noise estimate of {found['noise'] * 1e3:.4f} mV")
     offset_sigma = float(np.std(offsets, ddof=1))
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 

@@ -12,8 +12,7 @@ The plan of the converter was reviewed before design work, and a second reading
 of the plan against the specification followed. The table below lists each
 finding with its failing case, its severity, the fix and the run that covers
 it. A run named here is a bench of ``signoff/tapir.toml`` unless it says
-otherwise. Where the covering part is not built yet, the finding stands in
-``signoff/pending`` under that part's key.
+otherwise, and a unit test is one of ``tests/test_model.py``.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +35,9 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - Rows trim_plates_calibrate and trim_plates_convert (calibrate and
        convert print trim_plate_min_v). Benches calibrate_17 and calibrate_18
        with the cases ``tests/cases/bridge_code17.spice`` and
-       ``bridge_code18.spice``. The agreement at trim code 0 waits for the
-       model (pending key agreement).
+       ``bridge_code18.spice``. Row model_agreement (agreement) compares the
+       model with the whole converter's test-port reading at trim codes 0,
+       8, 16, 24 and 31 at every corner.
    * - F2
      - One decision per trim trial is as noisy as one trim step, so a few
        percent of parts end outside 0.5 LSB.
@@ -45,15 +45,18 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - Each trial takes the majority of three decisions on the same held
        state, 50 cycles in all.
      - Controller bench (vote sequence, cycle count), row
-       calibration_cycles. The 10 000 seeded calibrations wait for the
-       model (pending key model).
+       calibration_cycles. The model bench prints the fraction of 10 000
+       seeded calibrations outside 0.5 LSB (calibration_outside_extracted).
    * - F3
      - The SNDR budget left out the attenuation k, the test level and the
        worst mismatch draw, so 0.4 mV of comparator noise gives about 56 dB.
      - high
      - 0.25 mV at every corner is the design number of the comparator.
-     - Row comparator_noise and its stretch row at 0.25 mV. The model's
-       terms and its runs at 0.4 mV wait for the model (pending key model).
+     - Row comparator_noise and its stretch row at 0.25 mV. The model bench
+       prints k and every term of the budget in LSB squared, and ``make
+       model-noise`` runs it with the noise forced to 0.4 mV at ss_cold and
+       ff_hot. The unit tests of the model give 61.5 dB for an ideal
+       converter and four times the noise power in LSB squared at k = 0.5.
    * - F4
      - An rsil divider for vcm and a tail reference from vdd need about
        10 000 um2 of rsil, some 200 um of a 52 um column.
@@ -88,8 +91,10 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - The model takes the weight of every bottom plate from the extracted
        CDAC at each corner as its nominal weights before adding mismatch.
      - Bench cdac_trim of ``signoff/cdac.toml`` prints the weight of every
-       bit of the extracted cell at each corner. The model that takes them
-       is not built yet (pending key model).
+       bit of the extracted cell at each corner. The model bench runs the
+       same sequence on the extracted cell at its corner and takes every
+       weight as nominal (rows model_inl and model_sndr), and the planted
+       fault cdac_unit, a unit of bit 9 drawn as bit 8, fails model_inl.
    * - R2
      - A beta multiplier that starts after neither ramp gives the same
        leakage current in both runs, so the ratio of the startup bench is
@@ -111,8 +116,8 @@ otherwise. Where the covering part is not built yet, the finding stands in
        every corner (rows cdac_untrimmed and cdac_trimmed). Row
        calibrate_bridge_step, with the case
        ``tests/cases/bridge_plus_4p7f.spice`` that draws both bridges 4.7 fF
-       large. The failure fraction at raw errors of 1, 2 and 3 LSB waits for
-       the model (pending key model).
+       large. The model bench prints the fraction of 10 000 calibrations
+       outside 0.5 LSB at raw errors of -3 to +3 LSB.
    * - L2
      - Capacitance from x to y adds to the bridge at -0.63 LSB per fF, 31
        times the effect of C_Y. A 100 um run of x beside y on TopMetal1 is
@@ -130,9 +135,11 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - high
      - The model holds node y, and each LSB weight is C_i Cb / (Cb + C_Y(code))
        with Cb, C_Y(16) and C_trim(code) from the cell bench.
-     - cdac_trim prints the LSB array weight at all 32 codes. The model's
-       unit test on the schematic table and agreement at codes 0, 8, 16, 24
-       and 31 wait for the model (pending keys model and agreement).
+     - cdac_trim prints the LSB array weight at all 32 codes. A unit test of
+       the model reads the schematic cell's table
+       (``tests/cases/cdac_trim_schematic_tt.txt``) and gives -5.26, -0.08
+       and +3.56 LSB at codes 0, 16 and 31. Row model_agreement at codes 0,
+       8, 16, 24 and 31.
    * - L4
      - The cell alone lacks the 4.7 fF that the top-plate reset switches add
        to y (+0.095 LSB at every code), and the model's offset sigma has no
@@ -141,11 +148,13 @@ otherwise. Where the covering part is not built yet, the finding stands in
      - cdac_trim loads x and y with the top-plate reset switches of
        tapir_sample. The model bench measures the loads by .ac and the offset
        sigma from seeded runs at the corner.
-     - Bench cdac_trim. The model bench waits for the model (pending key
-       model).
+     - Bench cdac_trim. The model bench prints y_load_ff, the load that it
+       added (y_load_added_ff) and offset_sigma_mv from 16 seeded
+       comparators at its corner, and row model_agreement holds at code 16.
    * - L5
      - The sampled noise is frozen on x, behind which the LSB array sits
        through the bridge, so kT/C uses C_x, not the total.
      - low
      - kT/C_x, with C_x from the extracted cell and its loads.
-     - The model's unit test waits for the model (pending key model).
+     - A unit test of the model with only kT/C on gives sqrt(kT/C_x) over k
+       at each input, and the model bench prints c_x_ff and ktc_lsb2.

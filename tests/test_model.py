@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import agreement, model_params
+from bench import agreement, decks, model_params, plot_model
 from model import adc, analysis, cdac_model, linearity
 from model.cdac_measure import BITS, TRIM_CODES
 from model.measure import LSB_V, MeasureError
@@ -421,3 +421,50 @@ def test_unit_errors_follow_the_kit_matching():
     assert np.std(drawn) / line == pytest.approx(0.002 / 4, rel=0.03)
     with pytest.raises(MeasureError):
         cdac_model.unit_errors(line, [], 10, rng)
+
+
+# ------------------------------------------------------------------------------
+# ngspice logs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line", [
+    "Cannot open shared library /build/rtl/tapir_ctrl_cosim.so: cannot open shared object file",
+    "Instance: a.xadc.actrl   Message: d_cosim failed to load simulation binary /build/rtl/tapir_ctrl_cosim.so.",
+    "Error: no such vector v(x)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07",
+])
+def test_failed_run_is_seen_in_its_log(line):
+    log = f"Circuit: agreement\n{line}\nread_a = 1.0\n"
+    assert decks.failures(log) == [line]
+
+
+def test_clean_log_has_no_failure():
+    assert decks.failures("Circuit: agreement\nNo. of Data Rows : 2212\nread_a = 1.0\n") == []
+
+
+# ------------------------------------------------------------------------------
+# Plots of a model run
+# ------------------------------------------------------------------------------
+
+def write_run(folder, transitions=1023, signal="signal_bin=2007"):
+    inl = np.column_stack([np.arange(transitions), np.zeros(transitions), np.zeros(transitions)])
+    np.savetxt(folder / "model_inl.txt", inl, header="transition inl_lsb dnl_lsb_of_next_code")
+    spectrum = np.full(2049, 1e-6)
+    spectrum[2007] = 1e5
+    np.savetxt(folder / "model_spectrum.txt", np.column_stack([np.arange(2049), spectrum]),
+               header=f"bin power_code2 {signal}")
+
+
+def test_plots_of_a_run_are_written(tmp_path):
+    write_run(tmp_path)
+    plot_model.main(tmp_path, tmp_path, "tt")
+    assert (tmp_path / "model_inl.png").stat().st_size > 1000
+    assert (tmp_path / "model_spectrum.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("garble", [{"transitions": 1000}, {"signal": "no bin"}, {}])
+def test_plots_of_a_short_or_missing_run_fail(tmp_path, garble):
+    if garble:
+        write_run(tmp_path, **garble)
+    with pytest.raises(MeasureError):
+        plot_model.main(tmp_path, tmp_path, "tt")
