@@ -46,7 +46,9 @@ Verilator library that `make cosim` builds with `ngspice vlnggen`.
 
 ## 2 Results
 
-The figures below come from the whole `signoff run` of `signoff/tapir.toml` in
+The datasheet `doc/datasheet.md` gathers every row of the specification with
+its source, the model's plots, power, area and the planted faults. The
+figures below come from the whole `signoff run` of `signoff/tapir.toml` in
 a clean clone, as CI runs it, at the design as committed. Every whole-circuit
 bench simulates the CDAC of both sides from the netlist extracted from its
 drawn layout, and tapir_sample, tapir_driver, tapir_comparator and the kit
@@ -54,8 +56,9 @@ cells from their schematics, so a row of a whole-circuit bench is marked
 extracted in the Source column. signoff words such a row as met on the
 schematic, because not every cell is extracted, and its notes list the cells
 that were simulated from their schematics. The block benches hold no CDAC
-and are schematic runs. The behavioural model is not built yet, so no figure
-comes from it. Rows under a limit of the specification come first, then the
+and are schematic runs. The model rows come from the behavioural model in
+`model/`, whose nominal CDAC is the extracted cell at the same corner with
+the loads of tapir_sample and the comparator measured by .ac. Rows under a limit of the specification come first, then the
 project's own rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
@@ -88,6 +91,14 @@ project's own rows.
 | sample_gate_drive | 1.32 V | 1.106 V | 0.997 V | 1.211 V | schematic | sample |
 | sample_device_stress | 1.32 V | 1.217 V | 1.107 V | 1.337 V (missed) | schematic | sample |
 | cosim_order | 0 words | 0 | | | logic | cosim_order |
+| model_sndr | 56 dB (stretch 58 dB) | 59.06 dB | 59.07 dB | 58.97 dB | model, extracted CDAC | model |
+| model_inl | 1 LSB | 0.516 LSB | 0.563 LSB | 0.625 LSB | model, extracted CDAC | model |
+| model_agreement | 0.25 LSB | 0.014 LSB | 0.009 LSB | 0.221 LSB | model against extracted | agreement |
+| controller_reset | 0 outputs | 0 | | | logic | reset_test |
+| flow_violations | 0 | 0 | | | routed controller | flow |
+| flow_setup_slack | 0 ns | 3.411 ns | | | routed controller | flow |
+| flow_hold_slack | 0 ns | 0.184 ns | | | routed controller | flow |
+| controller_power | reported | 57.6 uW | | | routed controller | flow |
 
 The Source column names the CDAC that each bench simulated. For stretch
 rows signoff's notes say "measured on the schematic" whenever a bench holds
@@ -104,8 +115,11 @@ to the 32 codes. The figure `doc/convert_tt.png`, written by
 the fitted sine. calibrate_bridge draws both bridges 4.7 fF large (the case
 `tests/cases/bridge_plus_4p7f.spice`), and calibrate_17 and calibrate_18 add
 coupling across both bridges so that the best code moves to 17 and 18. The
-model rows (model_sndr, model_inl, model_agreement) are not built yet and
-stand in `signoff/pending`, with every other row or part still open.
+model takes the worst of 100 seeded mismatch draws, each calibrated by the
+controller's own sequence. The flow rows come from the stock
+OpenROAD-flow-scripts run of `flow/run_flow.py`, timed at the slow and fast
+Liberty corners with a 5 % derate, so they are held at tt only, as are the
+Icarus reset test and the controller bench.
 
 The comparator_offset and midscale_offset figures rose from 1.21 mV and
 1.40 LSB sigma with the schematic CDAC (offset, tt, 8 seeds, `signoff sim
@@ -113,8 +127,8 @@ The comparator_offset and midscale_offset figures rose from 1.21 mV and
 The lone comparator of that bench shares no device with the CDAC, so the
 change comes from the mismatch draws that each device receives once the
 extracted netlist, with its dummy units, stands in the deck. Eight samples
-give a wide estimate of a sigma, and the design notes (section 2.11) keep the
-case open for the model's seeded offset runs.
+give a wide estimate of a sigma. The model bench's 16 lone comparators with
+no CDAC in their deck give 0.872 mV at tt (design notes, section 4.1).
 
 `signoff run signoff/cdac.toml` ends in SIGNOFF PASS, with the figures of
 section 3.
@@ -186,6 +200,9 @@ cores and ended in SIGNOFF OPEN, every failing item standing in
 | sample | 40 s |
 | cdac_trim (`signoff/cdac.toml`) | 10 s |
 | controller | 11 s |
+| agreement | 104 s, in five test-port runs side by side with the block runs |
+| model | 64 s, 30 s from start to end |
+| flow | 108 s from start to end, on one core |
 | comparator, noise, cosim_order | 4.3 s, 1.9 s, 1.3 s |
 
 ## 5 Use
@@ -232,3 +249,17 @@ reads the boundary step from the code transitions beside the test port.
 
     make crossings
     make boundary-ramp
+
+The first command below runs the model at the typical corner and writes
+`doc/model_inl.png` and `doc/model_spectrum.png` from it. The second runs the
+model with the comparator noise forced to 0.4 mV at ss_cold and ff_hot, as a
+margin check of the noise budget, and runs outside CI.
+
+    make model-plots
+    make model-noise
+
+The commands below run the controller's reset test in Icarus and the stock
+OpenROAD flow of the controller on their own.
+
+    make reset-test
+    make flow

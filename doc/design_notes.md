@@ -346,3 +346,84 @@ zero, and the corners move E(16) by about -0.15 LSB (ss_cold) and +0.18 LSB
 (ff_hot). The boundary ramp agrees: at 5.73 um calibration kept code 15 and
 the ramp read -0.375 LSB, at 5.75 um it keeps code 16 and reads -0.188 LSB
 (make boundary-ramp, tt, extracted).
+
+## 4 Model
+
+### 4.1 Offset runs with the mismatch models
+
+The model bench takes its comparator offset sigma from lone comparators with
+the kit's mismatch sections. The first deck ramped the supply as the
+whole-circuit benches do and stopped with a time step too small during the
+comparators' start-up. The deck now starts from its operating point with the
+supply already up, which the lone comparators find without help. Sixteen
+comparators on one ramp of 5 us took 84 s of CPU, so a run now holds eight
+comparators on a ramp of 2 us (0.7 mV a clock period), and two runs with
+seeds 11 and 12 go side by side. The sigma over the 16 samples is 0.872 mV at
+tt, 0.867 mV at ss_cold and 1.037 mV at ff_hot (model, schematic comparator).
+This is near the 1.21 mV of the offset bench with the schematic CDAC in its
+deck and far from its 2.81 mV with the extracted one (section 2.11), so the
+model's figure supports a deck effect there rather than a wider comparator.
+
+### 4.2 Code 511 narrow in the worst draws
+
+The extracted bit 9 weighs 15.985 MSB units at tt (cdac_trim, extracted), so
+before mismatch code 511 is about 0.5 LSB narrow. The worst draws of the model
+miss it and print dnl_lsb = 1.0 at every corner, while INL stays at 0.52 to
+0.63 LSB (model, tt, ss_cold, ff_hot). DNL has no limit in the specification,
+and the draw with the worst INL at tt keeps code 511 at -0.95 LSB (the plot
+in the datasheet). The short bit 9 is left as drawn.
+
+### 4.3 Raw error of the calibration cases
+
+The calibrations at raw errors of -3 to +3 LSB first moved E by a capacitance
+added to y at every trim code. At -3 LSB about 150 fF had to come off y,
+more than the parasitic left at code 0, and the model refused the side with
+a negative capacitance to ground. The cases now
+scale the bridge instead, by bisection on E(16), which moves the whole E(code)
+table as a bridge error in the drawn cell would.
+
+### 4.4 Agreement bench without the controller library
+
+The agreement bench first failed at ss_cold and ff_hot with trim code 31 held
+where 0 was preloaded. The work tree had no d_cosim library built, ngspice
+reported that it could not load it and went on with the controller's outputs
+at zero, and the bench caught it only through the trim code that it reads
+back. Every deck run now fails on a library that cannot be loaded. CI builds
+the library before signoff runs.
+
+### 4.5 Trim range at a raw error of -3 LSB at ff_hot
+
+At ff_hot 3.6 % of 10 000 calibrations end outside 0.5 LSB at a raw error of
+-3 LSB (worst 1.09 LSB), against 0.4 to 0.7 % at tt and ss_cold (model,
+extracted CDAC). The extracted E(31) is +3.17 LSB at ff_hot, so with the
+bridge 3 LSB off the top code leaves about 0.2 LSB of range, and draws whose
+trim units come out light run out of codes. The nominal part sits at
+-0.02 LSB at ff_hot, so the figure is a margin against a bridge error that
+the drawn cell does not have. The fraction is reported and has no limit.
+
+### 4.6 Noise budget at 0.4 mV
+
+With the comparator noise forced to 0.4 mV, the worst of the 100 draws gives
+57.52 dB at ss_cold and 57.35 dB at ff_hot, with medians of 58.20 and
+57.96 dB (make model-noise, model, extracted CDAC). The comparator term is
+0.080 and 0.086 LSB squared at k = 0.908 and 0.874. model_sndr holds at 56 dB
+and the stretch row of 58 dB is missed, as the budget restated with k
+predicted. The comparator as designed gives 0.169 to 0.180 mV and 58.97 to
+59.07 dB at the three corners.
+
+### 4.7 Agreement at trim code 0 at ff_hot
+
+The agreement bench reads 0.221 LSB between the model and the transistors at
+trim code 0 at ff_hot, against at most 0.034 LSB at every other code and
+corner (agreement, extracted CDAC). A copy of that test-port deck with twelve
+reads showed the cause. After the LSB array rises, x_p - x_n falls by
+0.19 mV every 100 ns (7.040 mV at 0.90 us, 6.846 mV at 1.00 us), which is
+0.15 LSB per 100 ns, while state A and the MSB state hold within 5 uV. At
+code 0 every trim plate floats and follows y up, and the likely cause, not
+probed node by node, is the leakage of the off trim switches at 85 C pulling
+y back. The test port reads 150 ns after each
+step, while cdac_trim, and with it the model, reads 30 ns after, so the
+reading at code 0 holds about 0.18 LSB more drift. The converter decides
+within half a clock period of each step, as cdac_trim reads, and a part
+trimmed near code 16 sees no drift that the agreement can resolve
+(-0.004 LSB at ff_hot). The bench keeps its reading times.
