@@ -1,0 +1,646 @@
+# tapir-column datasheet
+
+tapir-column is a 10-bit, 1 MS/s differential SAR ADC for a column-parallel
+CMOS image sensor, where one converter serves a group of pixel columns. It is
+built on IHP SG13G2 with sg13_lv devices at 1.2 V. Each input is sampled on the
+bottom plates of a split CDAC, in which a 5-bit MSB array is coupled to a 5-bit
+LSB array through a bridge capacitor. The weight of the LSB array rests on the
+bridge and on the parasitic of the LSB side's top plate, so after reset the
+converter compares one MSB unit against the whole LSB array plus one LSB and
+sets a 5-bit cap_cmim trim array on the LSB side before it converts any pixel.
+
+The positive-side CDAC is drawn in Magic from the kit's generators, and its
+extracted netlist stands for the CDAC of both sides in all whole-circuit runs.
+The other analog cells are hand-written SPICE, simulated from their schematics.
+The controller is SystemVerilog and runs in ngspice through d_cosim.
+
+Every row of the specification is met in the runs named in section 4. One row
+of the project, the voltage across a gate-generator device of the sampling
+switch, is missed at ff_hot (section 10). The 8-bit standby mode named by the
+specification belongs to a later version and is not built.
+
+## 1 Design
+
+### 1.1 Block diagram
+
+The diagram below shows the cells and their main nets. The P-side driver takes
+dac_n and the N-side driver dac_p, because each driver stage inverts.
+
+```
+                 vrefp vrefn                               vrefp vrefn
+                    |    |                                    |    |
+ dac_n[10:0] -> tapir_driver (P) --b_p--+        +--b_n-- tapir_driver (N) <- dac_p[10:0]
+                                        |        |
+ vin_p -> tapir_sample -------------b_p-+        +-b_n------------ tapir_sample <- vin_n
+          (bootstrap, top reset, vcm)   |        |
+                                 tapir_cdac (P) tapir_cdac (N) <- trim[4:0]
+                                   x_p  y_p        x_n  y_n
+                                    |               |
+                                    +--> tapir_comparator --> comp --> tapir_ctrl (SystemVerilog)
+```
+
+Table 1.1 lists the cells.
+
+| Cell             | Contents                                                                                                                                                   |
+|------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| tapir_sample     | two bootstrap gate generators, 22 main switches, four top-plate reset switches, the vcm generator                                                          |
+| tapir_cdac       | MSB array 16 8 4 2 1 Cu on x, bridge from x to y, LSB array 16 8 4 2 1 Cu and the extra unit e on y, trim array 16 8 4 2 1 Ct on y with its plate switches |
+| tapir_driver     | 11 stacked tri-state inverters between vrefp and vrefn, off while track is high                                                                            |
+| tapir_comparator | rsil-loaded NMOS preamplifier, beta-multiplier bias with start-up, StrongARM latch, SR latch                                                               |
+| tapir_ctrl       | successive approximation, calibration search and DAC test access                                                                                           |
+| tapir_core       | the analog cells of both sides, with kit cells that stand for the controller's output drivers                                                              |
+| tapir_adc        | tapir_core with tapir_ctrl in d_cosim                                                                                                                      |
+
+Bit 9 is the 16 Cu capacitor of the MSB array and bit 5 its single unit. Bits 4
+to 0 form the LSB array. A trim capacitor that is selected has its bottom plate
+held at vcm, and one that is deselected floats during a conversion. Both are
+returned to vcm while top_rst is high, so a floating plate does not start from
+ground.
+
+### 1.2 Main characteristics
+
+Table 1.2 gives the operating conditions and the design values of the
+converter.
+
+| Parameter          | Value                                               |
+|--------------------|-----------------------------------------------------|
+| Resolution         | 10 bits                                             |
+| Sample rate        | 1 MS/s                                              |
+| Clock              | 14 MHz, 14 cycles a conversion                      |
+| References         | vrefn 0.2 V, vrefp 1.0 V                            |
+| Full scale         | 1.6 Vpp differential, so 1 LSB is 1.5625 mV         |
+| Input common mode  | 0.6 V, midway between the references                |
+| Output             | offset binary, rising with vin_p - vin_n            |
+| Supply             | 1.08 V to 1.32 V, 1.2 V nominal                     |
+| Temperature        | -20 C to 85 C                                       |
+| Calibration        | 51 clock cycles from reset release (section 3.2)    |
+| Drawn CDAC, a side | 50.4 um by 222 um, within a column group 52 um wide |
+
+## 2 Pins
+
+Table 2.1 gives the pins of tapir_adc, the converter with its controller.
+
+| Pin          | Direction | Function                                                                                   |
+|--------------|-----------|--------------------------------------------------------------------------------------------|
+| vin_p, vin_n | in        | differential input, tracked on the bottom plates and sampled at the start of cycle 2       |
+| vrefp, vrefn | in        | references, 1.0 V and 0.2 V                                                                |
+| clk          | in        | 14 MHz clock, buffered by a kit sg13g2_buf_2 that drives the comparator and the controller |
+| rst_n        | in        | reset, asserted low, asynchronous, released synchronously to clk                           |
+| trim_load    | in        | at the first rising edge after reset release, loads ti4 to ti0 and skips calibration       |
+| ti4 to ti0   | in        | trim code to load (trim_in)                                                                |
+| test_en      | in        | DAC test access: drivers on, track low, comparator off                                     |
+| test_top     | in        | top_rst while test_en is high                                                              |
+| td10 to td0  | in        | P-side bottom-plate code while test_en is high, bits 9 to 0 on td10 to td1 and e on td0    |
+| q9 to q0     | out       | result (data), offset binary                                                               |
+| valid        | out       | high for one cycle when q9 to q0 take a new result                                         |
+| cal_done     | out       | high from the end of calibration, or from a trim load, until the next reset                |
+| vdd, vss     | supply    | 1.2 V supply and ground                                                                    |
+
+The trim code in use is not a pin of tapir_adc. It is carried on the nets
+trim4 to trim0 inside tapir_core, where the benches read it. Table 2.2 gives the
+ports of the controller tapir_ctrl.
+
+| Port                        | Direction | Width    | Function                                                 | In reset |
+|-----------------------------|-----------|----------|----------------------------------------------------------|----------|
+| clk                         | in        | 1        | clock, from the buffered pin                             |          |
+| rst_n                       | in        | 1        | asynchronous reset, asserted low                         |          |
+| comp                        | in        | 1        | comparator decision, 1 when x_p is above x_n             |          |
+| trim_load, trim_in          | in        | 1, 5     | load a stored trim code and skip calibration             |          |
+| test_en, test_top, test_dac | in        | 1, 1, 11 | DAC test access, a multiplexer after the registers       |          |
+| dac_p, dac_n                | out       | 11, 11   | bottom-plate code (bits 9 to 0 and e) and its complement | 0, all 1 |
+| track, top_rst, cmp_en      | out       | 1, 1, 1  | sampling, top-plate reset and comparator enable          | 0, 0, 0  |
+| trim                        | out       | 5        | trim code to both CDACs                                  | 16       |
+| data, valid, cal_done       | out       | 10, 1, 1 | result, its strobe, end of calibration                   | 0, 0, 0  |
+
+Test access works while rst_n is low, so the raw boundary error can be read at
+the reset trim code. track and top_rst are held low in reset, because a
+bootstrap capacitor charges only while its switch is open and is empty after
+power-up.
+
+Table 2.3 gives the pins of tapir_core, the analog core, beside those that it
+shares with tapir_adc (vin_p, vin_n, vrefp, vrefn, clk, vdd, vss). The
+controller hands its signals over inverted, because kit sg13g2_inv_2 cells
+stand for its output drivers.
+
+| Pin                 | Direction | Function                                             |
+|---------------------|-----------|------------------------------------------------------|
+| clkb                | out       | buffered clock, to the comparator and the controller |
+| comp                | out       | comparator decision                                  |
+| dp10_b to dp0_b     | in        | complement of dac_p, bit 9 first and e last          |
+| dn10_b to dn0_b     | in        | complement of dac_n, bit 9 first and e last          |
+| trk_b, trs_b, cen_b | in        | complement of track, top_rst and cmp_en              |
+| tr4_b to tr0_b      | in        | complement of trim                                   |
+
+## 3 Timing
+
+### 3.1 Conversion
+
+The controller changes its outputs on the rising edge of the buffered clock.
+While cmp_en is high, the StrongARM latch fires on each falling edge and its
+decision is read at the next rising edge, so the DAC and the preamplifier settle
+in one half period (35.7 ns) and the latch resolves in the other. A decision
+of 1 means that the trial level lies above the input, and the bit is cleared.
+Table 3.1 gives the 14 cycles of a conversion.
+
+| Cycle    | track | top_rst | cmp_en | Action                                                                                    |
+|----------|-------|---------|--------|-------------------------------------------------------------------------------------------|
+| 13, 0, 1 | 1     | 1       | 0      | bottom plates track the inputs (214 ns), top plates held at vcm, drivers off              |
+| 2        | 0     | 0       | 1      | top plates open, then the main switches, then the drivers apply 1000000000, bit 9 decided |
+| 3 to 11  | 0     | 0       | 1      | bits 8 to 0 decided, one a cycle                                                          |
+| 12       | 0     | 0       | 0      | result registered on q9 to q0 at the start of the cycle, valid high                       |
+
+The sample is taken when the top plates open. The main switches open and the
+drivers turn on a few gate delays later, set inside tapir_sample and
+tapir_driver. The result of a sample is registered 10 cycles after it is
+taken.
+
+### 3.2 Calibration
+
+Calibration starts at the first rising edge after reset release, unless
+trim_load is high there. It runs two binary searches over the trim code, each
+of five trials from bit 4 down, both starting from code 16. Each trial compares
+one MSB unit against the LSB array plus e by stepping the drivers between two
+states, while the bottom plates are driven and track stays low.
+
+- State A: on the P side bit 5 at vrefp, bits 9 to 6, bits 4 to 0 and e at
+  vrefn.
+- State B: on the P side bits 4 to 0 and e at vrefp, bits 9 to 5 at vrefn.
+
+The N side takes the complement in both states. Table 3.2 gives the five cycles
+of a trial.
+
+| Trial cycle | top_rst | Drivers, first search | Drivers, second search | Comparator                                        |
+|-------------|---------|-----------------------|------------------------|---------------------------------------------------|
+| 1           | 1       | state A               | state B                | off                                               |
+| 2           | 0       | state A               | state B                | off                                               |
+| 3           | 0       | state B               | state A                | first decision                                    |
+| 4           | 0       | state B               | state A                | second decision                                   |
+| 5           | 0       | state B               | state A                | third decision, trial bit set at the closing edge |
+
+The first search keeps a trial bit when two of the three decisions are 1,
+which means the LSB side is still heavier than the MSB unit at that code. The
+second search steps the other way and keeps the bit when two of the three are
+0. A comparator offset moves the two results t1 and t2 in opposite directions,
+so the trim code is their rounded mean, (t1 + t2 + 1) / 2. The majority of three
+decisions on the same held state lowers the chance that comparator noise sets a
+trial bit wrongly.
+
+One edge to start and ten trials of five cycles make 51 cycles, so cal_done is
+asserted at the 51st rising edge after reset release and the first conversion
+starts with its cycle 13. Its result is registered at the 64th rising edge.
+With trim_load high, the code on ti4 to ti0 is loaded at the first rising edge,
+cal_done is asserted at once, and the first result is registered at the 14th
+edge. rst_n must be released away from a rising edge, and the benches release
+it a quarter period ahead of one.
+
+### 3.3 Boundary step error
+
+The boundary step error E is the error of the LSB array plus e against one MSB
+unit, in LSB. The test port reads it from x_p - x_n in state A (V_A), after bit
+5 falls (V_M) and after bits 4 to 0 and e rise (V_B), as
+E = 32 (V_A - V_B) / (V_A - V_M). A positive E means that the LSB side is light.
+A larger trim code adds capacitance on y, which lowers the LSB side's weight and
+raises E. On the extracted cell E runs from -5.77 LSB at code 0 to +3.07 LSB at
+code 31 at tt (Table 7.1), and one trim step moves it by 0.17 to 0.45 LSB.
+
+## 4 Performance
+
+### 4.1 Corners
+
+Table 4.1 gives the corners at which the rows are judged. The references stay
+at 0.2 V and 1.0 V and the clock at 14 MHz at all corners. Whole-circuit
+benches feed the supply through 2 ohm, each reference through 10 ohm and the
+clock with 200 ps edges through 50 ohm into a 1 pF pin.
+
+| Corner  | MOS | vdd    | Temperature | res, cap, hbt |
+|---------|-----|--------|-------------|---------------|
+| tt      | tt  | 1.2 V  | 27 C        | typical       |
+| ss_cold | ss  | 1.08 V | -20 C       | wcs           |
+| ff_hot  | ff  | 1.32 V | 85 C        | bcs           |
+
+### 4.2 Sources of the figures
+
+The Source column of each table names what was simulated.
+
+- model: the behavioural model of section 5, whose nominal weights come from
+  the extracted CDAC at the same corner.
+- CDAC extracted: the whole converter, with the CDAC of both sides from the
+  netlist extracted from its drawn layout and all other cells from their
+  schematics.
+- schematic: a block bench that holds no CDAC, all cells from their schematics.
+- logic, routed: the controller in a logic simulation, or its routed netlist
+  from the stock OpenROAD flow.
+
+signoff words each row of a bench that holds a cell without a layout as met
+or missed "on the schematic", and its notes list those cells. Rows of the
+whole-circuit benches and of the model bench are therefore worded so, although
+their CDAC is the extracted one.
+
+Figures marked `signoff run` in the Run column are copied from the results
+table of the last whole CI run (`signoff run signoff/tapir.toml` in a clean
+clone, README section 2), which ended in SIGNOFF OPEN with every failing item
+on the pending list. The model, agreement, reset test and flow were added after
+that run. Their figures come from single-bench runs of
+`signoff sim signoff/tapir.toml BENCH`, with `--corner C` for the corner of the
+column.
+
+### 4.3 Rows of the specification
+
+Table 4.2 gives every row of the specification with its figure at each corner.
+A stretch row gates nothing.
+
+| Row                          | Specification limit          | tt                            | ss_cold    | ff_hot     | Source                          | Run                                                   |
+|------------------------------|------------------------------|-------------------------------|------------|------------|---------------------------------|-------------------------------------------------------|
+| boundary_calibrated          | within ±0.5 LSB              | -0.205 LSB                    | -0.106 LSB | -0.014 LSB | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate           |
+| boundary_calibrated_mismatch | within ±0.5 LSB              | -0.217 to +0.274 LSB, 6 seeds |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate           |
+| boundary_raw                 | reported                     | -0.205 LSB                    | -0.361 LSB | -0.014 LSB | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate           |
+| calibration_cycles           | at most 80 cycles            | 51                            | 51         | 51         | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate           |
+| dc_levels                    | within ±2 LSB                | 0 LSB                         | 0 LSB      | 0 LSB      | CDAC extracted                  | `signoff run signoff/tapir.toml`, dc_levels           |
+| midscale_offset, untrimmed   | reported                     | 1.73 LSB sigma, 8 seeds       |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, offset              |
+| comparator_noise             | at most 0.4 mV rms           | 0.170 mV                      | 0.169 mV   | 0.180 mV   | schematic, estimate from .noise | `signoff run signoff/tapir.toml`, noise               |
+| model_sndr, 490 kHz          | at least 56 dB               | 59.06 dB                      | 59.07 dB   | 58.97 dB   | model                           | `signoff sim signoff/tapir.toml model --corner C`     |
+| model_inl, after calibration | within ±1 LSB                | 0.516 LSB                     | 0.5625 LSB | 0.625 LSB  | model                           | `signoff sim signoff/tapir.toml model --corner C`     |
+| power                        | at most 120 uW, tt           | 65.9 uW                       |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, power               |
+| controller_power             | reported                     | 57.63 uW                      |            |            | routed                          | `signoff sim signoff/tapir.toml flow`                 |
+| model_agreement              | at most 0.25 LSB             | 0.014 LSB                     | 0.0087 LSB | 0.2214 LSB | model against CDAC extracted    | `signoff sim signoff/tapir.toml agreement --corner C` |
+| model_sndr_stretch           | at least 58 dB, stretch      | 59.06 dB                      | 59.07 dB   | 58.97 dB   | model                           | `signoff sim signoff/tapir.toml model --corner C`     |
+| comparator_noise_stretch     | at most 0.25 mV rms, stretch | 0.170 mV                      | 0.169 mV   | 0.180 mV   | schematic, estimate from .noise | `signoff run signoff/tapir.toml`, noise               |
+| controller_bench             | self-checking                | 0 failures of 459 891 checks  |            |            | logic (Verilator)               | `signoff run signoff/tapir.toml`, controller          |
+
+The results table of the CI run gives the mismatch rows at the typical corner
+only. The worst corner of the model is ff_hot for both SNDR and INL. The power
+row covers vdd, vrefp and vrefn of the analog core, and the controller's power
+is reported beside it, as the specification asks (section 6).
+
+The specification asks for two more checks, which are unit tests run by
+`make unit` within `make test`. The model's calibration, seeded with known
+capacitor errors, must return the trim code computed by hand. The cases in
+tests/test_model.py are an ideal side crossing zero at code 16 (code 15 kept,
+because a search keeps the last code whose E is below zero), a bridge 1 fF large
+(code 18), an MSB unit 1 % heavy (code 14), and the same bridge with a 1 mV
+comparator offset of either sign (searches end at 20 and 15, mean 18). The
+measurement scripts are tested with known sine and ramp inputs in
+tests/test_measure.py and tests/test_ramp.py. The results table of the CI run
+records no unit test figure, and no run of these tests is recorded in this
+datasheet.
+
+### 4.4 Rows of the project on transistors
+
+Table 4.3 gives the rows that the project adds for the main function, start-up,
+the sampling block and the cases of its design review. The figures come from
+the last whole CI run, `signoff run signoff/tapir.toml`, with the bench named.
+
+| Row                             | Limit               | tt                     | ss_cold  | ff_hot          | Source         | Bench            |
+|---------------------------------|---------------------|------------------------|----------|-----------------|----------------|------------------|
+| conversion_tt, SNDR             | at least 56 dB      | 61.4 dB                |          |                 | CDAC extracted | convert          |
+| conversion_corners, worst error | at most 2 LSB       | 0.64 LSB               | 0.65 LSB | 0.46 LSB        | CDAC extracted | convert          |
+| trim_plates_calibrate           | above -0.1 V        | +4.1 mV                | +3.8 mV  | +4.5 mV         | CDAC extracted | calibrate        |
+| trim_plates_convert             | above -0.1 V        | +4.1 mV                | +3.8 mV  | +4.5 mV         | CDAC extracted | convert          |
+| calibrate_case17_code, _step    | 17, within ±0.5 LSB | 17, -0.137 LSB         |          |                 | CDAC extracted | calibrate_17     |
+| calibrate_case18_code, _step    | 18, within ±0.5 LSB | 18, -0.071 LSB         |          |                 | CDAC extracted | calibrate_18     |
+| calibrate_bridge_step           | within ±0.5 LSB     | -0.107 LSB             |          |                 | CDAC extracted | calibrate_bridge |
+| calibrate_bridge_raw            | reported            | -3.06 LSB              |          |                 | CDAC extracted | calibrate_bridge |
+| comparator_offset               | reported            | 2.81 mV sigma, 8 seeds |          |                 | schematic      | offset           |
+| comparator_decisions            | 0 wrong             | 0                      | 0        | 0               | schematic      | comparator       |
+| bias_startup                    | 0.9 to 1.1          | 1.00                   | 1.00     | 1.00            | schematic      | startup          |
+| bias_startup_level              | 0.8 to 1.2          | 1.00                   | 1.00     | 1.00            | schematic      | startup          |
+| sample_tracking                 | at most 0.2 mV      | 0.008 mV               | 0.006 mV | 0.023 mV        | schematic      | sample           |
+| sample_top_reset                | at most 0.2 mV      | 0.024 mV               | 0.021 mV | 0.029 mV        | schematic      | sample           |
+| sample_order                    | at least 0.2 ns     | 0.92 ns                | 1.25 ns  | 0.78 ns         | schematic      | sample           |
+| sample_gate_drive               | at most 1.32 V      | 1.106 V                | 0.997 V  | 1.211 V         | schematic      | sample           |
+| sample_device_stress            | at most 1.32 V      | 1.217 V                | 1.107 V  | 1.337 V, missed | schematic      | sample           |
+| cosim_order                     | 0 words             | 0                      |          |                 | logic          | cosim_order      |
+
+conversion_tt is held at the typical corner only. The convert bench calibrates
+from reset and converts 32 samples of a 490 kHz sine at -0.5 dBFS in three runs,
+and fits one sine to the 32 codes. Its transient holds no device noise, so the
+SNDR shows the static errors of the transistor circuit alone. The figure below
+(convert, tt, CDAC extracted, written by bench/plot_convert.py from the convert
+run at tt) shows the codes against the fitted sine.
+
+![Codes of the convert bench at tt against the fitted sine](convert_tt.png)
+
+calibrate_bridge draws both bridges 4.7 fF large, and calibrate_17 and
+calibrate_18 add coupling across both bridges so that the best code moves to
+17 and 18. The comparator_offset figure comes from a lone comparator in the
+offset bench's deck, beside the converter with its extracted CDAC (section
+10).
+
+### 4.5 Controller
+
+Table 4.4 gives the rows of the controller beside its bench and its power,
+which Table 4.2 holds. None of them has a process corner.
+
+| Row              | Limit         | Figure                                      | Source         | Run                                         |
+|------------------|---------------|---------------------------------------------|----------------|---------------------------------------------|
+| controller_reset | 0 outputs     | 0 unknown output bits over 180 clock cycles | logic (Icarus) | `signoff sim signoff/tapir.toml reset_test` |
+| flow_violations  | 0 violations  | 0                                           | routed         | `signoff sim signoff/tapir.toml flow`       |
+| flow_setup_slack | at least 0 ns | 3.411 ns slow, 4.649 ns fast                | routed         | `signoff sim signoff/tapir.toml flow`       |
+| flow_hold_slack  | at least 0 ns | 0.435 ns slow, 0.184 ns fast                | routed         | `signoff sim signoff/tapir.toml flow`       |
+
+The reset test releases the reset once into calibration and once with a trim
+load, and counts each output bit that is unknown at any moment after the
+release. A copy of the controller with the data register left out of its reset
+(tests/cases/ctrl_data_no_reset.patch) gives 10 unknown output bits. The flow
+is the stock OpenROAD-flow-scripts on ihp-sg13g2 with sg13g2_stdcell at 14 MHz.
+Its violations count routing DRC, the platform's KLayout DRC deck without the
+density rules, antenna, slew, capacitance and fanout. Timing is taken at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+Power is taken at the typical Liberty corner with comp toggling every other
+cycle. The flow took about 108 s of wall time.
+
+## 5 Behavioural model
+
+### 5.1 Method
+
+The model is Python, written as its equations. One conversion is a charge
+balance on the two top-plate nodes of each side, x and y, joined by the bridge.
+An LSB-side unit therefore weighs C_i Cb / (Cb + C_Y(code)) of an MSB unit, and
+the model follows the trim code. The model bench (`signoff sim
+signoff/tapir.toml model --corner C`) takes its parameters from block runs at
+the same corner, listed below.
+
+- The nominal weights of the bits, the bridge and C_Y at all 32 trim codes
+  come from the cdac_trim sequence run on the extracted CDAC.
+- The loads of tapir_sample and the comparator on x and y come from an .ac run.
+- The comparator noise is the .noise estimate.
+- The offset sigma comes from 16 seeded comparators (two runs of eight, seeds
+  11 and 12).
+
+Each unit and the bridge receive an independent mismatch draw of 1 % over the
+square root of the area in um2, as the kit gives for cap_cmim. kT/C is added
+once a sample on C_x, and a fresh draw of comparator noise joins each decision.
+The bench makes 100 draws with fixed seeds, and calibrates each with the
+controller's sequence (two searches, majority of three, rounded mean). It
+then converts a fine ramp of 16 levels a LSB, without noise, for INL and DNL,
+and a coherent sine of 4 096 samples near 490 kHz at -0.5 dBFS for SNDR. Table
+5.1 gives the parameters that the bench found.
+
+| Parameter                                                 | tt     | ss_cold | ff_hot |
+|-----------------------------------------------------------|--------|---------|--------|
+| attenuation k at the top plates                           | 0.892  | 0.908   | 0.874  |
+| C_x at the reset code (fF)                                | 1393.6 | 1501.5  | 1284.9 |
+| bridge (fF)                                               | 51.2   | 56.2    | 46.3   |
+| load on y of tapir_sample and the comparator (fF)         | 4.718  | 4.87    | 4.576  |
+| load added on y beyond the trim bench's own switches (fF) | -0.003 | -0.003  | -0.004 |
+| load added on x (fF)                                      | 111.9  | 98.9    | 124.2  |
+| comparator noise, estimate from .noise (mV rms)           | 0.1695 | 0.1688  | 0.1799 |
+| comparator offset sigma, 16 samples (mV)                  | 0.872  | 0.867   | 1.037  |
+| raw boundary error E(16) (LSB)                            | -0.202 | -0.358  | -0.018 |
+| trim code of the converter without mismatch               | 16     | 17      | 16     |
+
+The cdac_trim bench already holds the top-plate reset switches of tapir_sample
+on y, so almost nothing is added there.
+
+### 5.2 Linearity and spectrum
+
+Table 5.2 gives the worst and median figures of the 100 draws (model,
+`signoff sim signoff/tapir.toml model --corner C`).
+
+| Figure                            | Limit                          | tt        | ss_cold    | ff_hot    |
+|-----------------------------------|--------------------------------|-----------|------------|-----------|
+| SNDR, worst draw                  | at least 56 dB (58 dB stretch) | 59.06 dB  | 59.07 dB   | 58.97 dB  |
+| SNDR, median draw                 |                                | 60.14 dB  | 60.21 dB   | 59.91 dB  |
+| INL after calibration, worst draw | within ±1 LSB                  | 0.516 LSB | 0.5625 LSB | 0.625 LSB |
+| DNL after calibration, worst draw | no limit                       | 1.0 LSB   | 1.0 LSB    | 1.0 LSB   |
+
+The DNL of 1.0 LSB is a missing code. The worst draws lose code 511, because
+the extracted bit 9 weighs 15.985 MSB units, which leaves code 511 about
+0.5 LSB narrow before any mismatch. The specification sets no DNL limit, and
+bit 9 is left as drawn (design notes, section 4.2).
+
+The plots below come from `make model-plots`, which runs the model bench at tt
+into build/model and draws its records with bench/plot_model.py (model, tt,
+CDAC extracted). The first shows INL and DNL of the draw with the worst INL,
+and the second the spectrum of the draw with the worst SNDR.
+
+![INL and DNL of the worst draw at tt](model_inl.png)
+
+![Spectrum of the worst draw at tt, 490 kHz at -0.5 dBFS](model_spectrum.png)
+
+### 5.3 Noise budget
+
+Table 5.3 gives the noise budget of the worst SNDR draw, term by term, in LSB
+squared at the input (model, `signoff sim signoff/tapir.toml model --corner
+C`). Comparator noise and kT/C are referred from the top plates, where one LSB
+is 1.5625 mV times k. The nominal static term is the error of the calibrated
+converter without mismatch, which holds the trim residual and the extracted
+bit weights.
+
+| Term                 | tt       | ss_cold  | ff_hot   |
+|----------------------|----------|----------|----------|
+| quantization         | 0.0830   | 0.0830   | 0.0830   |
+| nominal static error | 0.0072   | 0.0041   | 0.0046   |
+| capacitor mismatch   | 0.0358   | 0.0387   | 0.0370   |
+| comparator noise     | 0.0148   | 0.0142   | 0.0174   |
+| kT/C                 | 0.0031   | 0.0023   | 0.0041   |
+| total                | 0.1438   | 0.1422   | 0.1461   |
+| total as SNDR        | 59.10 dB | 59.15 dB | 59.03 dB |
+
+The sum of the terms falls within 0.1 dB of the simulated worst draw at every
+corner. `make model-noise` runs the same bench at ss_cold and ff_hot with the
+comparator noise forced to the row's limit of 0.4 mV. The worst draw then gives
+57.52 dB at ss_cold and 57.35 dB at ff_hot (model, extracted CDAC, design
+notes, section 4.6), so model_sndr would still hold at that noise while the
+stretch row of 58 dB would be missed.
+
+### 5.4 Calibration yield
+
+The model bench also runs 10 000 seeded calibrations at each corner and counts
+those that end outside ±0.5 LSB. It repeats the count with the bridge resized
+so that the raw error E(16) is -3 to +3 LSB. Table 5.4 gives the fraction
+outside (model, `signoff sim signoff/tapir.toml model --corner C`).
+
+| Raw error E(16)                        | tt     | ss_cold | ff_hot |
+|----------------------------------------|--------|---------|--------|
+| extracted (-0.202, -0.358, -0.018 LSB) | 0.0004 | 0       | 0.0013 |
+| -3 LSB                                 | 0.0069 | 0.0043  | 0.0356 |
+| -2 LSB                                 | 0      | 0       | 0      |
+| -1 LSB                                 | 0      | 0.0001  | 0.0001 |
+| +1 LSB                                 | 0.0002 | 0       | 0.0001 |
+| +2 LSB                                 | 0      | 0       | 0.0001 |
+| +3 LSB                                 | 0.0003 | 0.0003  | 0.0014 |
+
+At the extracted raw error the worst residual is 0.547 LSB at tt, 0.436 LSB at
+ss_cold and 0.559 LSB at ff_hot. At ff_hot with a raw error of -3 LSB the trim
+range runs short for some draws, and the worst residual is 1.09 LSB. There
+E(31) is +3.17 LSB, so a bridge 3 LSB off leaves about 0.2 LSB of range above
+the top code, a margin against a bridge error that the drawn cell does not have
+(design notes, section 4.5). These fractions are reported and carry no limit.
+They rest on the offset sigma of Table 5.1 (section 10).
+
+### 5.5 Agreement with the transistors
+
+The agreement bench compares the model's boundary step error with the test-port
+reading of the whole converter on the extracted CDAC, with the trim code
+preloaded at 0, 8, 16, 24 and 31. Table 5.5 gives both at tt and the difference,
+model less transistors, at every corner (model against CDAC extracted,
+`signoff sim signoff/tapir.toml agreement --corner C`).
+
+| Trim code | tt, model (LSB) | tt, transistors (LSB) | tt difference | ss_cold difference | ff_hot difference |
+|-----------|-----------------|-----------------------|---------------|--------------------|-------------------|
+| 0         | -5.7635         | -5.7495               | -0.0140       | -0.0075            | -0.2214           |
+| 8         | -2.6944         | -2.6947               | +0.0002       | -0.0012            | -0.0339           |
+| 16        | -0.2018         | -0.2054               | +0.0036       | +0.0031            | -0.0042           |
+| 24        | +1.7137         | +1.7082               | +0.0054       | +0.0064            | +0.0021           |
+| 31        | +3.0755         | +3.0689               | +0.0067       | +0.0087            | +0.0041           |
+| worst     |                 |                       | 0.0140        | 0.0087             | 0.2214            |
+
+The row model_agreement holds at all three corners against its limit of
+0.25 LSB. Note that the difference at ff_hot and code 0 is more than six times
+any other in the table. At code 0 every trim plate floats, and at ff_hot the
+test-port reading drifts by about 0.15 LSB per 100 ns after the LSB array
+rises, likely through the leakage of the off trim switches at 85 C. The test port reads
+150 ns after each step while cdac_trim, and with it the model, reads 30 ns
+after, which accounts for about 0.18 LSB of the difference (design notes,
+section 4.7). The converter decides within half a clock period of each step,
+as cdac_trim reads.
+
+## 6 Power and area
+
+Table 6.1 gives the power at the typical corner by part.
+
+| Part                                                                                         | Power    | Source         | Run                                     |
+|----------------------------------------------------------------------------------------------|----------|----------------|-----------------------------------------|
+| analog core from vdd, vrefp and vrefn, with the kit cells of the controller's output drivers | 65.9 uW  | CDAC extracted | `signoff run signoff/tapir.toml`, power |
+| controller, routed, typical Liberty, comp toggling every other cycle                         | 57.63 uW | routed         | `signoff sim signoff/tapir.toml flow`   |
+
+The power bench converts a -0.5 dBFS sine at 490 kHz with the trim preloaded at
+16 and averages over four conversions at 1 MS/s. It prints the share of each of
+vdd, vrefp and vrefn, but the results table of the CI run records only the
+total. The limit of 120 uW covers the analog core. With the controller added,
+the two come to 123.5 uW.
+
+Table 6.2 gives the area of each part. The converter's layout is not assembled,
+so no total is given.
+
+| Part                                                    | Area                                 | Kind                               | Run                                   |
+|---------------------------------------------------------|--------------------------------------|------------------------------------|---------------------------------------|
+| tapir_cdac, one side                                    | 11 191 um2 (50.4 um by 222 um)       | drawn                              | `make layout` (README section 3)      |
+| tapir_cdac, both sides                                  | 22 382 um2                           | two copies of the drawn cell       | `make layout`                         |
+| tapir_ctrl                                              | 7 477 um2 of cells, 42 % utilization | routed                             | `make flow`, clock tree step's log    |
+| rsil of tapir_comparator                                | about 2 410 um2 (6 639 squares)      | estimate from the kit's rsil rules | `make rsil` (design review, F4)       |
+| tapir_sample, tapir_driver, devices of tapir_comparator | not estimated                        | not drawn                          |                                       |
+
+tapir_comparator is the only cell with rsil.
+
+## 7 Drawn CDAC
+
+The positive-side tapir_cdac is drawn by layout/tapir_cdac.tcl in Magic from the
+kit's generators, sg13g2::cap_cmim for all capacitors and the kit's fet
+generator for the trim switches. The cell is a strip 50.4 um wide and 222 um
+tall. From the top it holds the MSB array on a 5 by 7 grid, the bridge, the LSB
+array on a 4 by 8 grid, the trim array on the MSB array's map at 5.1 um pitch,
+and the row of five trim switches. Each array is closed by a ring of dummy units
+tied to vss, and each bit is spread about its array's centre. Top plates are
+joined on TopMetal2, bit lines leave on Metal3 and Metal4 on the side away from
+the other array, and the ports x and y sit on the edge that faces tapir_sample.
+The bridge's bottom plate is on x, so its parasitic does not load y. The picture
+below is rendered from the GDS by layout/plot_layout.py.
+
+![tapir_cdac](tapir_cdac.png)
+
+Table 7.1 gives the figures of the drawn cell, copied from the README (section
+3). They come from the CI run of `signoff run signoff/cdac.toml` (DRC, LVS and
+extraction by signoff, and the cdac_trim bench on the extracted cell with the
+top-plate reset switches of tapir_sample on x and y) and from `make rules`, the
+project's measurement script for two kit rules.
+
+| Figure                                               | tt                                | ss_cold                           | ff_hot                            |
+|------------------------------------------------------|-----------------------------------|-----------------------------------|-----------------------------------|
+| DRC, kit's KLayout deck                              | 0 errors                          |                                   |                                   |
+| LVS                                                  | 135 devices and 22 ports match    |                                   |                                   |
+| C_xy, x to y less the bridge (limit 1 fF)            | 0.704 fF                          | 0.704 fF                          | 0.704 fF                          |
+| E at trim codes 0, 8, 16, 24, 31 (LSB)               | -5.77, -2.70, -0.20, +1.71, +3.07 | -5.98, -2.88, -0.36, +1.59, +2.99 | -5.51, -2.48, -0.02, +1.85, +3.17 |
+| smallest and largest trim step (LSB)                 | 0.170, 0.447                      | 0.175, 0.448                      | 0.164, 0.445                      |
+| cdac_untrimmed, E at code 16 (LSB)                   | -0.203                            | -0.360                            | -0.020                            |
+| cdac_trimmed, E at the bench's best code (LSB)       | +0.047 (17)                       | -0.104 (17)                       | -0.020 (16)                       |
+| weight of bit 9, bit 4, bit 0 (MSB units)            | 15.985, 0.5030, 0.03149           | 15.986, 0.5054, 0.03164           | 15.984, 0.5001, 0.03131           |
+| LU.b, farthest N+ from a substrate tie (limit 20 um) | 6.53 um                           |                                   |                                   |
+| wide-metal spacing, Metal1 to Metal5 and TopMetal2   | 0 violations                      |                                   |                                   |
+
+The bridge is 5.75 um in the schematic and the layout, which puts E(16) at
+-0.203 LSB and E(17) at +0.047 LSB at tt, either side of zero. The
+cdac_trimmed row picks the code of smallest |E|, while the controller keeps the
+last code whose E is below zero, so the two can differ by one code. The design
+notes (section 3) give the reasons for each change to the drawn cell.
+
+## 8 Corner crossings
+
+The locked corners pair slow transistors with a cold, low supply and fast ones
+with a hot, high supply. The shortest bench of each block and the calibrate
+bench were also run once at four crossings that take the other ends of the
+ranges and set the passives against the transistors, outside CI, by
+`make crossings` (`signoff sim bench/crossings.toml BENCH --corner CORNER
+--samples 0`). The full tables, with all rows and the CPU time of each run,
+are in [Corner crossings](crossings.md). Table 8.1 gives the main figures.
+
+| Crossing     | MOS, vdd, temperature, passives | comparator_noise | sample_device_stress | boundary_raw | boundary_calibrated |
+|--------------|---------------------------------|------------------|----------------------|--------------|---------------------|
+| ss_cold_1v32 | ss, 1.32 V, -20 C, wcs          | 0.154 mV         | 1.341 V, missed      | -0.366 LSB   | -0.111 LSB          |
+| ff_hot_1v08  | ff, 1.08 V, 85 C, bcs           | 0.191 mV         | 1.096 V              | +0.508 LSB   | +0.023 LSB          |
+| ss_cold_bcs  | ss, 1.08 V, -20 C, bcs          | 0.183 mV         | 1.104 V              | -0.008 LSB   | -0.008 LSB          |
+| ff_hot_wcs   | ff, 1.32 V, 85 C, wcs           | 0.167 mV         | 1.343 V, missed      | -0.365 LSB   | -0.110 LSB          |
+
+The noise and sample figures are schematic runs. The calibrate figures come
+from the whole converter with the CDAC extracted from its drawn layout as it
+stood before the cell was committed. All blocks work at the four crossings, and
+calibration takes 51 cycles at each. All rows are met except
+sample_device_stress at the two crossings with a 1.32 V supply, whose cause is
+the one at ff_hot (section 10).
+
+The same document records the boundary ramp (`make boundary-ramp`, tt, CDAC
+extracted), which reads the boundary step from the converter's code
+transitions across codes 31 to 33, independently of the test port. It read
+-0.188 LSB against -0.205 LSB from the test port in the same run, a difference
+inside the ramp's resolution of about 0.1 LSB.
+
+## 9 Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project.
+The design itself holds no switch for it. The first lines of each patch say
+that it is a deliberate test bug. Table 9.1 gives the four faults and the row
+that each must fail.
+
+| Fault           | Configuration      | Patch                               | Slip                                                                                                            | Must fail        |
+|-----------------|--------------------|-------------------------------------|-----------------------------------------------------------------------------------------------------------------|------------------|
+| comparator_tail | signoff/tapir.toml | tests/faults/comparator_noise.patch | preamplifier tail xmt of tapir_comparator drawn with w=9.6u for w=96u, a slipped decimal point                  | comparator_noise |
+| controller_vote | signoff/tapir.toml | tests/faults/controller_vote.patch  | the calibration vote takes any one of the three decisions as a 1, where two are needed                          | controller_bench |
+| cdac_unit       | signoff/tapir.toml | tests/faults/cdac_unit.patch        | one unit of b9 in the second row of the layout's msb_map entered as bit 8, so b9 holds 15 units and b8 9        | model_inl        |
+| layout_strap    | signoff/cdac.toml  | tests/faults/layout_strap.patch     | one unit of LSB bit 3 in the second row of the layout's lsb_map entered as bit 4, so b4 holds 17 units and b3 7 | LVS              |
+
+Without comparator noise the three decisions of a trial agree, so only the
+vote cases of the controller bench, which flip decisions on purpose, see
+controller_vote. The trim map of the layout is derived from the MSB map, so
+cdac_unit also moves one unit of trim bit 4 to trim bit 3. With cdac_unit
+applied, the model bench at tt (`signoff sim signoff/tapir.toml model --corner
+tt` on the patched copy, model from its extracted CDAC) gave an INL of 32.7 LSB,
+a DNL of 32.4 LSB and an SNDR of 25.7 dB. No figure of the other patched runs
+is recorded here.
+
+## 10 Open items
+
+The row sample_device_stress is missed at ff_hot. The largest voltage between
+two terminals of a gate-generator device of the sampling switch is 1.337 V
+against the row's 1.32 V (schematic, `signoff run signoff/tapir.toml`, sample).
+It reads 1.217 V at tt and 1.107 V at ss_cold, and 1.341 V and 1.343 V at the
+two crossings with a 1.32 V supply. At 1.32 V every bootstrap device already
+sits across the full supply, so any edge that couples into the boosted lines
+takes it past the limit. Three attempts recorded in the design notes (section
+2.10) read 1.345 V, 1.455 V and 1.348 V at ff_hot and did not meet the row. A
+further variant read 1.309 V but has not been run in the whole converter and is
+not taken into the cell. The row stands open with its best figure, 1.337 V.
+
+The 8-bit standby mode, which parks the MSB array while no event is detected,
+belongs to a later version. It is not built, and no figure in this datasheet
+covers it.
+
+Two readings of the comparator offset sigma differ. The offset bench reads
+2.81 mV over 8 seeds for a lone comparator in a deck that holds the extracted
+CDAC, against 1.21 mV for the same seeds with the schematic CDAC (design notes,
+section 2.11). The model bench reads 0.87 mV to 1.04 mV over 16 seeded
+comparators in a deck without a CDAC, which points to an effect of the deck
+rather than a wider comparator (design notes, section 4.1). The calibration
+yields of Table 5.4 rest on the model bench's figure, and a larger offset would
+use more of the trim range in each search. The calibrate bench's mismatch row,
+on the extracted CDAC, holds within -0.217 to +0.274 LSB over its 6 seeds.
