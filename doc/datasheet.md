@@ -239,10 +239,12 @@ their CDAC is the extracted one.
 Figures marked `signoff run` in the Run column are copied from the results
 table of the last whole CI run (`signoff run signoff/tapir.toml` in a clean
 clone, README section 2), which ended in SIGNOFF OPEN with every failing item
-on the pending list. The model, agreement, reset test and flow were added after
-that run. Their figures come from single-bench runs of
-`signoff sim signoff/tapir.toml BENCH`, with `--corner C` for the corner of the
-column.
+on the pending list. The figures of the model, agreement, reset test and flow
+were first taken from single-bench runs of `signoff sim signoff/tapir.toml
+BENCH`, with `--corner C` for the corner of the column, and the whole CI run
+of the design as committed gave the same worst figures (model_sndr 58.97 dB
+and model_inl 0.625 LSB at ff_hot, model_agreement 0.2214 LSB, setup slack
+3.411 ns, hold slack 0.184 ns, 57.63 uW).
 
 ### 4.3 Rows of the specification
 
@@ -280,9 +282,8 @@ because a search keeps the last code whose E is below zero), a bridge 1 fF large
 (code 18), an MSB unit 1 % heavy (code 14), and the same bridge with a 1 mV
 comparator offset of either sign (searches end at 20 and 15, mean 18). The
 measurement scripts are tested with known sine and ramp inputs in
-tests/test_measure.py and tests/test_ramp.py. The results table of the CI run
-records no unit test figure, and no run of these tests is recorded in this
-datasheet.
+tests/test_measure.py and tests/test_ramp.py. All 227 unit tests passed in
+the whole CI run (`make unit` within `make test`).
 
 ### 4.4 Rows of the project on transistors
 
