@@ -2,13 +2,12 @@
 # agreement.py : model against transistors on the boundary step error
 # ==============================================================================
 
-import math
 import os
 from functools import partial
 from pathlib import Path
 
 from bench import model_params as params
-from bench.decks import command, deck, preload_lines, printed, run, trim_code_lines
+from bench.decks import command, deck, pin, preload_lines, printed, run, trim_code_lines
 from bench.model_run import block_runs, nominal_side
 from model import cdac_measure as cm
 from model import cdac_model, measure
@@ -25,11 +24,6 @@ MSB_FALL_S = 0.65e-6
 LSB_RISE_S = 0.85e-6
 READS_S = (0.6e-6, 0.8e-6, 1.0e-6)
 STOP_S = 1.05e-6
-
-
-def pin(name, wave):
-    return [f"v{name} {name}_src 0 {wave}", f"r{name} {name}_src {name} 50",
-            f"xpin_{name} {name} 0 cparasitic c=1p"]
 
 
 def edge(time_s, before, after):
@@ -72,12 +66,9 @@ def transistor_error(folder, code):
 
 def worst_difference(model, transistors):
     """Largest |model - transistors| over the trim codes, which both must hold."""
-    if sorted(model) != sorted(transistors) or not model:
+    if sorted(model) != sorted(transistors):
         raise measure.MeasureError("the model and the transistors hold different trim codes")
-    differences = [abs(model[code] - transistors[code]) for code in model]
-    if not all(math.isfinite(value) for value in differences):
-        raise measure.MeasureError("a boundary step error is not a number")
-    return max(differences)
+    return abs(measure.worst_of([model[code] - transistors[code] for code in model]))
 
 
 def main():

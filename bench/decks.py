@@ -31,11 +31,15 @@ def project_text(relative):
     return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
 
 
+def includes():
+    """The corner's header and the netlist that signoff gives."""
+    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
+
+
 def deck(title, stimulus, control):
     return "\n".join([
         title,
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
+        includes(),
         project_text("spice/tapir_core.spice"),
         project_text("bench/supplies.inc"),
         stimulus,
@@ -53,13 +57,17 @@ def adc_line(trim_load, trim_bits):
             " q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc")
 
 
+def pin(name, wave):
+    """A bench input driven through 50 ohm into the 1 pF of its pin."""
+    return [f"v{name} {name}_src 0 {wave}", f"r{name} {name}_src {name} 50",
+            f"xpin_{name} {name} 0 cparasitic c=1p"]
+
+
 def preload_lines(trim_code):
     """trim_load high and the trim inputs at a code, each through its pin."""
-    lines = ["vtl tl_src 0 {vdd}", "rtl tl_src tload 50", "xpin_tload tload 0 cparasitic c=1p"]
+    lines = pin("tload", "{vdd}")
     for bit in range(5):
-        level = "{vdd}" if trim_code >> bit & 1 else "0"
-        lines += [f"vti{bit} ti{bit}_src 0 {level}", f"rti{bit} ti{bit}_src ti{bit} 50",
-                  f"xpin_ti{bit} ti{bit} 0 cparasitic c=1p"]
+        lines += pin(f"ti{bit}", "{vdd}" if trim_code >> bit & 1 else "0")
     return "\n".join(lines)
 
 

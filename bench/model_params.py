@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import cdac_trim
-from bench.decks import printed, project_text, run
+from bench.decks import includes, printed, run
 from bench.offset_post import comparator_offset
 from model import cdac_measure as cm
 from model import cdac_model, measure
@@ -26,10 +26,6 @@ OFFSET_COMPARATORS = 8
 OFFSET_RAMP_MV = 10.0
 OFFSET_START_S = 0.3e-6
 OFFSET_STOP_S = 2.3e-6
-
-
-def includes():
-    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}"
 
 
 def corner_value(name):

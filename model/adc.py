@@ -2,7 +2,7 @@
 # adc.py : calibration and conversion of the differential converter
 # ==============================================================================
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -125,11 +125,10 @@ def convert(converter, trims, inputs_v, rng, noisy=True):
     k = gains.sum(-1) / 2
     inputs = np.broadcast_to(np.asarray(inputs_v, float), (converter.draws, np.shape(inputs_v)[-1]))
     held = -k[:, None] * inputs
-    quiet = Converter(converter.positive, converter.negative, converter.offset_v, 0.0, 0.0)
     if noisy:
         held = held + ktc_rms(converter, trims)[:, None] * rng.standard_normal(inputs.shape)
     else:
-        converter = quiet
+        converter = replace(converter, noise_v=0.0, temperature_k=0.0)
 
     half = REFERENCE_SPAN_V / 2
     base = -half * (gains[:, CODE_BITS].sum(-1) + gains[:, EXTRA])

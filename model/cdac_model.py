@@ -69,10 +69,6 @@ class Cdac:
         c_yy = self.c_yy(codes)
         return self.c_xx() - self.bridge ** 2 / c_yy
 
-    def select(self, draws):
-        return Cdac(self.line_x[draws], self.line_y[draws], self.bridge[draws], self.ground_x[draws],
-                    self.ground_y[draws])
-
 
 def repeat(cdac, draws):
     """A one-draw CDAC copied to a number of draws."""
