@@ -359,7 +359,8 @@ supply already up, which the lone comparators find without help. Sixteen
 comparators on one ramp of 5 us took 84 s of CPU, so a run now holds eight
 comparators on a ramp of 2 us (0.7 mV a clock period), and two runs with
 seeds 11 and 12 go side by side. The sigma over the 16 samples is 0.872 mV at
-tt, 0.867 mV at ss_cold and 1.037 mV at ff_hot (model, schematic comparator).
+tt, 0.867 mV at ss_cold and 1.037 mV at ff_hot (model bench, `signoff sim
+signoff/tapir.toml model --corner C`, schematic comparator).
 This is near the 1.21 mV of the offset bench with the schematic CDAC in its
 deck and far from its 2.81 mV with the extracted one (section 2.11), so the
 model's figure supports a deck effect there rather than a wider comparator.
