@@ -184,7 +184,7 @@ the extracted CDAC, on one core, from `signoff sim signoff/tapir.toml BENCH
 in CI.
 No single ngspice run took more than 465 s. The convert bench runs its two
 preloaded runs side by side, so it takes about 830 s from start to end. A
-whole run of `.ci/run` in a fresh clone with an empty HOME took 20 min 46 s on 8
+whole run of `.ci/run` in a fresh clone with an empty HOME took 18 min 4 s on 8
 cores and ended in SIGNOFF OPEN, every failing item standing in
 `signoff/pending`, with all four planted faults caught.
 
