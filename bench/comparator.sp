@@ -73,7 +73,7 @@ xtopn  inn 0 cap_cmim w=31.6u l=31.6u
 * Comparator and load
 * ------------------------------------------------------------------------------
 
-xdut   inp inn clk cmp_en comp vdd 0 tapir_comparator
+xdut   inp inn clk cmp_en drive comp vdd 0 tapir_comparator
 xload  comp_load comp drive 0 sg13g2_inv_1
 xwire  comp 0 cparasitic c=10f
 

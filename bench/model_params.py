@@ -138,7 +138,7 @@ def load_run(folder):
         "vclock clk 0 0",
         "venable cmp_en 0 {vdd}",
         "xsample vin_p vin_n " + " ".join(plates) + " x_p y_p x_n y_n vcm track top_rst vrefp vrefn vdd 0 tapir_sample",
-        "xcmp x_p x_n clk cmp_en comp vdd 0 tapir_comparator",
+        "xcmp x_p x_n clk cmp_en cmp_en comp vdd 0 tapir_comparator",
         "xload comp_load comp vdd 0 sg13g2_buf_1",
         "vx_p x_p 0 dc {vcm_level} ac 1",
         "vy_p y_p 0 dc {vcm_level} ac 0",
@@ -223,7 +223,7 @@ def offset_deck(seed):
             f"xcxp{index} cmp_p{index} 0 cparasitic c=1.3p",
             f"xcxn{index} cmp_n{index} 0 cparasitic c=1.3p",
             f"xbcl{index} clk_b{index} clk vdd 0 sg13g2_buf_2",
-            f"xcmp{index} cmp_p{index} cmp_n{index} clk_b{index} high out{index} vdd 0 tapir_comparator",
+            f"xcmp{index} cmp_p{index} cmp_n{index} clk_b{index} high high out{index} vdd 0 tapir_comparator",
             f"xlcmp{index} load{index} out{index} vdd 0 sg13g2_buf_1",
         ]
         saved += [f"v(out{index})", f"v(cmp_p{index})", f"v(cmp_n{index})"]

@@ -43,7 +43,7 @@ rcn cn_src cmp_n 1k
 xcxp cmp_p 0 cparasitic c=1.3p
 xcxn cmp_n 0 cparasitic c=1.3p
 xbcl clk_b clk vdd 0 sg13g2_buf_2
-xcmp cmp_p cmp_n clk_b high cmp_out vdd 0 tapir_comparator
+xcmp cmp_p cmp_n clk_b high high cmp_out vdd 0 tapir_comparator
 xlcmp cmp_load cmp_out vdd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ module tapir_ctrl (
   output logic        track,
   output logic        top_rst,
   output logic        cmp_en,
+  output logic        pre_en,
   output logic [4:0]  trim,
   output logic [9:0]  data,
   output logic        valid,
@@ -58,6 +59,7 @@ module tapir_ctrl (
   logic        track_q;
   logic        top_rst_q;
   logic        cmp_en_q;
+  logic        pre_en_q;
   logic [4:0]  trim_q;
   logic [9:0]  data_q;
   logic        valid_q;
@@ -112,6 +114,7 @@ module tapir_ctrl (
       track_q       <= 1'b0;
       top_rst_q     <= 1'b0;
       cmp_en_q      <= 1'b0;
+      pre_en_q      <= 1'b0;
       trim_q        <= TRIM_RESET;
       data_q        <= 10'd0;
       valid_q       <= 1'b0;
@@ -166,6 +169,7 @@ module tapir_ctrl (
                 trim_q     <= trim_average;
                 cal_done_q <= 1'b1;
                 track_q    <= 1'b1;
+                pre_en_q   <= 1'b0;
                 dac_q      <= DAC_IDLE;
               end
             end
@@ -177,7 +181,11 @@ module tapir_ctrl (
           case (step)
             4'd13: step <= 4'd0;
 
-            4'd0: step <= 4'd1;
+            // preamplifier on while the top plates are still reset
+            4'd0: begin
+              step     <= 4'd1;
+              pre_en_q <= 1'b1;
+            end
 
             4'd1: begin
               step      <= 4'd2;
@@ -199,6 +207,7 @@ module tapir_ctrl (
               dac_q <= {code_next, 1'b0};
               if (step == STEP_LAST) begin
                 cmp_en_q <= 1'b0;
+                pre_en_q <= 1'b0;
                 data_q   <= code_next;
                 valid_q  <= 1'b1;
               end
@@ -218,6 +227,7 @@ module tapir_ctrl (
           end else begin
             mode      <= MODE_CAL;
             cal_cycle <= 3'd1;
+            pre_en_q  <= 1'b1;
             track_q   <= 1'b0;
             top_rst_q <= 1'b1;
             dac_q     <= DAC_STATE_A;
@@ -240,6 +250,7 @@ module tapir_ctrl (
   assign track    = test_en ? 1'b0 : track_q;
   assign top_rst  = test_en ? test_top : top_rst_q;
   assign cmp_en   = test_en ? 1'b0 : cmp_en_q;
+  assign pre_en   = test_en ? 1'b0 : pre_en_q;
   assign trim     = trim_q;
   assign data     = data_q;
   assign valid    = valid_q;

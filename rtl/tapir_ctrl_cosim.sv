@@ -6,7 +6,7 @@
 // packed into one input and one output vector to fix the netlist order.
 module tapir_ctrl_cosim (
   input  logic [21:0] in,
-  output logic [41:0] out
+  output logic [42:0] out
 );
 
   logic        clk;
@@ -22,6 +22,7 @@ module tapir_ctrl_cosim (
   logic        track;
   logic        top_rst;
   logic        cmp_en;
+  logic        pre_en;
   logic [4:0]  trim;
   logic [9:0]  data;
   logic        valid;
@@ -31,7 +32,7 @@ module tapir_ctrl_cosim (
 
   // The analog core takes every signal that enters it through a kit inverter,
   // so those leave here inverted.
-  assign out = {~dac_p, ~dac_n, ~track, ~top_rst, ~cmp_en, ~trim, data, valid, cal_done};
+  assign out = {~dac_p, ~dac_n, ~track, ~top_rst, ~cmp_en, ~pre_en, ~trim, data, valid, cal_done};
 
   tapir_ctrl ctrl (
     .clk      (clk),
@@ -47,6 +48,7 @@ module tapir_ctrl_cosim (
     .track    (track),
     .top_rst  (top_rst),
     .cmp_en   (cmp_en),
+    .pre_en   (pre_en),
     .trim     (trim),
     .data     (data),
     .valid    (valid),

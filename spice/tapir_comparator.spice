@@ -2,7 +2,7 @@
 * tapir_comparator.spice : preamplifier, StrongARM latch and SR latch
 * ==============================================================================
 
-.subckt tapir_comparator inp inn clk cmp_en comp vdd vss
+.subckt tapir_comparator inp inn clk cmp_en pre_en comp vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -24,7 +24,12 @@ xms3   bias_p     start      bias_n     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1
 * Preamplifier
 * ------------------------------------------------------------------------------
 
-xmt    tail       bias_n     vss        vss  sg13_lv_nmos w=96u    l=1u     ng=24  as=19.44p  ad=18.24p  ps=113.72u pd=105.12u ; twelve times xmb1, 36 uA
+* The tail is switched at the mirror's drain, so bias_n never shares its
+* charge with the gate of xmt. pre_en rises while the top plates are still
+* reset, because the pair's source jumps when the tail turns on.
+xmt    mirror     bias_n     vss        vss  sg13_lv_nmos w=96u    l=1u     ng=24  as=19.44p  ad=18.24p  ps=113.72u pd=105.12u ; twelve times xmb1, 36 uA
+xmsw   tail       pre_en     mirror     vss  sg13_lv_nmos w=8u     l=0.13u  ng=4   as=1.52p   ad=1.36p   ps=11.04u  pd=8.68u   ; about 10 mV at 36 uA, keeps xmt saturated
+xcdec  bias_n     vss                        cap_cmim     w=8u     l=8u                                                            ; holds bias_n against the drain step of xmt
 xmi1   pre_n      inp        tail       vss  sg13_lv_nmos w=16u    l=1.5u   ng=4   as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u  ; 24 um2 for 1.1 mV pair offset
 xmi2   pre_p      inn        tail       vss  sg13_lv_nmos w=16u    l=1.5u   ng=4   as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u  ; 24 um2 for 1.1 mV pair offset
 xrl1   vdd        pre_n      vss             rsil         w=0.5u   l=35.7u  b=39                                                   ; about 20 kOhm, 0.36 V drop
@@ -33,6 +38,7 @@ xrl2   vdd        pre_p      vss             rsil         w=0.5u   l=35.7u  b=39
 * wire loads
 xcb    bias_n     vss                        cparasitic   c=5f
 xct    tail       vss                        cparasitic   c=5f
+xcm    mirror     vss                        cparasitic   c=5f
 xcl1   pre_n      vss                        cparasitic   c=10f
 xcl2   pre_p      vss                        cparasitic   c=10f
 
