@@ -7,12 +7,12 @@ from functools import partial
 from pathlib import Path
 
 from bench import model_params as params
-from bench.decks import command, deck, pin, preload_lines, printed, run, trim_code_lines
+from bench.decks import TRIM_PINS, TRIM_VECTORS, command, deck, pin, preload_lines, printed, run, trim_code_lines
 from bench.model_run import block_runs, nominal_side
 from model import cdac_measure as cm
 from model import cdac_model, measure
 
-CODES = (0, 8, 16, 24, 31)
+CODES = (0, 16, 32, 48, 63)
 
 # Test-port reading with the trim preloaded. Reset is released early, the
 # first rising edge after it loads the code, and the top-plate reset then
@@ -40,12 +40,12 @@ def test_port_deck(code):
         *pin("ttop", f"pwl(0 0 {edge(TOP_ON_S, 0, '{vdd}')} {edge(TOP_OFF_S, '{vdd}', 0)})"),
         *pin("td6", f"pwl(0 {{vdd}} {edge(MSB_FALL_S, '{vdd}', 0)})"),
         *pin("tdl", f"pwl(0 0 {edge(LSB_RISE_S, 0, '{vdd}')})"),
-        "xadc vin_p vin_n vrefp vrefn clk rst_n tload ti4 ti3 ti2 ti1 ti0 ten ttop low low low low td6"
-        " tdl tdl tdl tdl tdl tdl q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc",
+        "xadc vin_p vin_n vrefp vrefn clk rst_n tload ti5 ti4 ti3 ti2 ti1 ti0 ten ttop low low low low td6"
+        f" tdl tdl tdl tdl tdl tdl q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done {TRIM_PINS} vdd 0 tapir_adc",
     ])
     control = "\n".join([
         "save v(par_vdd) v(xadc.xcore.x_p) v(xadc.xcore.x_n) " +
-        " ".join(f"v(xadc.xcore.trim{bit})" for bit in range(5)),
+        TRIM_VECTORS,
         f"tran 10n {STOP_S:.4e} uic",
         "let xd = v(xadc.xcore.x_p) - v(xadc.xcore.x_n)",
         *[f"meas tran read_{name} find xd at={time_s:.4e}" for name, time_s in zip(("a", "msb", "b"), READS_S)],

@@ -17,9 +17,9 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
-from bench.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES, TRIM_VECTORS,
-                         adc_line, command, deck, preload_lines, printed, project_text, read_codes, run,
-                         trim_code_lines)
+from bench.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES, TRIM_BITS,
+                         TRIM_VECTORS, adc_line, command, deck, preload_lines, preloaded_adc_line, printed,
+                         project_text, read_codes, run, trim_code_lines)
 
 INPUT_HZ = 490e3
 # -0.5 dBFS: each input swings 0.4 V at full scale, 0.8 V differential
@@ -30,11 +30,11 @@ PRELOADED_RUNS = 2
 CYCLES_PER_CONVERSION = 14
 
 # Valid rises one cycle after the last decision. The first run calibrates for
-# 51 cycles after reset release, the later ones convert at once.
-CALIBRATED_STOP_S = 14.7e-6
+# 67 cycles after reset release, the later ones convert at once.
+CALIBRATED_STOP_S = 15.85e-6
 PRELOADED_STOP_S = 12.1e-6
 
-PLATES = [f"v(xadc.xcore.xcdac_{side}.t{bit})" for side in "pn" for bit in range(4, -1, -1)]
+PLATES = [f"v(xadc.xcore.xcdac_{side}.t{bit})" for side in "pn" for bit in range(TRIM_BITS - 1, -1, -1)]
 
 
 # ------------------------------------------------------------------------------
@@ -48,9 +48,9 @@ def stimulus(phase_s, trim_code=None):
         f"vinn inn_src 0 sin(0.6 {-SIDE_AMPLITUDE_V:.6f} {INPUT_HZ:.0f} 0 0 {degrees:.6f})",
         "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET]
     if trim_code is None:
-        lines.append(adc_line("low", ["low"] * 5))
+        lines.append(adc_line("low", ["low"] * TRIM_BITS))
     else:
-        lines += [preload_lines(trim_code), adc_line("tload", [f"ti{bit}" for bit in range(4, -1, -1)])]
+        lines += [preload_lines(trim_code), preloaded_adc_line()]
     return "\n".join(lines)
 
 

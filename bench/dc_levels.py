@@ -8,7 +8,7 @@ from pathlib import Path
 
 from model import measure
 from bench.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES,
-                         TRIM_VECTORS, adc_line, command, deck, preload_lines, printed, read_codes, run,
+                         TRIM_BITS, TRIM_VECTORS, adc_line, command, deck, preload_lines, preloaded_adc_line, printed, read_codes, run,
                          trim_code_lines)
 
 LEVELS_V = [-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7]
@@ -29,11 +29,11 @@ SETTLE_S = 0.3e-6
 def calibrate(folder):
     stimulus = "\n".join([
         "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200", RESET,
-        adc_line("low", ["low"] * 5)])
+        adc_line("low", ["low"] * TRIM_BITS)])
     control = "\n".join([
         f"save v(par_vdd) v(cal_done) {TRIM_VECTORS}",
-        "tran 10n 5.2u",
-        *trim_code_lines(5.1e-6),
+        "tran 10n 6.0u",
+        *trim_code_lines(5.95e-6),
         "meas tran done_at when v(cal_done)=$&half rise=1",
         "print done_at"])
     log = run(folder, "calibrate", deck("dc_levels calibration", stimulus, control))
@@ -59,7 +59,7 @@ def run_levels(folder, name, title, applied_v, trim_code):
         f"vinn inn_src 0 pwl(0 {0.6 - applied_v[0] / 2:.7f} " + " ".join(points_n) + ")",
         "rinp inp_src vin_p 200", "rinn inn_src vin_n 200", RESET,
         preload_lines(trim_code),
-        adc_line("tload", [f"ti{bit}" for bit in range(4, -1, -1)])])
+        preloaded_adc_line()])
     control = "\n".join([
         f"save {CODE_VECTORS}", f"tran 10n {stop:.4e}", f"linearize {CODE_VECTORS}",
         f"wrdata {name}.data {CODE_VECTORS}"])

@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 BITS = [f"q{bit}" for bit in range(9, -1, -1)]
 CODE_VECTORS = "v(valid) v(cal_done) " + " ".join(f"v({bit})" for bit in BITS)
-TRIM_VECTORS = " ".join(f"v(xadc.xcore.trim{bit})" for bit in range(4, -1, -1))
+TRIM_BITS = 6
+TRIM_VECTORS = " ".join(f"v(xadc.xcore.trim{bit})" for bit in range(TRIM_BITS - 1, -1, -1))
+TRIM_PINS = " ".join(f"to{bit}" for bit in range(TRIM_BITS - 1, -1, -1))
 
 # A conversion's sample is taken 10 cycles before its valid strobe. With the
 # trim preloaded, the first sample falls 1.29 us after time zero.
@@ -52,9 +54,16 @@ def deck(title, stimulus, control):
 
 
 def adc_line(trim_load, trim_bits):
+    if len(trim_bits) != TRIM_BITS:
+        raise measure.MeasureError(f"{len(trim_bits)} trim inputs, {TRIM_BITS} needed")
     return ("xadc vin_p vin_n vrefp vrefn clk rst_n " + trim_load + " " + " ".join(trim_bits) +
             " low low " + " ".join(["low"] * 11) +
-            " q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc")
+            f" q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done {TRIM_PINS} vdd 0 tapir_adc")
+
+
+def preloaded_adc_line():
+    """The converter with trim_load and the trim inputs on the pins of preload_lines."""
+    return adc_line("tload", [f"ti{bit}" for bit in range(TRIM_BITS - 1, -1, -1)])
 
 
 def pin(name, wave):
@@ -66,7 +75,9 @@ def pin(name, wave):
 def preload_lines(trim_code):
     """trim_load high and the trim inputs at a code, each through its pin."""
     lines = pin("tload", "{vdd}")
-    for bit in range(5):
+    if not 0 <= trim_code < 2 ** TRIM_BITS:
+        raise measure.MeasureError(f"trim code {trim_code} is outside 0 to {2 ** TRIM_BITS - 1}")
+    for bit in range(TRIM_BITS):
         lines += pin(f"ti{bit}", "{vdd}" if trim_code >> bit & 1 else "0")
     return "\n".join(lines)
 
@@ -122,9 +133,8 @@ def trim_code_lines(at_s):
     """Control lines that print the trim code held at at_s."""
     return [
         "let half = v(par_vdd)[0] / 2",
-        *[f"meas tran trim_b{bit} find v(xadc.xcore.trim{bit}) at={at_s:.4e}" for bit in range(5)],
-        "let trim_code = 16*(trim_b4 gt half) + 8*(trim_b3 gt half) + 4*(trim_b2 gt half)"
-        " + 2*(trim_b1 gt half) + (trim_b0 gt half)",
+        *[f"meas tran trim_b{bit} find v(xadc.xcore.trim{bit}) at={at_s:.4e}" for bit in range(TRIM_BITS)],
+        "let trim_code = " + " + ".join(f"{2 ** bit}*(trim_b{bit} gt half)" for bit in range(TRIM_BITS - 1, -1, -1)),
         "print trim_code"]
 
 

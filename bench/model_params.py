@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import cdac_trim
-from bench.decks import includes, printed, run
+from bench.decks import TRIM_BITS, includes, printed, run
 from bench.offset_post import comparator_offset
 from model import cdac_measure as cm
 from model import cdac_model, measure
@@ -61,7 +61,7 @@ def weight_run(folder):
 
 def held_lines(trim_code):
     lines = [f"v{line} {line} 0 {{vrefn}}" for line in cm.BITS]
-    lines += [f"vtrim{bit} trim{bit} 0 {'{vdd}' if trim_code >> bit & 1 else 0}" for bit in range(5)]
+    lines += [f"vtrim{bit} trim{bit} 0 {'{vdd}' if trim_code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
     return lines
 
 

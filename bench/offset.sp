@@ -11,7 +11,7 @@ tapir-column offset: mid-scale offset on a slow ramp, and the comparator alone
 * ------------------------------------------------------------------------------
 
 * The differential input ramps from -3 to +3 LSB over ten conversions after
-* the trim preload at 16, so the mean code error is not quantized.
+* the trim preload at 32, so the mean code error is not quantized.
 .param lsb={1.6/1024} t0={14.25/fclk} tramp={10/fclk*14}
 vinp inp_src 0 pwl(0 {0.6-1.5*lsb} {t0+1u} {0.6-1.5*lsb} {t0+1u+tramp} {0.6+1.5*lsb})
 vinn inn_src 0 pwl(0 {0.6+1.5*lsb} {t0+1u} {0.6+1.5*lsb} {t0+1u+tramp} {0.6-1.5*lsb})
@@ -25,9 +25,9 @@ vhigh high_src 0 {vdd}
 rhigh high_src high 50
 xpin_high high 0 cparasitic c=1p
 
-xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low
+xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low low
 + low low low low low low low low low low low low low
-+ q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc
++ q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done to5 to4 to3 to2 to1 to0 vdd 0 tapir_adc
 
 * ------------------------------------------------------------------------------
 * Comparator alone on a slow ramp

@@ -10,7 +10,7 @@ tapir-column power: four conversions at 1 MS/s
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* -0.5 dBFS sine at 490 kHz, trim preloaded at 16 so conversions start at once
+* -0.5 dBFS sine at 490 kHz, trim preloaded at 32 so conversions start at once
 .param fin=490k amp={0.4 * 10**(-0.5/20)}
 vinp inp_src 0 sin(0.6 {amp} {fin})
 vinn inn_src 0 sin(0.6 {-amp} {fin})
@@ -25,9 +25,9 @@ vhigh high_src 0 {vdd}
 rhigh high_src high 50
 xpin_high high 0 cparasitic c=1p
 
-xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low
+xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low low
 + low low low low low low low low low low low low low
-+ q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc
++ q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done to5 to4 to3 to2 to1 to0 vdd 0 tapir_adc
 
 * ------------------------------------------------------------------------------
 * Run

@@ -6,7 +6,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from model.cdac_measure import RESET_CODE, TRIM_CODES
+from model import trim_table
+from model.cdac_measure import TRIM_CODES
 from model.cdac_model import INDEX, LSB, UNIT
 from model.measure import LSB_V
 
@@ -69,7 +70,7 @@ def decide(level, converter, rng):
 # ------------------------------------------------------------------------------
 
 def calibration_steps(converter):
-    """x_p - x_n after state A to B at every trim code, and its kT/C rms: (draws, 32) each.
+    """x_p - x_n after state A to B at every trim code, and its kT/C rms: (draws, codes) each.
 
     A to B lowers the MSB unit and raises the LSB array with e on the P side,
     and the reverse on the N side.
@@ -91,24 +92,31 @@ def search(steps, noise, converter, rng, sign):
     trial bit is kept. sign -1 is B to A, where comp low keeps it.
     """
     draws = np.arange(converter.draws)
-    trim = np.full(converter.draws, RESET_CODE)
+    bit = TRIM_CODES // 2
+    trim = np.full(converter.draws, bit)
     result = trim
-    for bit in (16, 8, 4, 2, 1):
+    while bit:
         level = sign * steps[draws, trim] + noise[draws, trim] * rng.standard_normal(converter.draws)
         votes = sum(decide(level, converter, rng).astype(int) for _ in range(VOTES))
         majority = votes * 2 > VOTES
         keep = majority if sign > 0 else ~majority
         result = np.where(keep, trim, trim & ~bit)
-        trim = result | (bit >> 1)
+        bit >>= 1
+        trim = result | bit
     return result
 
 
-def calibrate(converter, rng):
-    """Trim code of each draw: the rounded mean of the two searches."""
+def calibrate(converter, rng, table=None):
+    """Trim code of each draw: the code nearest the mean in E of the two searches.
+
+    table is E(code) at tt as the controller holds it, by default the
+    committed table of the drawn cell.
+    """
+    errors = trim_table.read_table() if table is None else table
     steps, noise = calibration_steps(converter)
     first = search(steps, noise, converter, rng, +1)
     second = search(steps, noise, converter, rng, -1)
-    return (first + second + 1) >> 1
+    return trim_table.fit(errors, first, second)
 
 
 # ------------------------------------------------------------------------------

@@ -20,7 +20,8 @@ PHASE = 0.3
 FULL_SCALE_LSB = 512
 
 DRAWS = 100
-CALIBRATIONS = 10000
+CALIBRATIONS = 100000
+SHIFTED_CALIBRATIONS = 10000
 RAW_ERRORS = (-3, -2, -1, 1, 2, 3)
 LIMIT_LSB = 0.5
 
@@ -172,17 +173,30 @@ def performance(nominal, areas, offset_sigma_v, noise_v, temperature_k, draws=DR
     }
 
 
-def calibration_yield(nominal, areas, offset_sigma_v, noise_v, temperature_k, count=CALIBRATIONS):
-    """Fraction of seeded calibrations that end outside 0.5 LSB, at the nominal raw error and at shifted ones."""
-    cases = {"extracted": nominal}
-    for target in RAW_ERRORS:
-        cases[f"{'p' if target > 0 else 'm'}{abs(target)}"] = with_raw_error(nominal, target)
+def calibration_outside(side, areas, offset_sigma_v, noise_v, temperature_k, count):
+    """Seeded calibrations of one nominal side: the fraction outside 0.5 LSB and the worst |E|."""
+    drawn = converter(side, areas, offset_sigma_v, noise_v, temperature_k, count, SEED_CALIBRATIONS)
+    trims = adc.calibrate(drawn, np.random.default_rng(SEED_CALIBRATIONS))
+    errors = cdac_model.boundary_error(drawn.positive, drawn.negative, trims)
+    return {"outside": float(np.mean(np.abs(errors) > LIMIT_LSB)), "worst_lsb": float(np.max(np.abs(errors))),
+            "count": count}
+
+
+def calibration_yield(nominal, areas, offset_sigmas_v, noise_v, temperature_k, count=CALIBRATIONS,
+                      shifted_count=SHIFTED_CALIBRATIONS):
+    """Calibrations of the extracted side at each named offset sigma, and of sides with shifted raw errors.
+
+    offset_sigmas_v maps a name to an offset sigma; the shifted sides take
+    the first of them.
+    """
     found = {}
-    for name, side in cases.items():
-        drawn = converter(side, areas, offset_sigma_v, noise_v, temperature_k, count, SEED_CALIBRATIONS)
-        trims = adc.calibrate(drawn, np.random.default_rng(SEED_CALIBRATIONS))
-        errors = cdac_model.boundary_error(drawn.positive, drawn.negative, trims)
-        raw = float(cdac_model.boundary_error(side, side, RESET_CODE)[0])
-        found[name] = {"raw_lsb": raw, "outside": float(np.mean(np.abs(errors) > LIMIT_LSB)),
-                       "worst_lsb": float(np.max(np.abs(errors)))}
+    for name, sigma in offset_sigmas_v.items():
+        found[name] = calibration_outside(nominal, areas, sigma, noise_v, temperature_k, count)
+        found[name]["raw_lsb"] = float(cdac_model.boundary_error(nominal, nominal, RESET_CODE)[0])
+    first = next(iter(offset_sigmas_v.values()))
+    for target in RAW_ERRORS:
+        side = with_raw_error(nominal, target)
+        name = f"{'p' if target > 0 else 'm'}{abs(target)}"
+        found[name] = calibration_outside(side, areas, first, noise_v, temperature_k, shifted_count)
+        found[name]["raw_lsb"] = float(cdac_model.boundary_error(side, side, RESET_CODE)[0])
     return found

@@ -5,15 +5,15 @@
 // vlnggen orders the ports of the top module by itself, so every signal is
 // packed into one input and one output vector to fix the netlist order.
 module tapir_ctrl_cosim (
-  input  logic [21:0] in,
-  output logic [42:0] out
+  input  logic [22:0] in,
+  output logic [49:0] out
 );
 
   logic        clk;
   logic        rst_n;
   logic        comp;
   logic        trim_load;
-  logic [4:0]  trim_in;
+  logic [5:0]  trim_in;
   logic        test_en;
   logic        test_top;
   logic [10:0] test_dac;
@@ -23,7 +23,7 @@ module tapir_ctrl_cosim (
   logic        top_rst;
   logic        cmp_en;
   logic        pre_en;
-  logic [4:0]  trim;
+  logic [5:0]  trim;
   logic [9:0]  data;
   logic        valid;
   logic        cal_done;
@@ -31,8 +31,9 @@ module tapir_ctrl_cosim (
   assign {clk, rst_n, comp, trim_load, trim_in, test_en, test_top, test_dac} = in;
 
   // The analog core takes every signal that enters it through a kit inverter,
-  // so those leave here inverted.
-  assign out = {~dac_p, ~dac_n, ~track, ~top_rst, ~cmp_en, ~pre_en, ~trim, data, valid, cal_done};
+  // so those leave here inverted. The trim code leaves a second time, plain,
+  // for the converter's trim pins.
+  assign out = {~dac_p, ~dac_n, ~track, ~top_rst, ~cmp_en, ~pre_en, ~trim, data, valid, cal_done, trim};
 
   tapir_ctrl ctrl (
     .clk      (clk),

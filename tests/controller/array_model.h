@@ -6,6 +6,9 @@
 
 #include <cmath>
 #include <cstdint>
+#include <cstdio>
+#include <string>
+#include <vector>
 
 namespace tapir {
 
@@ -36,18 +39,16 @@ inline double unit_gauss(uint64_t key) {
 // -----------------------------------------------------------------------------
 
 struct ArrayModel {
-  double   bridge_error = 0.0;   // LSB side heavy (+) or light (-) at trim 16, LSB
-  double   offset       = 0.0;   // comparator offset at the input, LSB
-  double   noise_rms    = 0.0;   // comparator noise, LSB rms
+  std::vector<double> table;         // E(code) of the drawn cell at tt, LSB
+  double   bridge_shift = 0.0;       // E of this part less the table, LSB
+  double   offset       = 0.0;       // comparator offset at the input, LSB
+  double   noise_rms    = 0.0;       // comparator noise, LSB rms
   uint64_t noise_seed   = 1;
 
-  static constexpr double kTrimStep   = 0.3;   // LSB side weight per trim step, LSB
-  static constexpr int    kTrimCentre = 16;
+  // E, the boundary error at a trim code; a higher code makes the LSB side lighter
+  double error(int trim) const { return table.at(static_cast<size_t>(trim)) + bridge_shift; }
 
-  // A higher trim code makes the LSB side lighter
-  double lsb_scale(int trim) const {
-    return (32.0 + bridge_error - kTrimStep * (trim - kTrimCentre)) / 32.0;
-  }
+  double lsb_scale(int trim) const { return (32.0 - error(trim)) / 32.0; }
 
   // Bottom-plate level of a dac_p code ([10:1] bits 9 to 0, [0] the unit e), LSB
   double level(unsigned dac, int trim) const {
@@ -82,5 +83,59 @@ struct ArrayModel {
     return code;
   }
 };
+
+// -----------------------------------------------------------------------------
+// Trim table and the fit in E
+// -----------------------------------------------------------------------------
+
+constexpr int kTrimCodes = 64;
+constexpr int kTableScale = 64;   // table units per LSB, as the controller holds them
+
+// 'code e_lsb' lines, '#' comments; an empty vector if the file is missing,
+// short, out of order or not rising
+inline std::vector<double> read_trim_table(const char *path) {
+  std::vector<double> table;
+  FILE *file = std::fopen(path, "r");
+  if (!file) return table;
+  char line[256];
+  while (std::fgets(line, sizeof line, file)) {
+    std::string text(line);
+    text = text.substr(0, text.find('#'));
+    if (text.find_first_not_of(" \t\r\n") == std::string::npos) continue;
+    int code = -1;
+    double value = 0.0;
+    char extra = 0;
+    if (std::sscanf(text.c_str(), "%d %lf %c", &code, &value, &extra) != 2 ||
+        code != static_cast<int>(table.size()) || !std::isfinite(value)) {
+      table.clear();
+      break;
+    }
+    table.push_back(value);
+  }
+  std::fclose(file);
+  bool rising = table.size() == kTrimCodes;
+  for (size_t code = 1; rising && code < table.size(); ++code) rising = table[code] > table[code - 1];
+  if (!rising) table.clear();
+  return table;
+}
+
+// E in table units for codes 0 to 64, the last extrapolated from the last step
+inline std::vector<long> table_units(const std::vector<double> &table) {
+  std::vector<long> units;
+  for (double value : table) units.push_back(std::lrint(value * kTableScale));
+  units.push_back(2 * units[kTrimCodes - 1] - units[kTrimCodes - 2]);
+  return units;
+}
+
+// Code nearest the mean in E of the two searches' last-step midpoints,
+// the higher code on a tie
+inline int fit_trim(const std::vector<double> &table, int first, int second) {
+  const std::vector<long> units = table_units(table);
+  const long target = units[first] + units[first + 1] + units[second] + units[second + 1];
+  int best = kTrimCodes - 1;
+  for (int code = kTrimCodes - 1; code >= 0; --code)
+    if (std::labs(4 * units[code] - target) < std::labs(4 * units[best] - target)) best = code;
+  return best;
+}
 
 }  // namespace tapir

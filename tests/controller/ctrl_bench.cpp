@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <memory>
 #include <random>
+#include <vector>
 
 #include "Vtapir_ctrl.h"
 #include "array_model.h"
@@ -23,23 +24,26 @@ constexpr unsigned kDacMask        = 0x7ff;
 constexpr unsigned kDacStateA      = 0x040;   // 00001_00000_0
 constexpr unsigned kDacStateB      = 0x03f;   // 00000_11111_1
 constexpr unsigned kDacFirst       = 0x400;   // 10000_00000_0
-constexpr int      kTrimReset      = 16;
-constexpr int      kCalEdges       = 51;      // ten trials of five cycles, then done
-constexpr int      kCalDoneLimit   = 54;
+constexpr int      kTrimReset      = 32;
+constexpr int      kTrialFirst     = 32;
+constexpr int      kFitEdges       = 6;
+constexpr int      kCalEdges       = 1 + 12 * 5 + kFitEdges;
+constexpr int      kCalDoneLimit   = 80;
 constexpr int      kConvCycles     = 14;
-constexpr double   kNoiseRms       = 0.01;    // LSB, seven sigma below the closest trial
+constexpr double   kNoiseRms       = 0.01;    // LSB, in conversions only
+constexpr double   kCalibratedLsb  = 0.5;
 constexpr int      kMaxReported    = 40;
 
 enum class Flips { kNone, kOneEveryTrial, kTwoInFirstTrial, kTwoInNinthTrial };
 
 struct Case {
   const char *name;
-  double      bridge_error;
+  double      bridge_shift;
   double      offset;
   Flips       flips;
   bool        preload;
   int         trim_in;
-  int         trim_expected;
+  bool        in_range;
   int         conversions;
   bool        interrupt_calibration;
 };
@@ -48,41 +52,31 @@ struct Case {
 // Cases
 // -----------------------------------------------------------------------------
 
-// Search 1 keeps a trial code c while E - 0.3 (c - 16) + offset > 0, search 2
-// while E - 0.3 (c - 16) - offset > 0. Each search therefore ends on the
-// largest code below its crossing, clamped to 0 and 31, and the result is
-// (t1 + t2 + 1) >> 1. The closest trial sits 0.07 LSB from its decision.
-//
-//   E +1.0, offset  0    : crossings 19.33 and 19.33, t1 19, t2 19, (19+19+1)>>1 = 19
-//   E -1.0, offset +0.27 : crossings 13.57 and 11.77, t1 13, t2 11, (13+11+1)>>1 = 12
-//   E -0.5, offset +1.5  : crossings 19.33 and  9.33, t1 19, t2  9, (19+ 9+1)>>1 = 14
-//   E +0.2, offset -0.6  : crossings 14.67 and 18.67, t1 14, t2 18, (14+18+1)>>1 = 16
-//   E +2.7, offset -0.5  : crossings 23.33 and 26.67, t1 23, t2 26, (23+26+1)>>1 = 25
-//   E +6.0, offset +0.3  : crossings 37.00 and 35.00, t1 31, t2 31, (31+31+1)>>1 = 31
-//   E -5.5, offset -0.2  : crossings -3.00 and -1.67, t1  0, t2  0, ( 0+ 0+1)>>1 =  0
-//
-// Vote cases on E +1.0, offset 0 (trial codes 16 24 20 18 19 in both searches):
-//   one flip in every trial          : majority unchanged, 19
-//   two flips in trial 0 (code 16)   : bit 4 dropped, search 1 gives 8 12 14 15,
-//                                      t1 15, (15+19+1)>>1 = 17
-//   two flips in trial 8 (code 18)   : search 2 drops bit 1 and then keeps 17,
-//                                      t2 17, (19+17+1)>>1 = 18
+// E of a part is the drawn cell's table plus a shift. Search 1 keeps a trial
+// code c while offset - E(c) > 0, search 2 while -offset - E(c) > 0, so each
+// ends on the largest code below its crossing, and the fit takes the code
+// nearest the mean in E of the two last-step midpoints. The expected codes
+// come from that reference and the table; a case inside the range must also
+// end within half an LSB of zero. The offsets run to about three times the
+// comparator's sigma at the top plates.
 const Case kCases[] = {
-  // name                          E  offset  flips                     preload  trim_in  hand  conversions  interrupt
-  {"bridge +1.0 offset 0",       1.0,    0.0,  Flips::kNone,             false,        0,   19,         400,  false},
-  {"bridge -1.0 offset +0.27",  -1.0,   0.27,  Flips::kNone,             false,        0,   12,         400,  true},
-  {"bridge -0.5 offset +1.5",   -0.5,    1.5,  Flips::kNone,             false,        0,   14,         400,  false},
-  {"bridge +0.2 offset -0.6",    0.2,   -0.6,  Flips::kNone,             false,        0,   16,         400,  true},
-  {"bridge +2.7 offset -0.5",    2.7,   -0.5,  Flips::kNone,             false,        0,   25,         400,  false},
-  {"bridge +6.0 offset +0.3",    6.0,    0.3,  Flips::kNone,             false,        0,   31,         300,  false},
-  {"bridge -5.5 offset -0.2",   -5.5,   -0.2,  Flips::kNone,             false,        0,    0,         300,  false},
-  {"vote, one flip per trial",   1.0,    0.0,  Flips::kOneEveryTrial,    false,        0,   19,         100,  false},
-  {"vote, two flips trial 0",    1.0,    0.0,  Flips::kTwoInFirstTrial,  false,        0,   17,         100,  false},
-  {"vote, two flips trial 8",    1.0,    0.0,  Flips::kTwoInNinthTrial,  false,        0,   18,         100,  false},
-  {"preload 13",                 1.0,    0.0,  Flips::kNone,             true,        13,   13,         200,  false},
-  {"preload 0",                 -2.0,    0.4,  Flips::kNone,             true,         0,    0,         150,  false},
-  {"preload 31",                 3.0,   -0.3,  Flips::kNone,             true,        31,   31,         150,  false},
-  {"preload 22",                 0.0,    0.1,  Flips::kNone,             true,        22,   22,         150,  false},
+  // name                          shift  offset  flips                     preload  trim_in  in range  conversions  interrupt
+  {"shift 0 offset 0",             0.0,    0.0,  Flips::kNone,             false,        0,   true,          300,  false},
+  {"shift -1.0 offset +0.27",     -1.0,   0.27,  Flips::kNone,             false,        0,   true,          300,  true},
+  {"shift -0.5 offset +1.5",      -0.5,    1.5,  Flips::kNone,             false,        0,   true,          300,  false},
+  {"shift +0.2 offset -0.6",       0.2,   -0.6,  Flips::kNone,             false,        0,   true,          300,  true},
+  {"shift +2.7 offset -0.5",       2.7,   -0.5,  Flips::kNone,             false,        0,   true,          300,  false},
+  {"shift +1.0 offset +4.2",       1.0,    4.2,  Flips::kNone,             false,        0,   true,          200,  false},
+  {"shift -1.5 offset -4.2",      -1.5,   -4.2,  Flips::kNone,             false,        0,   true,          200,  false},
+  {"shift +30 offset +0.3",       30.0,    0.3,  Flips::kNone,             false,        0,  false,          150,  false},
+  {"shift -30 offset -0.2",      -30.0,   -0.2,  Flips::kNone,             false,        0,  false,          150,  false},
+  {"vote, one flip per trial",     0.3,    0.0,  Flips::kOneEveryTrial,    false,        0,   true,          100,  false},
+  {"vote, two flips trial 0",      0.3,    0.0,  Flips::kTwoInFirstTrial,  false,        0,  false,          100,  false},
+  {"vote, two flips trial 8",      0.3,    0.0,  Flips::kTwoInNinthTrial,  false,        0,  false,          100,  false},
+  {"preload 45",                   1.0,    0.0,  Flips::kNone,             true,        45,  false,          200,  false},
+  {"preload 0",                   -2.0,    0.4,  Flips::kNone,             true,         0,  false,          150,  false},
+  {"preload 63",                   3.0,   -0.3,  Flips::kNone,             true,        63,  false,          150,  false},
+  {"preload 22",                   0.0,    0.1,  Flips::kNone,             true,        22,  false,          150,  false},
 };
 
 bool flipped(Flips flips, int trial, unsigned decision) {
@@ -94,14 +88,31 @@ bool flipped(Flips flips, int trial, unsigned decision) {
   }
 }
 
+// Noiseless search of the reference, with the case's flipped votes
+int reference_search(const ArrayModel &model, bool second, Flips flips) {
+  int result = 0;
+  int trial  = second ? 6 : 0;
+  for (int bit = kTrialFirst; bit >= 1; bit >>= 1, ++trial) {
+    const int  code     = result | bit;
+    const bool decision = (second ? model.error(code) : -model.error(code)) + model.offset > 0.0;
+    int ones = 0;
+    for (unsigned index = 0; index < 3; ++index) ones += flipped(flips, trial, index) ? !decision : decision;
+    const bool majority = ones >= 2;
+    if (second ? !majority : majority) result = code;
+  }
+  return result;
+}
+
 // -----------------------------------------------------------------------------
 // Testbench
 // -----------------------------------------------------------------------------
 
 class Bench {
  public:
-  explicit Bench(VerilatedContext *context)
-      : dut_(new Vtapir_ctrl{context}), random_(0x5eed7a91cULL) {}
+  Bench(VerilatedContext *context, const std::vector<double> &table)
+      : dut_(new Vtapir_ctrl{context}), random_(0x5eed7a91cULL) {
+    model_.table = table;
+  }
 
   ~Bench() { dut_->final(); }
 
@@ -120,11 +131,7 @@ class Bench {
   }
 
   void run_case(const Case &test_case) {
-    case_   = &test_case;
-    model_.bridge_error = test_case.bridge_error;
-    model_.offset       = test_case.offset;
-    model_.noise_rms    = kNoiseRms;
-    model_.noise_seed   = 0x3a7c5ULL + case_index_;
+    next_case_ = &test_case;
     const long failures_before = failures_;
     conversions_ = 0;
 
@@ -140,10 +147,19 @@ class Bench {
     for (long edge = pick(kConvCycles); edge > 0; --edge) tick();
 
     check(conversions_ >= test_case.conversions, "conversions completed", conversions_, test_case.conversions);
-    check(final_trim_ == test_case.trim_expected, "final trim against hand value", final_trim_,
-          test_case.trim_expected);
-    std::printf("case %2d  %-26s trim %2d (hand %2d)  conversions %4ld  failed checks %ld\n", case_index_,
-                test_case.name, final_trim_, test_case.trim_expected, conversions_, failures_ - failures_before);
+    const int expected = test_case.preload
+                             ? test_case.trim_in
+                             : tapir::fit_trim(model_.table, reference_search(model_, false, test_case.flips),
+                                               reference_search(model_, true, test_case.flips));
+    check(final_trim_ == expected, "final trim against the reference", final_trim_, expected);
+    const double calibrated = final_trim_ >= 0 ? model_.error(final_trim_) : 99.0;
+    if (test_case.in_range)
+      check(std::fabs(calibrated) <= kCalibratedLsb, "calibrated E within half an LSB, in mLSB",
+            std::lround(calibrated * 1000), std::lround(kCalibratedLsb * 1000));
+    std::printf("case %2d  %-26s trim %2d (reference %2d)  E %+.3f LSB  calibration %3ld cycles  conversions %4ld"
+                "  failed checks %ld\n",
+                case_index_, test_case.name, final_trim_, expected, calibrated, cal_length_, conversions_,
+                failures_ - failures_before);
     ++case_index_;
   }
 
@@ -153,7 +169,7 @@ class Bench {
   }
 
  private:
-  enum class Phase { kReset, kStart, kCalibrate, kConvert };
+  enum class Phase { kReset, kStart, kCalibrate, kFit, kConvert };
 
   // ---------------------------------------------------------------------------
   // Checks
@@ -178,6 +194,7 @@ class Bench {
     check_equal("reset track", dut_->track, 0);
     check_equal("reset top_rst", dut_->top_rst, 0);
     check_equal("reset cmp_en", dut_->cmp_en, 0);
+    check_equal("reset pre_en", dut_->pre_en, 0);
     check_equal("reset trim", dut_->trim, kTrimReset);
     check_equal("reset valid", dut_->valid, 0);
     check_equal("reset cal_done", dut_->cal_done, 0);
@@ -189,6 +206,7 @@ class Bench {
     check_equal("test top_rst", dut_->top_rst, dut_->test_top);
     check_equal("test track", dut_->track, 0);
     check_equal("test cmp_en", dut_->cmp_en, 0);
+    check_equal("test pre_en", dut_->pre_en, 0);
     check_equal("test trim", dut_->trim, kTrimReset);
     check_equal("test valid", dut_->valid, 0);
     check_equal("test cal_done", dut_->cal_done, 0);
@@ -203,8 +221,15 @@ class Bench {
 
   // Reset is asserted in the high phase without a clock edge, so the outputs
   // must already hold their reset values before the next edge.
+  // The first edge still closes the previous case, so the model takes the
+  // new case only after it.
   void reset(long length) {
     rising();
+    case_ = next_case_;
+    model_.bridge_shift = case_->bridge_shift;
+    model_.offset       = case_->offset;
+    model_.noise_rms    = kNoiseRms;
+    model_.noise_seed   = 0x3a7c5ULL + case_index_;
     dut_->rst_n = 0;
     dut_->eval();
     phase_ = Phase::kReset;
@@ -232,13 +257,14 @@ class Bench {
     check_reset_outputs();
 
     dut_->trim_load = case_->preload ? 1 : 0;
-    dut_->trim_in   = static_cast<uint8_t>(case_->preload ? case_->trim_in : pick(32));
+    dut_->trim_in   = static_cast<uint8_t>(case_->preload ? case_->trim_in : pick(64));
     dut_->rst_n     = 1;
     dut_->eval();
     phase_        = Phase::kStart;
     release_edge_ = edge_;
     cal_trial_    = -1;
     final_trim_   = -1;
+    cal_length_   = 0;
   }
 
   // ---------------------------------------------------------------------------
@@ -262,7 +288,7 @@ class Bench {
     // trim_load and trim_in matter only at the first edge after release
     if (phase_ != Phase::kReset && phase_ != Phase::kStart) {
       dut_->trim_load = static_cast<uint8_t>(pick(2));
-      dut_->trim_in   = static_cast<uint8_t>(pick(32));
+      dut_->trim_in   = static_cast<uint8_t>(pick(64));
     }
   }
 
@@ -272,7 +298,8 @@ class Bench {
     dut_->clk = 0;
     if (dut_->cmp_en) {
       const double bottom = dut_->track ? vin_ : model_.level(dut_->dac_p, dut_->trim);
-      bool decision = model_.decide(bottom - stored_, segment_, decision_);
+      bool decision = dut_->cal_done ? model_.decide(bottom - stored_, segment_, decision_)
+                                     : bottom - stored_ + model_.offset > 0.0;
       if (!dut_->cal_done && flipped(case_->flips, cal_trial_, decision_)) decision = !decision;
       ++decision_;
       dut_->comp = decision;
@@ -327,7 +354,7 @@ class Bench {
           phase_         = Phase::kCalibrate;
           cal_cycle_     = 1;
           second_search_ = false;
-          trial_bit_     = 16;
+          trial_bit_     = kTrialFirst;
           result_        = 0;
         }
         return;
@@ -339,6 +366,15 @@ class Bench {
           return;
         }
         end_trial();
+        return;
+
+      case Phase::kFit:
+        if (++fit_edge_ == kFitEdges) {
+          cal_length_ = edge_ - release_edge_;
+          check(cal_length_ <= kCalDoneLimit, "calibration length in cycles", cal_length_, kCalDoneLimit);
+          check_equal("calibration length against the sequence", cal_length_, kCalEdges);
+          enter_conversion(tapir::fit_trim(model_.table, first_result_, result_));
+        }
         return;
 
       case Phase::kConvert:
@@ -369,12 +405,12 @@ class Bench {
     } else if (!second_search_) {
       first_result_  = result_;
       second_search_ = true;
-      trial_bit_     = 16;
+      trial_bit_     = kTrialFirst;
       result_        = 0;
     } else {
-      cal_length_ = edge_ - release_edge_;
-      check(cal_length_ <= kCalDoneLimit, "calibration length in cycles", cal_length_, kCalDoneLimit);
-      enter_conversion((first_result_ + result_ + 1) >> 1);
+      phase_     = Phase::kFit;
+      fit_edge_  = 0;
+      fit_trim_  = dut_->trim;
     }
   }
 
@@ -408,12 +444,24 @@ class Bench {
         check_equal("calibration track", dut_->track, 0);
         check_equal("calibration top_rst", dut_->top_rst, cal_cycle_ == 1);
         check_equal("calibration cmp_en", dut_->cmp_en, cal_cycle_ >= 3);
+        check_equal("calibration pre_en", dut_->pre_en, 1);
         check_equal("calibration dac_p", dut_->dac_p, state);
         check_equal("calibration trial trim", dut_->trim, result_ | trial_bit_);
         check_equal("calibration valid", dut_->valid, 0);
         check_equal("calibration cal_done", dut_->cal_done, 0);
         return;
       }
+
+      case Phase::kFit:
+        check_equal("fit track", dut_->track, 1);
+        check_equal("fit top_rst", dut_->top_rst, 1);
+        check_equal("fit cmp_en", dut_->cmp_en, 0);
+        check_equal("fit pre_en", dut_->pre_en, 0);
+        check_equal("fit dac_p", dut_->dac_p, 0);
+        check_equal("fit trim held", dut_->trim, fit_trim_);
+        check_equal("fit valid", dut_->valid, 0);
+        check_equal("fit cal_done", dut_->cal_done, 0);
+        return;
 
       case Phase::kConvert:
         check_conversion();
@@ -428,6 +476,7 @@ class Bench {
     check_equal("conversion track", dut_->track, in_track);
     check_equal("conversion top_rst", dut_->top_rst, in_track);
     check_equal("conversion cmp_en", dut_->cmp_en, deciding);
+    check_equal("conversion pre_en", dut_->pre_en, step >= 1 && step <= 11);
     check_equal("conversion valid", dut_->valid, step == 12);
     check_equal("conversion cal_done", dut_->cal_done, 1);
     check_equal("conversion trim", dut_->trim, trim_);
@@ -452,6 +501,7 @@ class Bench {
   std::mt19937_64              random_;
   ArrayModel                   model_;
   const Case                  *case_       = nullptr;
+  const Case                  *next_case_  = nullptr;
   int                          case_index_ = 0;
 
   long checks_   = 0;
@@ -477,7 +527,9 @@ class Bench {
   long     release_edge_  = 0;
   int      cal_cycle_     = 1;
   bool     second_search_ = false;
-  int      trial_bit_     = 16;
+  int      trial_bit_     = kTrialFirst;
+  int      fit_edge_      = 0;
+  int      fit_trim_      = 0;
   int      result_        = 0;
   int      first_result_  = 0;
   int      votes_[3]      = {0, 0, 0};
@@ -497,7 +549,15 @@ int main(int argc, char **argv) {
   const std::unique_ptr<VerilatedContext> context{new VerilatedContext};
   context->commandArgs(argc, argv);
 
-  Bench bench(context.get());
+  const char *table_path = argc > 1 ? argv[1] : "model/trim_table_tt.txt";
+  const std::vector<double> table = tapir::read_trim_table(table_path);
+  if (table.empty()) {
+    std::printf("FAIL: no rising table of %d trim codes in %s\n", tapir::kTrimCodes, table_path);
+    std::printf("failures = 1\nchecks = 0\n");
+    return 1;
+  }
+
+  Bench bench(context.get(), table);
   bench.power_up();
   for (const Case &test_case : kCases) bench.run_case(test_case);
   bench.report();

@@ -16,7 +16,7 @@ module reset_tb;
   localparam int  RESET_CYCLES    = 8;
   localparam int  CALIBRATE_CYCLES = 120;
   localparam int  PRELOAD_CYCLES  = 60;
-  localparam int  OUTPUT_BITS     = 42;
+  localparam int  OUTPUT_BITS     = 45;
 
   // ---------------------------------------------------------------------------
   // Controller
@@ -26,7 +26,7 @@ module reset_tb;
   logic        rst_n;
   logic        comp;
   logic        trim_load;
-  logic [4:0]  trim_in;
+  logic [5:0]  trim_in;
   logic        test_en;
   logic        test_top;
   logic [10:0] test_dac;
@@ -36,7 +36,8 @@ module reset_tb;
   logic        track;
   logic        top_rst;
   logic        cmp_en;
-  logic [4:0]  trim;
+  logic        pre_en;
+  logic [5:0]  trim;
   logic [9:0]  data;
   logic        valid;
   logic        cal_done;
@@ -47,7 +48,7 @@ module reset_tb;
 
   logic [OUTPUT_BITS-1:0] outputs;
 
-  assign outputs = {dac_p, dac_n, track, top_rst, cmp_en, trim, data, valid, cal_done};
+  assign outputs = {dac_p, dac_n, track, top_rst, cmp_en, pre_en, trim, data, valid, cal_done};
 
   // ---------------------------------------------------------------------------
   // Unknown output bits
@@ -66,12 +67,13 @@ module reset_tb;
   endtask
 
   function automatic string bit_name(input int i);
-    if (i >= 31) return $sformatf("dac_p[%0d]", i - 31);
-    if (i >= 20) return $sformatf("dac_n[%0d]", i - 20);
-    if (i == 19) return "track";
-    if (i == 18) return "top_rst";
-    if (i == 17) return "cmp_en";
-    if (i >= 12) return $sformatf("trim[%0d]", i - 12);
+    if (i >= 34) return $sformatf("dac_p[%0d]", i - 34);
+    if (i >= 23) return $sformatf("dac_n[%0d]", i - 23);
+    if (i == 22) return "track";
+    if (i == 21) return "top_rst";
+    if (i == 20) return "cmp_en";
+    if (i == 19) return "pre_en";
+    if (i >= 13) return $sformatf("trim[%0d]", i - 13);
     if (i >= 2)  return $sformatf("data[%0d]", i - 2);
     if (i == 1)  return "valid";
     return "cal_done";
@@ -138,7 +140,7 @@ module reset_tb;
 
   // Release a little after a rising edge, as the periphery's reset register
   // does, with the inputs defined and test access off
-  task automatic release_reset(input logic load, input logic [4:0] code, input int cycles);
+  task automatic release_reset(input logic load, input logic [5:0] code, input int cycles);
     @(negedge clk);
     test_en   = 1'b0;
     test_top  = 1'b0;
@@ -169,12 +171,12 @@ module reset_tb;
 
     // Power-up reset, then calibration and conversions
     hold_reset();
-    release_reset(1'b0, 5'd0, CALIBRATE_CYCLES);
+    release_reset(1'b0, 6'd0, CALIBRATE_CYCLES);
 
     // Reset asserted between edges, then a preloaded trim code
     #(PERIOD / 3.0) rst_n = 1'b0;
     hold_reset();
-    release_reset(1'b1, 5'd19, PRELOAD_CYCLES);
+    release_reset(1'b1, 6'd45, PRELOAD_CYCLES);
 
     unknown_outputs = $countones(unknown_seen);
     for (int i = 0; i < OUTPUT_BITS; i++)

@@ -1,0 +1,110 @@
+# ==============================================================================
+# calibrate_offset.py : calibration with an offset source at the comparator
+# ==============================================================================
+#
+# A source in series with the comparator's positive input adds a known offset
+# to the converter's own. Each case calibrates from reset and then reads the
+# boundary step through the test port, which probes x_p - x_n ahead of the
+# source, so the reading is the calibrated error itself.
+
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from bench.decks import (TRIM_PINS, command, includes, pin, printed, project_text, run, trim_code_lines)
+from model import cdac_measure as cm
+from model import measure
+
+# Offset sigma at the top plates, comparator and top-plate switch injection
+# together, from the model bench's runs at tt (the larger of its corners).
+SIGMA_V = 2.0e-3
+CASES = {"m3": -3, "m2": -2, "zero": 0, "p2": 2, "p3": 3}
+WORKERS = 2
+
+RELEASE_CYCLES = 3.25
+TEST_ON_S = 5.3e-6
+TOP_OFF_S = 5.5e-6
+MSB_FALL_S = 5.65e-6
+LSB_RISE_S = 5.8e-6
+READS_S = (5.6e-6, 5.75e-6, 6.0e-6)
+STOP_S = 6.05e-6
+
+
+def core_with_offset(offset_v):
+    """tapir_core with a source between x_p and the comparator's positive input."""
+    text = project_text("spice/tapir_core.spice")
+    comparator = re.compile(r"^xcmp x_p x_n ", re.M)
+    if len(comparator.findall(text)) != 1:
+        raise measure.MeasureError("tapir_core holds no single comparator on x_p and x_n")
+    return comparator.sub(f"vos x_p x_os dc {offset_v:.6e}\nxcmp x_os x_n ", text)
+
+
+def edge(time_s, before, after):
+    return f"{time_s:.4e} {before} {time_s + 200e-12:.4e} {after}"
+
+
+def case_deck(offset_v):
+    stimulus = [
+        "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200",
+        f".param tr={{{RELEASE_CYCLES}/fclk}}",
+        *pin("rst_n", "pwl(0 0 {tr} 0 {tr+200p} {vdd})"),
+        *pin("ten", f"pwl(0 0 {edge(TEST_ON_S, 0, '{vdd}')})"),
+        *pin("ttop", f"pwl(0 0 {edge(TEST_ON_S, 0, '{vdd}')} {edge(TOP_OFF_S, '{vdd}', 0)})"),
+        *pin("td6", f"pwl(0 {{vdd}} {edge(MSB_FALL_S, '{vdd}', 0)})"),
+        *pin("tdl", f"pwl(0 0 {edge(LSB_RISE_S, 0, '{vdd}')})"),
+        "xadc vin_p vin_n vrefp vrefn clk rst_n low low low low low low low ten ttop low low low low td6"
+        f" tdl tdl tdl tdl tdl tdl q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done {TRIM_PINS} vdd 0 tapir_adc",
+    ]
+    control = [
+        "save v(par_vdd) v(par_fclk) v(rst_n) v(cal_done) v(xadc.xcore.x_p) v(xadc.xcore.x_n) " +
+        " ".join(f"v(xadc.xcore.trim{bit})" for bit in range(5, -1, -1)),
+        f"tran 10n {STOP_S:.4e} uic",
+        "let xd = v(xadc.xcore.x_p) - v(xadc.xcore.x_n)",
+        *[f"meas tran read_{name} find xd at={time_s:.4e}" for name, time_s in zip(("a", "msb", "b"), READS_S)],
+        "print read_a read_msb read_b",
+        *trim_code_lines(TEST_ON_S - 10e-9),
+        "meas tran cal_time trig v(rst_n) val=$&half rise=1 targ v(cal_done) val=$&half rise=1",
+        "let cal_cycles = ceil(cal_time * v(par_fclk)[0])",
+        "print cal_cycles",
+    ]
+    return "\n".join([
+        f"calibrate_offset: calibration with {offset_v * 1e3:+.2f} mV in series with the comparator",
+        includes(),
+        core_with_offset(offset_v),
+        project_text("bench/supplies.inc"),
+        *stimulus,
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def calibrate_case(folder, name, multiple):
+    case_folder = folder / name
+    case_folder.mkdir(exist_ok=True)
+    log = run(case_folder, "calibrate", case_deck(multiple * SIGMA_V))
+    error = cm.boundary_error_lsb(printed(log, "read_a"), printed(log, "read_msb"), printed(log, "read_b"))
+    return error, int(round(printed(log, "trim_code"))), int(round(printed(log, "cal_cycles"))), \
+        printed(log, "ngspice_cpu_s")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    os.environ["OMP_NUM_THREADS"] = "1"
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(calibrate_case, folder, name, multiple) for name, multiple in CASES.items()}
+        found = {name: future.result() for name, future in futures.items()}
+    print(f"offset_sigma_mv = {SIGMA_V * 1e3:.3f}")
+    for name, (error, trim_code, cycles, cpu) in found.items():
+        print(f"case {name}: {CASES[name] * SIGMA_V * 1e3:+.2f} mV, trim {trim_code}, {cycles} cycles,"
+              f" E {error:+.4f} LSB, {cpu:.0f} s")
+        print(f"step_error_{name}_lsb = {error:.4f}")
+        print(f"trim_code_{name} = {trim_code}")
+    print(f"worst_step_error_lsb = {measure.worst_of([case[0] for case in found.values()]):.4f}")
+
+
+if __name__ == "__main__":
+    command(main)
