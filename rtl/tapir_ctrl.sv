@@ -178,7 +178,12 @@ module tapir_ctrl (
   logic               fit_keep;
 
   assign fit_trial   = fit_code | trial_bit;
-  assign table_index = (mode == MODE_FIT) ? fit_trial - 6'd1 : trial_result;
+  always_comb
+    case (cal_cycle)
+      3'd1:    table_index = fit_code;
+      3'd2:    table_index = trim_q;
+      default: table_index = fit_trial - 6'd1;
+    endcase
   assign pair_sum    = trim_pair_sum(table_index);
   assign fit_keep    = $signed({pair_sum[11], pair_sum, 1'b0}) <= search_sum;
 
@@ -248,35 +253,52 @@ module tapir_ctrl (
                 trim_q    <= trial_result | (trial_bit >> 1);
                 dac_q     <= second_search ? DAC_STATE_B : DAC_STATE_A;
               end else if (!second_search) begin
-                search_sum    <= {{2{pair_sum[11]}}, pair_sum};
+                fit_code      <= trial_result;
                 second_search <= 1'b1;
                 trial_bit     <= TRIAL_FIRST;
                 trim_q        <= TRIAL_FIRST;
                 dac_q         <= DAC_STATE_B;
               end else begin
-                search_sum <= search_sum + {{2{pair_sum[11]}}, pair_sum};
-                mode       <= MODE_FIT;
-                trial_bit  <= TRIAL_FIRST;
-                fit_code   <= 6'd0;
-                track_q    <= 1'b1;
-                pre_en_q   <= 1'b0;
-                dac_q      <= DAC_IDLE;
+                trim_q    <= trial_result;
+                mode      <= MODE_FIT;
+                cal_cycle <= 3'd1;
+                track_q   <= 1'b1;
+                pre_en_q  <= 1'b0;
+                dac_q     <= DAC_IDLE;
               end
             end
           endcase
         end
 
-        // Nearest code to the mean of the two searches, one bit an edge
+        // The two search results wait in fit_code and trim_q, so the table
+        // is read a cycle after the last vote and never in comp's path.
+        // Then the nearest code to their mean, one bit an edge.
         MODE_FIT: begin
-          trial_bit <= trial_bit >> 1;
-          if (fit_keep)
-            fit_code <= fit_trial;
-          if (trial_bit[0]) begin
-            mode       <= MODE_CONV;
-            step       <= STEP_TRACK;
-            trim_q     <= fit_keep ? fit_trial : fit_code;
-            cal_done_q <= 1'b1;
-          end
+          case (cal_cycle)
+            3'd1: begin
+              search_sum <= {{2{pair_sum[11]}}, pair_sum};
+              cal_cycle  <= 3'd2;
+            end
+
+            3'd2: begin
+              search_sum <= search_sum + {{2{pair_sum[11]}}, pair_sum};
+              trial_bit  <= TRIAL_FIRST;
+              fit_code   <= 6'd0;
+              cal_cycle  <= 3'd3;
+            end
+
+            default: begin
+              trial_bit <= trial_bit >> 1;
+              if (fit_keep)
+                fit_code <= fit_trial;
+              if (trial_bit[0]) begin
+                mode       <= MODE_CONV;
+                step       <= STEP_TRACK;
+                trim_q     <= fit_keep ? fit_trial : fit_code;
+                cal_done_q <= 1'b1;
+              end
+            end
+          endcase
         end
 
         // Conversion cycles
