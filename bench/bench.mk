@@ -2,7 +2,7 @@
 # bench.mk : recorded sweeps outside CI
 # ==============================================================================
 
-.PHONY: crossings boundary-ramp
+.PHONY: crossings boundary-ramp trim-leakage
 
 # each block's shortest bench and calibrate at the four corner crossings
 crossings: cosim layout
@@ -11,3 +11,7 @@ crossings: cosim layout
 # fine ramp across codes 31 to 33 beside the test-port reading, at tt
 boundary-ramp: cosim layout
 	signoff sim bench/crossings.toml boundary_ramp --corner tt --samples 0 --out build/boundary_ramp
+
+# drift of the floating trim plates near full scale, at ff_hot
+trim-leakage: cosim layout
+	signoff sim bench/crossings.toml trim_leakage --corner ff_hot --samples 0 --out build/trim_leakage
