@@ -3,7 +3,7 @@
 # ==============================================================================
 
 # Bridge side in um, equal to xcbridge w and l in spice/tapir_cdac.spice
-set bridge_side 5.75
+set bridge_side 6.17
 
 set unit_side   5.0
 set unit_pitch  7.0
@@ -11,7 +11,7 @@ set trim_side   3.1
 set trim_pitch  5.1
 set centre_x    24.6
 
-# MSB and trim maps, top row first, "-" is a dummy
+# Unit maps, top row first, "-" is a dummy
 set msb_map {
     {- 9 9 9 -}
     {8 9 7 9 8}
@@ -31,18 +31,33 @@ set lsb_map {
     {3 4 2 4}
     {4 3 4 3}
 }
-set trim_map [string map {9 4 8 3 7 2 6 1 5 0} $msb_map]
+# Every trim bit is symmetric about the centre unit. Each column is symmetric
+# about the middle row and mirrors the column opposite, so a column holds
+# three bits at most.
+set trim_map {
+    {5 5 4 3 4 5 5}
+    {5 5 4 3 4 5 5}
+    {5 5 4 3 4 5 5}
+    {5 5 2 3 2 5 5}
+    {4 4 1 0 1 4 4}
+    {5 5 2 3 2 5 5}
+    {5 5 4 3 4 5 5}
+    {5 5 4 3 4 5 5}
+    {5 5 4 3 4 5 5}
+}
 
-# Bit-line track offsets under a unit, one per bit. A trim column holds
-# three bits at most, so the trim tracks sit 1.6 um apart, which keeps the
-# coupling between floating trim plates small.
+# Bit-line track offsets under a unit, one per bit. The bits of one trim
+# column take different offsets 1.6 um apart, which keeps the coupling
+# between floating trim plates small.
 set msb_tracks  {9 -2.4 8 -1.2 7 0.0 6 1.2 5 2.4}
 set lsb_tracks  {4 -2.5 3 -1.5 2 -0.5 1 0.5 0 1.5 e 2.5}
-set trim_tracks {4 0.0 3 -1.6 2 1.6 1 1.6 0 -1.6}
+set trim_tracks {5 -1.6 4 0.0 3 -1.6 2 -1.6 1 1.6 0 1.6}
 
 # Trim bit and its switch width (as in tapir_trim_switch), west to east.
-# Bit 0 sits in the middle, below its unit, to keep its line short.
-set switch_widths {4 4  1 0.5  0 0.3  2 1  3 2}
+# Bit 0 sits in the middle, below its unit, to keep its line short, and the
+# two-finger switch of bit 5 takes the east end.
+set switch_widths {4 4  1 0.5  0 0.3  2 1  3 2  5 8}
+set switch_pitch  7.8
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -259,7 +274,8 @@ proc buses {geometry order y_first step} {
 
 # One trim bit: NOR(sel, rst) into onb, inverter into on, transmission gate
 # from the plate t to vcm. PMOS gates face down and NMOS gates face up, so
-# the gate channel lies between the two rows.
+# the gate channel lies between the two rows. A gate wider than 4 um is
+# drawn as two fingers with the plate on the shared inner diffusion.
 proc draw_switch {x0 width bit levels} {
     global gate_n gate_p cells
     set column 1.6
@@ -267,18 +283,20 @@ proc draw_switch {x0 width bit levels} {
     set pmos_small [dict get $cells p0.6]
     set nmos_tg [dict get $cells n$width]
     set pmos_tg [dict get $cells p$width]
+    set fingers [expr {$width > 4 ? 2 : 1}]
+    set finger [expr {$width / $fingers}]
 
-    # column, kind, cell, width
+    # column, kind, cell, finger width
     set devices [list \
         0 p $pmos_small 0.6  0 n $nmos_small 0.3 \
         1 p $pmos_small 0.6  1 n $nmos_small 0.3 \
         2 p $pmos_small 0.6  2 n $nmos_small 0.3 \
-        3 p $pmos_tg $width  4 n $nmos_tg $width]
+        3 p $pmos_tg $finger  4 n $nmos_tg $finger]
     set sd [dict create]
     foreach {c kind cell w} $devices {
         set pin [dict get $cells pins $cell]
-        lassign [dict get $pin G] gx gy
-        lassign [dict get $pin D] dx dy
+        set gy [lindex [dict get $pin [expr {[dict exists $pin G] ? "G" : "G0"}]] 1]
+        set dy [lindex [dict get $pin [expr {[dict exists $pin D] ? "D" : "D0"}]] 1]
         set x [expr {$x0 + $c * $column}]
         set y [expr {$kind eq "p" ? $gate_p - $gy : $gate_n - $gy}]
         place $cell $x $y
@@ -296,16 +314,29 @@ proc draw_switch {x0 width bit levels} {
     vwire metal2 $xg3 $gate_p [expr {[dict get $levels g_onb] - 0.15}] 0.2
     vwire metal2 $xg4 $gate_n [expr {[dict get $levels g_on] + 0.15}] 0.2
 
-    # source and drain stubs: {column kind side net}
+    # The two gate contacts of a finger pair sit 0.08 um apart on Metal1,
+    # under the spacing rule, so they are joined on Metal1 and Metal2.
+    if {$fingers == 2} {
+        foreach {x gate} [list $xg3 $gate_p $xg4 $gate_n] {
+            rect metal1 [expr {$x - 0.47}] [expr {$gate - 0.105}] [expr {$x + 0.47}] [expr {$gate + 0.105}]
+            rect metal2 [expr {$x - 0.355}] [expr {$gate - 0.145}] [expr {$x + 0.355}] [expr {$gate + 0.145}]
+        }
+    }
+
+    # source and drain stubs: {column kind side net}, o the outer diffusion
+    # of a finger pair
     set ends {
         0 p l vdd  0 p r no   1 p l no   1 p r onb
         2 p l vdd  2 p r on   3 p r vcm
         0 n l vss  0 n r onb  1 n l onb  1 n r vss
         2 n l vss  2 n r on   4 n r vcm
     }
+    if {$fingers == 2} {
+        set ends [string map {"3 p r vcm" "3 p o vcm  3 p O vcm" "4 n r vcm" "4 n o vcm  4 n O vcm"} $ends]
+    }
     foreach {c kind side net} $ends {
         lassign [dict get $sd $c$kind] xl xr yd yv
-        set x [expr {$side eq "l" ? $xl : $xr}]
+        set x [dict get [dict create l $xl r $xr o [expr {$xl - 0.255}] O [expr {$xr + 0.255}]] $side]
         set level [dict get $levels $kind$net]
         set sign [expr {$kind eq "p" ? 1 : -1}]
         if {$net eq "vdd" || $net eq "vss"} {
@@ -331,6 +362,9 @@ proc draw_switch {x0 width bit levels} {
     set ys {}
     foreach {c kind} {3 p 4 n} {
         lassign [dict get $sd $c$kind] xl xr yd yv
+        if {$fingers == 2} {
+            set xl [expr {($xl + $xr) / 2.0}]
+        }
         set sign [expr {$kind eq "p" ? 1 : -1}]
         vwire metal1 $xl $yd [expr {$yv + $sign * 0.15}] 0.21
         via1 $xl $yv
@@ -367,7 +401,7 @@ proc draw_switch {x0 width bit levels} {
         span metal3 [dict get $levels $name] {*}$span
     }
 
-    tag trim$bit metal2 $x0 [expr {($gate_n + $gate_p) / 2.0}] [expr {14 + (4 - $bit)}]
+    tag trim$bit metal2 $x0 [expr {($gate_n + $gate_p) / 2.0}] [expr {14 + (5 - $bit)}]
     return $riser
 }
 
@@ -387,6 +421,10 @@ foreach w {0.3 0.5 0.6 1 2 4} {
     dict set cells p$w [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l 0.13 \
         topc 0 botc 1 viasrc 0 viadrn 0]
 }
+dict set cells n8 [magic::gencell_makecell sg13g2::sg13_lv_nmos w 4 l 0.13 nf 2 \
+    topc 1 botc 0 viasrc 0 viadrn 0]
+dict set cells p8 [magic::gencell_makecell sg13g2::sg13_lv_pmos w 4 l 0.13 nf 2 \
+    topc 0 botc 1 viasrc 0 viadrn 0]
 dict set cells pins [dict create]
 dict for {key cell} $cells {
     if {$key eq "pins" || ![string match {[np]*} $key]} continue
@@ -417,11 +455,13 @@ dict set levels pvdd $rail_vdd
 # trim array and its buses
 set trim_bus_y  19.8
 set trim_bus_pitch 1.0
-set trim_y0     [expr {$trim_bus_y + 4 * $trim_bus_pitch + 3.05}]
-set trim_x0     [expr {$centre_x - 3 * $trim_pitch}]
+set trim_y0     [expr {$trim_bus_y + 5 * $trim_bus_pitch + 3.05}]
+set trim_x0     [expr {$centre_x - 4 * $trim_pitch}]
+set trim_rows   [llength $trim_map]
+set trim_cols   [llength [lindex $trim_map 0]]
 
 # LSB array and its buses
-set lsb_bus_y   [expr {$trim_y0 + 8 * $trim_pitch + 2.15 + 0.9}]
+set lsb_bus_y   [expr {$trim_y0 + ($trim_rows + 1) * $trim_pitch + 2.15 + 0.9}]
 set lsb_y0      [expr {$lsb_bus_y + 5 * 0.6 + 0.9 + 3.1}]
 set lsb_x0      [expr {$centre_x - 2.5 * $unit_pitch}]
 
@@ -474,14 +514,14 @@ foreach bit {4 3 2 1 0 e} {
 
 # Free columns for the plate risers, clear of the trim tracks.
 set free_x {}
-for {set i 0} {$i <= 5} {incr i} {
+for {set i 0} {$i <= $trim_cols} {incr i} {
     lappend free_x [expr {$trim_x0 + $i * $trim_pitch + $trim_pitch / 2.0}]
 }
-set trim_spans [buses $trim {4 3 2 1 0} [expr {$trim_bus_y + 4 * $trim_bus_pitch}] -$trim_bus_pitch]
-set switch_x0 3.0
+set trim_spans [buses $trim {5 4 3 2 1 0} [expr {$trim_bus_y + 5 * $trim_bus_pitch}] -$trim_bus_pitch]
+set switch_x0 2.0
 set index 0
 foreach {bit width} $switch_widths {
-    set x0 [expr {$switch_x0 + $index * 9.0}]
+    set x0 [expr {$switch_x0 + $index * $switch_pitch}]
     set riser [draw_switch $x0 $width $bit $levels]
 
     # nearest free column to the right or left
@@ -505,7 +545,7 @@ foreach {bit width} $switch_widths {
 
 # rails and shared tracks
 set row_west [expr {$switch_x0 - 0.8}]
-set row_east [expr {$switch_x0 + 4 * 9.0 + 7.2}]
+set row_east [expr {$switch_x0 + 5 * $switch_pitch + 7.5}]
 hwire metal1 $rail_vss $row_west [expr {$spine_x + 0.25}] 0.8
 rect psd $row_west [expr {$rail_vss - 0.3}] $row_east [expr {$rail_vss + 0.3}]
 rect psc [expr {$row_west + 0.1}] [expr {$rail_vss - 0.2}] [expr {$row_east - 0.1}] [expr {$rail_vss + 0.2}]
@@ -522,10 +562,10 @@ foreach name {nvcm pvcm} {
     via3 $vcm_x [dict get $levels $name]
 }
 vwire metal4 $vcm_x [expr {[dict get $levels nvcm] - 0.15}] [expr {[dict get $levels pvcm] + 0.15}]
-tag top_rst metal3 $row_west [dict get $levels g_rst] 19
-tag vcm metal3 $row_west [dict get $levels nvcm] 20
-tag vdd metal1 $row_west $rail_vdd 21
-tag vss metal1 $row_west $rail_vss 22
+tag top_rst metal3 $row_west [dict get $levels g_rst] 20
+tag vcm metal3 $row_west [dict get $levels nvcm] 21
+tag vdd metal1 $row_west $rail_vdd 22
+tag vss metal1 $row_west $rail_vss 23
 
 # vss spine on Metal2 from the substrate rail to the top dummy ring
 vwire metal2 $spine_x [expr {$rail_vss - 0.15}] [expr {$msb_y0 + 8 * $unit_pitch - 0.3}] 0.5

@@ -11,8 +11,9 @@ import numpy as np
 from model.measure import MeasureError
 
 LSB_UNITS = 32
-TRIM_CODES = 32
-RESET_CODE = 16
+TRIM_BITS = 6
+TRIM_CODES = 1 << TRIM_BITS
+RESET_CODE = TRIM_CODES // 2
 BITS = ["b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "be"]
 MSB_UNIT = "b5"
 
@@ -94,6 +95,42 @@ def best_code(errors):
     if not np.all(np.isfinite(values)):
         raise MeasureError("an error of the trim table is not a number")
     return int(np.argmin(np.abs(values)))
+
+
+# ------------------------------------------------------------------------------
+# Trim table
+# ------------------------------------------------------------------------------
+
+def trim_table_text(errors, header):
+    """The E(code) table as '# ' header lines and one 'code e_lsb' line per code."""
+    best_code(errors)
+    lines = [f"# {line}" if line else "#" for line in header]
+    lines += [f"{code} {error:+.4f}" for code, error in enumerate(errors)]
+    return "\n".join(lines) + "\n"
+
+
+def read_trim_table(path):
+    """E in LSB at every trim code, from a table that trim_table_text wrote."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read trim table {path}: {error}") from None
+    errors = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        try:
+            code, error = int(words[0]), float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}:{number}: not 'code e_lsb': {line!r}") from None
+        if len(words) != 2 or code != len(errors) or not math.isfinite(error):
+            raise MeasureError(f"{path}:{number}: expected code {len(errors)} and a number: {line!r}")
+        errors.append(error)
+    if len(errors) != TRIM_CODES:
+        raise MeasureError(f"{path} holds {len(errors)} codes, {TRIM_CODES} needed")
+    return errors
 
 
 # ------------------------------------------------------------------------------

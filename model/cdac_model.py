@@ -13,7 +13,7 @@ from model.measure import MeasureError
 MSB_LINES = BITS[:5]
 LSB_LINES = BITS[5:]
 UNITS = {"b9": 16, "b8": 8, "b7": 4, "b6": 2, "b5": 1, "b4": 16, "b3": 8, "b2": 4, "b1": 2, "b0": 1, "be": 1}
-TRIM_UNITS = [1, 2, 4, 8, 16]
+TRIM_UNITS = [1, 2, 4, 8, 16, 32]
 
 # Kit matching of cap_cmim: sigma of C is 1 % over the square root of the
 # area in um2.
@@ -36,7 +36,7 @@ class Cdac:
     line_x, line_y: (draws, 11) from each bottom-plate line to x and to y
     bridge:         (draws,) from x to y, the bridge device and all coupling
     ground_x:       (draws,) the rest of x to ac ground
-    ground_y:       (draws, 32) the rest of y at each trim code, trim included
+    ground_y:       (draws, 64) the rest of y at each trim code, trim included
     """
     line_x: np.ndarray
     line_y: np.ndarray
@@ -141,7 +141,7 @@ def from_measurements(weights, lsb_table, unit_gain, c_xx, c_yy, c_bridge):
 def ideal(unit=38.3e-15, trim_unit=14.9e-15, parasitic_y=75e-15, ground_x=0.0, bridge_extra=0.0):
     """A side whose LSB unit weighs 1/32 at the reset code, with a linear trim array.
 
-    Cb = (32 Cu + C_p + 16 Ct) / 31 puts E = 0 at code 16.
+    Cb = (32 Cu + C_p + 32 Ct) / 31 puts E = 0 at code 32.
     """
     units = np.array([UNITS[line] for line in BITS], float) * unit
     line_x = np.where(np.isin(np.arange(len(BITS)), MSB), units, 0.0)

@@ -7,7 +7,7 @@
 * matching: 1 % / sqrt(25 um2) = 0.2 % per unit. Ct is 3.1 um x 3.1 um
 * (14.9 fF), 0.3 of the bridge, so one trim step moves the boundary by 0.3 LSB.
 
-.subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim4 trim3 trim2 trim1 trim0
+.subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim5 trim4 trim3 trim2 trim1 trim0
 + top_rst vcm vdd vss
 
 * ------------------------------------------------------------------------------
@@ -59,7 +59,7 @@ xcm5_0  x b5   cap_cmim w=5u l=5u
 * (32 Cu + C_pL + C_trim at code 16) / 31 = 49.6 fF with C_pL estimated at
 * 75 fF, then set from the extracted cell so that E(16) sits half a trim step
 * below zero, where the truncating search leaves the least error.
-xcbridge  y x    cap_cmim w=5.75u l=5.75u
+xcbridge  y x    cap_cmim w=6.17u l=6.17u
 
 * ------------------------------------------------------------------------------
 * LSB array, 16 8 4 2 1 Cu and the extra unit on y
@@ -105,8 +105,42 @@ xcl0_0  y b0   cap_cmim w=5u l=5u
 xce       y be   cap_cmim w=5u l=5u
 
 * ------------------------------------------------------------------------------
-* Trim array, 16 8 4 2 1 Ct on y
+* Trim array, 32 16 8 4 2 1 Ct on y
 * ------------------------------------------------------------------------------
+
+* trim 5
+xct5_0  y t5   cap_cmim w=3.1u l=3.1u
+xct5_1  y t5   cap_cmim w=3.1u l=3.1u
+xct5_2  y t5   cap_cmim w=3.1u l=3.1u
+xct5_3  y t5   cap_cmim w=3.1u l=3.1u
+xct5_4  y t5   cap_cmim w=3.1u l=3.1u
+xct5_5  y t5   cap_cmim w=3.1u l=3.1u
+xct5_6  y t5   cap_cmim w=3.1u l=3.1u
+xct5_7  y t5   cap_cmim w=3.1u l=3.1u
+xct5_8  y t5   cap_cmim w=3.1u l=3.1u
+xct5_9  y t5   cap_cmim w=3.1u l=3.1u
+xct5_10 y t5   cap_cmim w=3.1u l=3.1u
+xct5_11 y t5   cap_cmim w=3.1u l=3.1u
+xct5_12 y t5   cap_cmim w=3.1u l=3.1u
+xct5_13 y t5   cap_cmim w=3.1u l=3.1u
+xct5_14 y t5   cap_cmim w=3.1u l=3.1u
+xct5_15 y t5   cap_cmim w=3.1u l=3.1u
+xct5_16 y t5   cap_cmim w=3.1u l=3.1u
+xct5_17 y t5   cap_cmim w=3.1u l=3.1u
+xct5_18 y t5   cap_cmim w=3.1u l=3.1u
+xct5_19 y t5   cap_cmim w=3.1u l=3.1u
+xct5_20 y t5   cap_cmim w=3.1u l=3.1u
+xct5_21 y t5   cap_cmim w=3.1u l=3.1u
+xct5_22 y t5   cap_cmim w=3.1u l=3.1u
+xct5_23 y t5   cap_cmim w=3.1u l=3.1u
+xct5_24 y t5   cap_cmim w=3.1u l=3.1u
+xct5_25 y t5   cap_cmim w=3.1u l=3.1u
+xct5_26 y t5   cap_cmim w=3.1u l=3.1u
+xct5_27 y t5   cap_cmim w=3.1u l=3.1u
+xct5_28 y t5   cap_cmim w=3.1u l=3.1u
+xct5_29 y t5   cap_cmim w=3.1u l=3.1u
+xct5_30 y t5   cap_cmim w=3.1u l=3.1u
+xct5_31 y t5   cap_cmim w=3.1u l=3.1u
 
 * trim 4
 xct4_0  y t4   cap_cmim w=3.1u l=3.1u
@@ -156,6 +190,7 @@ xct0_0  y t0   cap_cmim w=3.1u l=3.1u
 * not pull it below ground, where the off switch would clamp it.
 
 * switch widths keep R Ct near 0.3 ns at tt
+xtsw5 t5 trim5 top_rst vcm vdd vss tapir_trim_switch wsw=8u
 xtsw4 t4 trim4 top_rst vcm vdd vss tapir_trim_switch wsw=4u
 xtsw3 t3 trim3 top_rst vcm vdd vss tapir_trim_switch wsw=2u
 xtsw2 t2 trim2 top_rst vcm vdd vss tapir_trim_switch wsw=1u

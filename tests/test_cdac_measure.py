@@ -70,24 +70,91 @@ def test_best_code_of_a_falling_table():
 @pytest.mark.parametrize("pair, expected", [((-0.2, 0.1), 11), ((0.2, -0.1), 11),
                                             ((-0.1, 0.2), 10), ((0.1, -0.2), 10)])
 def test_best_code_takes_the_smaller_magnitude_in_both_orders(pair, expected):
-    errors = [-3.0] * 10 + list(pair) + [3.0] * 20
+    errors = [-3.0] * 10 + list(pair) + [3.0] * (cm.TRIM_CODES - 12)
     assert cm.best_code(errors) == expected
 
 
 def test_best_code_prefers_the_lower_code_on_a_tie():
-    errors = [-3.0] * 10 + [-0.15, 0.15] + [3.0] * 20
+    errors = [-3.0] * 10 + [-0.15, 0.15] + [3.0] * (cm.TRIM_CODES - 12)
     assert cm.best_code(errors) == 10
 
 
 def test_best_code_at_the_ends():
     assert cm.best_code(linear_table(0.05, 0.3)) == 0
-    assert cm.best_code(linear_table(-9.4, 0.3)) == 31
+    assert cm.best_code(linear_table(-18.8, 0.3)) == 63
 
 
-@pytest.mark.parametrize("errors", [[0.0] * 31, [0.0] * 33, [0.0] * 31 + [math.nan]])
+def test_six_trim_bits_reset_to_the_middle_code():
+    assert cm.TRIM_CODES == 64
+    assert cm.RESET_CODE == 32
+
+
+@pytest.mark.parametrize("errors", [[0.0] * 32, [0.0] * 63, [0.0] * 65, [0.0] * 63 + [math.nan]])
 def test_best_code_refuses_a_bad_table(errors):
     with pytest.raises(MeasureError):
         cm.best_code(errors)
+
+
+# ------------------------------------------------------------------------------
+# Trim table
+# ------------------------------------------------------------------------------
+
+def table_file(tmp_path, text):
+    path = tmp_path / "trim_table.txt"
+    path.write_text(text)
+    return path
+
+
+def test_trim_table_reads_back_what_it_wrote(tmp_path):
+    errors = linear_table(-9.45, 0.3)
+    text = cm.trim_table_text(errors, ["made by a test", "code e_lsb"])
+    assert text.startswith("# made by a test\n# code e_lsb\n0 -9.4500\n")
+    assert text.splitlines()[-1] == "63 +9.4500"
+    assert cm.read_trim_table(table_file(tmp_path, text)) == pytest.approx(errors, abs=1e-9)
+
+
+def test_trim_table_refuses_to_write_a_short_table():
+    with pytest.raises(MeasureError):
+        cm.trim_table_text([0.0] * 32, ["header"])
+
+
+@pytest.mark.parametrize("garble", ["short", "five bits", "order", "nan", "word", "extra", "empty"])
+def test_trim_table_refuses_a_garbled_file(tmp_path, garble):
+    lines = cm.trim_table_text(linear_table(-9.45, 0.3), ["header"]).splitlines()
+    if garble == "short":
+        del lines[-1]
+    elif garble == "five bits":
+        lines = lines[:33]
+    elif garble == "order":
+        lines[5], lines[6] = lines[6], lines[5]
+    elif garble == "nan":
+        lines[10] = "9 nan"
+    elif garble == "word":
+        lines[10] = "9 -6.8x"
+    elif garble == "extra":
+        lines[10] += " 1.0"
+    elif garble == "empty":
+        lines = []
+    with pytest.raises(MeasureError):
+        cm.read_trim_table(table_file(tmp_path, "\n".join(lines) + "\n"))
+
+
+def test_trim_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        cm.read_trim_table(tmp_path / "absent.txt")
+
+
+def test_bench_writes_a_table_that_names_its_run(tmp_path, monkeypatch):
+    from bench import cdac_trim
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    target = tmp_path / "trim_table_tt.txt"
+    errors = linear_table(-9.45, 0.3)
+    cdac_trim.write_table(str(target), errors, tmp_path / "cells.spice")
+    text = target.read_text()
+    assert "bench/cdac_trim.py" in text
+    assert "signoff sim signoff/cdac.toml cdac_trim --corner tt" in text
+    assert cm.read_trim_table(target) == pytest.approx(errors, abs=1e-9)
 
 
 # ------------------------------------------------------------------------------
