@@ -3,7 +3,7 @@
 # ==============================================================================
 
 # Bridge side in um, equal to xcbridge w and l in spice/tapir_cdac.spice
-set bridge_side 6.17
+set bridge_side 6.16
 
 set unit_side   5.0
 set unit_pitch  7.0
@@ -35,15 +35,15 @@ set lsb_map {
 # about the middle row and mirrors the column opposite, so a column holds
 # three bits at most.
 set trim_map {
+    {5 5 4 3 4 2 5}
+    {5 5 4 3 4 2 5}
     {5 5 4 3 4 5 5}
     {5 5 4 3 4 5 5}
-    {5 5 4 3 4 5 5}
-    {5 5 2 3 2 5 5}
-    {4 4 1 0 1 4 4}
-    {5 5 2 3 2 5 5}
+    {5 5 1 0 1 5 5}
     {5 5 4 3 4 5 5}
     {5 5 4 3 4 5 5}
-    {5 5 4 3 4 5 5}
+    {5 2 4 3 4 5 5}
+    {5 2 4 3 4 5 5}
 }
 
 # Bit-line track offsets under a unit, one per bit. The bits of one trim
@@ -51,7 +51,7 @@ set trim_map {
 # between floating trim plates small.
 set msb_tracks  {9 -2.4 8 -1.2 7 0.0 6 1.2 5 2.4}
 set lsb_tracks  {4 -2.5 3 -1.5 2 -0.5 1 0.5 0 1.5 e 2.5}
-set trim_tracks {5 -1.6 4 0.0 3 -1.6 2 -1.6 1 1.6 0 1.6}
+set trim_tracks {5 -1.6 4 -1.6 3 -1.6 2 1.6 1 1.6 0 1.6}
 
 # Trim bit and its switch width (as in tapir_trim_switch), west to east.
 # Bit 0 sits in the middle, below its unit, to keep its line short, and the

@@ -59,7 +59,7 @@ xcm5_0  x b5   cap_cmim w=5u l=5u
 * (32 Cu + C_pL + C_trim at code 16) / 31 = 49.6 fF with C_pL estimated at
 * 75 fF, then set from the extracted cell so that E(16) sits half a trim step
 * below zero, where the truncating search leaves the least error.
-xcbridge  y x    cap_cmim w=6.17u l=6.17u
+xcbridge  y x    cap_cmim w=6.16u l=6.16u
 
 * ------------------------------------------------------------------------------
 * LSB array, 16 8 4 2 1 Cu and the extra unit on y
