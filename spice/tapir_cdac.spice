@@ -5,7 +5,8 @@
 * x is the MSB top plate and goes to the comparator. y is the LSB top plate.
 * Cu is one cap_cmim of 5 um x 5 um (38.3 fF with its perimeter), set by
 * matching: 1 % / sqrt(25 um2) = 0.2 % per unit. Ct is 3.1 um x 3.1 um
-* (14.9 fF), 0.3 of the bridge, so one trim step moves the boundary by 0.3 LSB.
+* (14.9 fF), about a quarter of the bridge, and six trim bits of 1 to 32 Ct
+* give 64 codes.
 
 .subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim5 trim4 trim3 trim2 trim1 trim0
 + top_rst vcm vdd vss
@@ -55,10 +56,12 @@ xcm5_0  x b5   cap_cmim w=5u l=5u
 * Bridge
 * ------------------------------------------------------------------------------
 
-* Bottom plate on x, so its plate parasitic loads x and not y. First sized as
-* (32 Cu + C_pL + C_trim at code 16) / 31 = 49.6 fF with C_pL estimated at
-* 75 fF, then set from the extracted cell so that E(16) sits half a trim step
-* below zero, where the truncating search leaves the least error.
+* Bottom plate on x, so its plate parasitic loads x and not y. Cb is
+* (32 Cu + C_pL + C_trim at code 32) / 31, and C_pL holds every deselected
+* trim plate in series with its own parasitic. 6.16 um (57.9 fF)
+* is set from the extracted cell, so that E = 0 falls between codes 31 and
+* 32, the middle of the 64 codes: E(31) = -0.12 LSB and E(32) = +0.18 LSB
+* (cdac_trim, tt, extracted). 10 nm of side moves E by about 0.1 LSB.
 xcbridge  y x    cap_cmim w=6.16u l=6.16u
 
 * ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -144,17 +145,40 @@ def test_trim_table_refuses_a_missing_file(tmp_path):
         cm.read_trim_table(tmp_path / "absent.txt")
 
 
-def test_bench_writes_a_table_that_names_its_run(tmp_path, monkeypatch):
+@pytest.mark.parametrize("comment, source, flag", [("* tapir_cdac, extracted by Magic", "extracted", ""),
+                                                   ("* tapir_cdac", "schematic", " --schematic")])
+def test_bench_writes_a_table_that_names_its_run(tmp_path, monkeypatch, comment, source, flag):
     from bench import cdac_trim
 
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f"* The cells of bench cdac_trim\n{comment}\n" + HEAD + BRIDGE + TAIL)
     target = tmp_path / "trim_table_tt.txt"
     errors = linear_table(-9.45, 0.3)
-    cdac_trim.write_table(str(target), errors, tmp_path / "cells.spice")
+    cdac_trim.write_table(str(target), errors, cells)
     text = target.read_text()
+    assert f"tapir_cdac, {source} cell, corner tt" in text
     assert "bench/cdac_trim.py" in text
-    assert "signoff sim signoff/cdac.toml cdac_trim --corner tt" in text
+    assert f"signoff sim signoff/cdac.toml cdac_trim --corner tt{flag} --out" in text
     assert cm.read_trim_table(target) == pytest.approx(errors, abs=1e-9)
+
+
+def test_bench_refuses_a_netlist_that_does_not_name_its_source(tmp_path):
+    from bench import cdac_trim
+
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n" + HEAD + BRIDGE + TAIL)
+    with pytest.raises(MeasureError):
+        cdac_trim.write_table(str(tmp_path / "table.txt"), linear_table(-9.45, 0.3), cells)
+    assert not (tmp_path / "table.txt").exists()
+
+
+def test_committed_table_holds_every_code_of_the_extracted_cell():
+    path = Path(__file__).resolve().parent.parent / "model" / "trim_table_tt.txt"
+    errors = cm.read_trim_table(path)
+    assert "extracted cell, corner tt" in path.read_text().splitlines()[0]
+    assert errors[31] < 0 < errors[32]
+    assert all(later > earlier for earlier, later in zip(errors, errors[1:]))
 
 
 # ------------------------------------------------------------------------------

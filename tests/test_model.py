@@ -49,8 +49,8 @@ def printed_table(path):
 # With Cu = 38.3 fF, Ct = 14.9 fF and Cp = 75 fF on y, an LSB unit weighs
 # Cb / C_yy(code) of an MSB unit, with C_yy(code) = 32 Cu + Cb + Cp + code Ct.
 # E(code) = 32 (1 - Cb 32 Cu / (C_yy(code) Cu5)) crosses zero where
-# C_yy = 32 Cb Cu / Cu5. The ideal side takes Cb = (32 Cu + Cp + 16 Ct) / 31
-# = 49.645 fF, so the crossing lies at code 16.
+# C_yy = 32 Cb Cu / Cu5. The ideal side takes Cb = (32 Cu + Cp + 32 Ct) / 31
+# = 57.335 fF, so the crossing lies at the reset code 32.
 #
 # The controller's searches keep the last code whose step is low, so without
 # offset or noise both return the code below the crossing, and so does their
@@ -58,37 +58,37 @@ def printed_table(path):
 
 def test_ideal_side_crosses_at_the_reset_code():
     side = cdac_model.ideal()
-    assert float(side.bridge[0]) == pytest.approx((32 * CU + CP + 16 * CT) / 31)
-    assert float(side.bridge[0]) / FF == pytest.approx(49.645, abs=1e-3)
-    assert abs(errors(side)[16]) < 1e-9
+    assert float(side.bridge[0]) == pytest.approx((32 * CU + CP + 32 * CT) / 31)
+    assert float(side.bridge[0]) / FF == pytest.approx(57.335, abs=1e-3)
+    assert abs(errors(side)[32]) < 1e-9
 
-    # the crossing sits exactly on code 16, so the searches keep 15
-    assert trim_of(side) == 15
+    # the crossing sits exactly on code 32, so the searches keep 31
+    assert trim_of(side) == 31
 
 
 def test_bridge_one_femtofarad_large():
-    # t* = 16 + 31 x 1 fF / Ct = 16 + 31 / 14.9 = 18.08, so code 18
+    # t* = 32 + 31 x 1 fF / Ct = 32 + 31 / 14.9 = 34.08, so code 34
     side = cdac_model.ideal(bridge_extra=1 * FF)
-    crossing = 16 + 31 * 1 / 14.9
-    assert crossing == pytest.approx(18.08, abs=0.01)
+    crossing = 32 + 31 * 1 / 14.9
+    assert crossing == pytest.approx(34.08, abs=0.01)
     table = errors(side)
-    assert table[18] < 0 < table[19]
-    assert trim_of(side) == 18
+    assert table[34] < 0 < table[35]
+    assert trim_of(side) == 34
 
 
 def test_msb_unit_one_percent_heavy():
-    # C_yy = 32 Cb / 1.01, so t* = 16 - 32 Cb (0.01 / 1.01) / Ct
-    #      = 16 - 32 x 49.645 x 0.0099 / 14.9 = 14.94, so code 14
+    # C_yy = 32 Cb / 1.01, so t* = 32 - 32 Cb (0.01 / 1.01) / Ct
+    #      = 32 - 32 x 57.335 x 0.0099 / 14.9 = 30.78, so code 30
     nominal = cdac_model.ideal()
     line_x = nominal.line_x.copy()
     line_x[0, cdac_model.UNIT] *= 1.01
     side = replace(nominal, line_x=line_x)
 
-    crossing = 16 - 32 * 49.645 * (0.01 / 1.01) / 14.9
-    assert crossing == pytest.approx(14.94, abs=0.01)
+    crossing = 32 - 32 * 57.335 * (0.01 / 1.01) / 14.9
+    assert crossing == pytest.approx(30.78, abs=0.01)
     table = errors(side)
-    assert table[14] < 0 < table[15]
-    assert trim_of(side) == 14
+    assert table[30] < 0 < table[31]
+    assert trim_of(side) == 30
 
 
 def test_rounded_mean_cancels_the_offset():
@@ -116,17 +116,17 @@ def test_schematic_table_gives_its_boundary_errors():
     table = [values[f"lsb_code_{code:02d}"] for code in range(TRIM_CODES)]
 
     # capacitances near those of the cell, which set C_x but not E
-    side = cdac_model.from_measurements(weights, table, 0.03, 1290 * FF, 1590 * FF, 51 * FF)
+    side = cdac_model.from_measurements(weights, table, 0.03, 1290 * FF, 1840 * FF, 58 * FF)
     table_errors = errors(side)
-    assert table_errors[0] == pytest.approx(-5.26, abs=0.05)
-    assert table_errors[16] == pytest.approx(-0.08, abs=0.05)
-    assert table_errors[31] == pytest.approx(3.56, abs=0.05)
+    assert table_errors[0] == pytest.approx(-13.10, abs=0.05)
+    assert table_errors[32] == pytest.approx(-1.35, abs=0.05)
+    assert table_errors[63] == pytest.approx(5.38, abs=0.05)
 
-    # the LSB unit's step at code 16 is Cb / C_yy(16) of the MSB unit's
-    gains = side.gains(16)[0]
-    c_yy = float(side.c_yy(16)[0])
+    # the LSB unit's step at code 32 is Cb / C_yy(32) of the MSB unit's
+    gains = side.gains(32)[0]
+    c_yy = float(side.c_yy(32)[0])
     ratio = gains[BITS.index("b0")] / gains[cdac_model.UNIT]
-    assert ratio == pytest.approx(51 * FF / c_yy * side.line_y[0, BITS.index("b0")] / side.line_x[0, cdac_model.UNIT],
+    assert ratio == pytest.approx(58 * FF / c_yy * side.line_y[0, BITS.index("b0")] / side.line_x[0, cdac_model.UNIT],
                                   rel=1e-9)
 
 
@@ -138,13 +138,13 @@ def test_ideal_converter_gives_61_5_db():
     side = cdac_model.ideal()
     converter = analysis.nominal_converter(side)
     sine, cycles = analysis.sine_record()
-    codes = adc.convert(converter, np.array([16]), sine, None, noisy=False)
+    codes = adc.convert(converter, np.array([32]), sine, None, noisy=False)
     assert linearity.sndr_db(codes[0], cycles) == pytest.approx(61.5, abs=0.1)
 
 
 def test_ideal_converter_is_linear():
     converter = analysis.nominal_converter(cdac_model.ideal())
-    worst_inl, worst_dnl, _, _ = analysis.linearity_of(converter, np.array([16]))
+    worst_inl, worst_dnl, _, _ = analysis.linearity_of(converter, np.array([32]))
     assert worst_inl[0] < 0.01
     assert worst_dnl[0] < 0.01
 
@@ -158,7 +158,7 @@ def test_heavy_msb_bit_shows_in_inl_and_dnl():
     line_x = nominal.line_x.copy()
     line_x[0, BITS.index("b9")] *= 17 / 16
     converter = analysis.nominal_converter(replace(nominal, line_x=line_x))
-    worst_inl, worst_dnl, levels, codes = analysis.linearity_of(converter, np.array([16]))
+    worst_inl, worst_dnl, levels, codes = analysis.linearity_of(converter, np.array([32]))
     inl, dnl = linearity.inl_dnl(levels, codes[0])
     assert dnl[510] == pytest.approx(33 / (1 + 32 / 1022) - 1, abs=0.05)
     assert worst_dnl[0] == pytest.approx(31.0, abs=0.05)
@@ -187,9 +187,9 @@ def test_spectrum_of_a_record_without_signal_fails():
 # ------------------------------------------------------------------------------
 
 def attenuation_by_hand(side):
-    """k = (C_yy sum C_MSB + Cb sum C_LSB) / (C_xx C_yy - Cb^2) at code 16."""
+    """k = (C_yy sum C_MSB + Cb sum C_LSB) / (C_xx C_yy - Cb^2) at code 32."""
     c_xx = float(side.c_xx()[0])
-    c_yy = float(side.c_yy(16)[0])
+    c_yy = float(side.c_yy(32)[0])
     bridge = float(side.bridge[0])
     msb, lsb = side.line_x.sum(), side.line_y.sum()
     return (c_yy * msb + bridge * lsb) / (c_xx * c_yy - bridge ** 2)
@@ -197,7 +197,7 @@ def attenuation_by_hand(side):
 
 def ground_for_attenuation(side, k):
     """ground_x that sets k at code 16, from the same expression."""
-    c_yy = float(side.c_yy(16)[0])
+    c_yy = float(side.c_yy(32)[0])
     bridge = float(side.bridge[0])
     msb, lsb = side.line_x.sum(), side.line_y.sum()
     c_xx = (c_yy * msb + bridge * lsb) / (k * c_yy) + bridge ** 2 / c_yy
@@ -205,34 +205,34 @@ def ground_for_attenuation(side, k):
 
 
 def test_ktc_alone_is_kt_over_c_x_at_the_input():
-    # C_xx = 31 Cu + Cb = 1236.95 fF and C_yy(16) = 32 Cb = 1588.65 fF, so
-    # C_x = C_xx - Cb^2 / C_yy = 1236.95 - 1.55 = 1235.39 fF
+    # C_xx = 31 Cu + Cb = 1244.64 fF and C_yy(32) = 32 Cb = 1834.74 fF, so
+    # C_x = C_xx - Cb^2 / C_yy = 1244.64 - 1.79 = 1242.84 fF
     side = cdac_model.ideal()
-    c_x = float(side.c_x(16)[0])
-    assert c_x / FF == pytest.approx(1235.39, abs=0.05)
+    c_x = float(side.c_x(32)[0])
+    assert c_x / FF == pytest.approx(1242.84, abs=0.05)
 
     temperature = 358.15
     converter = analysis.nominal_converter(side, 0.0, temperature)
-    k = float(adc.attenuation(converter, 16)[0])
+    k = float(adc.attenuation(converter, 32)[0])
     assert k == pytest.approx(attenuation_by_hand(side), rel=1e-9)
 
     per_side = math.sqrt(adc.BOLTZMANN * temperature / c_x) / k
-    differential = float(adc.ktc_rms(converter, 16)[0]) / k
+    differential = float(adc.ktc_rms(converter, 32)[0]) / k
     assert differential == pytest.approx(math.sqrt(2) * per_side, rel=1e-9)
-    # sqrt(1.381e-23 x 358.15 / 1235.39 fF) = 63.27 uV, over k = 0.9921
-    assert k == pytest.approx(0.9921, abs=1e-4)
-    assert per_side / 1e-6 == pytest.approx(63.78, abs=0.05)
+    # sqrt(1.381e-23 x 358.15 / 1242.84 fF) = 63.08 uV, over k = 0.9861
+    assert k == pytest.approx(0.9861, abs=1e-4)
+    assert per_side / 1e-6 == pytest.approx(63.96, abs=0.05)
 
 
 def test_ktc_alone_spreads_the_codes():
     # a hot side spreads a mid-code input over about 3 LSB rms
     side = cdac_model.ideal()
-    c_x = float(side.c_x(16)[0])
+    c_x = float(side.c_x(32)[0])
     k = attenuation_by_hand(side)
     temperature = (3 * LSB_V * k) ** 2 * c_x / (2 * adc.BOLTZMANN)
     converter = analysis.nominal_converter(side, 0.0, temperature)
     inputs = np.full(20000, 0.5 * LSB_V)
-    codes = adc.convert(converter, np.array([16]), inputs, np.random.default_rng(5))[0]
+    codes = adc.convert(converter, np.array([32]), inputs, np.random.default_rng(5))[0]
     assert np.std(codes) == pytest.approx(math.sqrt(9 + 1 / 12), rel=0.03)
 
 
@@ -262,7 +262,7 @@ def test_comparator_noise_at_half_attenuation_in_the_codes():
     inputs = np.full(40000, above)
     for cdac, expected in ((side, 0.841), (half, 0.691)):
         converter = adc.Converter(cdac, cdac, np.zeros(1), noise, 0.0)
-        codes = adc.convert(converter, np.array([16]), inputs, np.random.default_rng(7))[0]
+        codes = adc.convert(converter, np.array([32]), inputs, np.random.default_rng(7))[0]
         low = np.min(codes)
         assert np.mean(codes > low) == pytest.approx(expected, abs=0.01)
 
@@ -301,17 +301,19 @@ def schematic_parameters():
     return weights, table
 
 
-@pytest.mark.parametrize("garble", ["missing weight", "nan weight", "short table", "negative table",
-                                    "nan capacitance", "zero bridge", "loads too large"])
+@pytest.mark.parametrize("garble", ["missing weight", "nan weight", "short table", "five-bit table",
+                                    "negative table", "nan capacitance", "zero bridge", "loads too large"])
 def test_garbled_measurement_fails(garble):
     weights, table = schematic_parameters()
-    capacitances = [0.03, 1290 * FF, 1590 * FF, 51 * FF]
+    capacitances = [0.03, 1290 * FF, 1840 * FF, 58 * FF]
     if garble == "missing weight":
         del weights["b3"]
     elif garble == "nan weight":
         weights["b9"] = float("nan")
     elif garble == "short table":
-        table = table[:31]
+        table = table[:63]
+    elif garble == "five-bit table":
+        table = table[:32]
     elif garble == "negative table":
         table[5] = -table[5]
     elif garble == "nan capacitance":
@@ -335,7 +337,7 @@ def test_ac_current_gives_its_capacitance():
 
 
 CELL = """\
-.subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim4 trim3 trim2 trim1 trim0
+.subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim5 trim4 trim3 trim2 trim1 trim0
 {lines}
 .ends
 """
@@ -362,6 +364,7 @@ def test_drawn_areas_are_read(tmp_path):
     assert areas.line["be"] == pytest.approx([25.0])
     assert areas.bridge == pytest.approx(32.49)
     assert areas.trim[4] == pytest.approx([9.0] * 16)
+    assert areas.trim[5] == pytest.approx([9.0] * 32)
 
 
 @pytest.mark.parametrize("garble", ["no bridge", "two bridges", "no width", "no trim bit"])
