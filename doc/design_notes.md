@@ -339,13 +339,63 @@ The schematic bridge of 5.7 um gave E(16) = +0.596 LSB on the first drawn
 cell and +0.328 LSB after the trim wiring was redrawn (cdac_trim, tt,
 extracted), inside the 1 LSB that forces a resize. The controller's search
 keeps the last code whose E is below zero, so with E(16) just above zero a
-nominal part lands on code 15 and keeps nearly a whole step. The bridge is now
-5.75 um in the schematic and the layout, which puts E(16) at -0.203 LSB and
-E(17) at +0.047 LSB (cdac_trim, tt, extracted), half a step either side of
-zero, and the corners move E(16) by about -0.15 LSB (ss_cold) and +0.18 LSB
-(ff_hot). The boundary ramp agrees: at 5.73 um calibration kept code 15 and
-the ramp read -0.375 LSB, at 5.75 um it keeps code 16 and reads -0.188 LSB
-(make boundary-ramp, tt, extracted).
+nominal part lands on code 15 and keeps nearly a whole step. The bridge was
+then made 5.75 um in the schematic and the layout, which put E(16) at
+-0.203 LSB and E(17) at +0.047 LSB (cdac_trim, tt, extracted), half a step
+either side of zero, and the corners moved E(16) by about -0.15 LSB
+(ss_cold) and +0.18 LSB (ff_hot). The boundary ramp agreed: at 5.73 um
+calibration kept code 15 and the ramp read -0.375 LSB, at 5.75 um it kept
+code 16 and read -0.188 LSB (make boundary-ramp, tt, extracted). The sixth
+trim bit moved the bridge again (3.11).
+
+### 3.9 Switch riser beside a free column
+
+The first row of six trim switches, at a pitch of 7.8 um from x = 1.6 um,
+put the plate riser of the westmost switch 0.45 um from the free column that
+its jog reaches, and DRC flagged M4.b where the two Metal4 lines run side by
+side. The row now starts at x = 2.0 um, which leaves every riser at least
+0.85 um from its free column.
+
+### 3.10 Coupling between trim bits
+
+The first map of 63 trim units kept each column symmetric about its middle
+row and put bit 4 in the middle row of the four outer columns, so the lines
+of those units ran under four plates of bit 5 each. t4 to t5 came to
+15.4 fF, and the weight of a deselected bit then followed the state of the
+other: the step from code 15 to 16 was 0.60 LSB and from 47 to 48 0.10 LSB
+(cdac_trim, tt, extracted, 6.17 um bridge). A map with bit 2 in that middle
+row cut t4 to t5 to 6.6 fF but raised t2 to t5 to 8.4 fF, and the step from
+3 to 4 read 0.45 LSB against 0.09 LSB from 35 to 36. The map now holds bit 5
+alone in the two outer columns of each side, but for two units of bit 2 at
+one end of columns 2 and 6, so no line of bit 4 passes under bit 5. t4 to t5
+is 5.5 fF and t2 to t5 4.9 fF, and every step lies between 0.12 and
+0.48 LSB (cdac_trim, tt, extracted).
+
+Metal5 lines to vss in the gaps between trim columns were also tried. They
+cut t4 to t5 to 2.1 fF, but they added less vss per unit to bit 5, whose
+outer columns already face the dummies, than to the other bits, so the carry
+into bit 5 at the reset code grew to 0.44 LSB against 0.30 LSB without them
+(cdac_trim, tt, extracted). They were not kept.
+
+### 3.11 Bridge with the sixth trim bit
+
+The 32 plates of trim bit 5 float when it is deselected and add to y in
+series with their parasitic. With the 5.75 um bridge the first six-bit cell
+gave E = -4.94, +4.20 and +9.24 LSB at codes 0, 32 and 63 (cdac_trim, tt,
+extracted). Working from dE/dCb = -(E + 31) / Cb, the bridge went to
+6.13 um, 6.17 um and, with the final trim map, 6.16 um (57.9 fF). E(31) is
+now -0.12 LSB and E(32) +0.18 LSB, so E = 0 falls near code 31.4. The table
+below gives E at the ends and at the reset code of the extracted cell.
+
+| Corner | E(0) (LSB) | E(32) (LSB) | E(63) (LSB) | Steps (LSB) |
+|---|---|---|---|---|
+| tt | -10.11 | +0.18 | +6.01 | 0.12 to 0.48 |
+| ss_cold | -10.42 | +0.02 | +5.94 | 0.12 to 0.49 |
+| ff_hot | -9.74 | +0.37 | +6.11 | 0.11 to 0.48 |
+
+Every step differs from its tt value by under 0.01 LSB at the other two
+corners (signoff run of the cdac configuration, extracted), so the table of
+model/trim_table_tt.txt, written by the cdac_trim bench, serves all three.
 
 ## 4 Model
 
