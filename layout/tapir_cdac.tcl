@@ -31,9 +31,10 @@ set lsb_map {
     {3 4 2 4}
     {4 3 4 3}
 }
-# Every trim bit is symmetric about the centre unit. Each column is symmetric
-# about the middle row and mirrors the column opposite, so a column holds
-# three bits at most.
+# Every trim bit is symmetric about the centre unit, and a column holds two
+# bits at most. Bit 5 keeps the outer columns to itself but for the two units
+# of bit 2 at one end of columns 2 and 6, so that no line of bit 4 runs under
+# a plate of bit 5, whose state would then change the weight of bit 4.
 set trim_map {
     {5 5 4 3 4 2 5}
     {5 5 4 3 4 2 5}
@@ -46,9 +47,9 @@ set trim_map {
     {5 2 4 3 4 5 5}
 }
 
-# Bit-line track offsets under a unit, one per bit. The bits of one trim
-# column take different offsets 1.6 um apart, which keeps the coupling
-# between floating trim plates small.
+# Bit-line track offsets under a unit, one per bit. The two bits of a trim
+# column run 3.2 um apart, which keeps the coupling between floating trim
+# plates small.
 set msb_tracks  {9 -2.4 8 -1.2 7 0.0 6 1.2 5 2.4}
 set lsb_tracks  {4 -2.5 3 -1.5 2 -0.5 1 0.5 0 1.5 e 2.5}
 set trim_tracks {5 -1.6 4 -1.6 3 -1.6 2 1.6 1 1.6 0 1.6}
@@ -323,8 +324,8 @@ proc draw_switch {x0 width bit levels} {
         }
     }
 
-    # source and drain stubs: {column kind side net}, o the outer diffusion
-    # of a finger pair
+    # source and drain stubs: {column kind side net}, with o and O the west
+    # and east outer diffusions of a finger pair
     set ends {
         0 p l vdd  0 p r no   1 p l no   1 p r onb
         2 p l vdd  2 p r on   3 p r vcm
