@@ -394,8 +394,8 @@ below gives E at the ends and at the reset code of the extracted cell.
 | ff_hot | -9.74 | +0.37 | +6.11 | 0.11 to 0.48 |
 
 Every step differs from its tt value by under 0.01 LSB at the other two
-corners (signoff run of the cdac configuration, extracted), so the table of
-model/trim_table_tt.txt, written by the cdac_trim bench, serves all three.
+corners (signoff run of the cdac configuration, extracted), so the one
+trim table that the cdac_trim bench writes at tt serves all three.
 
 ## 4 Model
 
