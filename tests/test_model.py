@@ -27,9 +27,17 @@ def errors(side):
     return np.array([float(cdac_model.boundary_error(side, side, code)[0]) for code in range(TRIM_CODES)])
 
 
-def trim_of(side, offset_v=0.0, noise_v=0.0, seed=0):
+def trim_of(side, offset_v=0.0, noise_v=0.0, seed=0, table=None):
     converter = adc.Converter(side, side, np.array([offset_v]), noise_v, 0.0)
-    return int(adc.calibrate(converter, np.random.default_rng(seed))[0])
+    return int(adc.calibrate(converter, np.random.default_rng(seed), table)[0])
+
+
+def searches(side, offset_v):
+    converter = adc.Converter(side, side, np.array([offset_v]), 0.0, 0.0)
+    steps, noise = adc.calibration_steps(converter)
+    rng = np.random.default_rng(0)
+    return (int(adc.search(steps, noise, converter, rng, +1)[0]),
+            int(adc.search(steps, noise, converter, rng, -1)[0]))
 
 
 def printed_table(path):
@@ -52,33 +60,43 @@ def printed_table(path):
 # C_yy = 32 Cb Cu / Cu5. The ideal side takes Cb = (32 Cu + Cp + 32 Ct) / 31
 # = 57.335 fF, so the crossing lies at the reset code 32.
 #
-# The controller's searches keep the last code whose step is low, so without
-# offset or noise both return the code below the crossing, and so does their
-# rounded mean.
+# Search 1 keeps a code while its step is low, so it ends on the last code
+# below the crossing, and search 2 on the last code at or below it. These
+# cases calibrate with the side's own table, so the fit lands on the code
+# nearest zero whenever an offset sets the two searches apart.
 
 def test_ideal_side_crosses_at_the_reset_code():
     side = cdac_model.ideal()
     assert float(side.bridge[0]) == pytest.approx((32 * CU + CP + 32 * CT) / 31)
     assert float(side.bridge[0]) / FF == pytest.approx(57.335, abs=1e-3)
-    assert abs(errors(side)[32]) < 1e-9
+    table = errors(side)
+    assert abs(table[32]) < 1e-9
 
-    # the crossing sits exactly on code 32, so the searches keep 31
-    assert trim_of(side) == 31
+    # E(32) is zero, so search 1 stops at 31 and search 2 keeps 32
+    assert searches(side, 0.0) == (31, 32)
+    assert trim_of(side, table=table) == 32
 
 
 def test_bridge_one_femtofarad_large():
-    # t* = 32 + 31 x 1 fF / Ct = 32 + 31 / 14.9 = 34.08, so code 34
+    # t* = 32 + 31 x 1 fF / Ct = 32 + 31 / 14.9 = 34.08, so code 34 is nearest
     side = cdac_model.ideal(bridge_extra=1 * FF)
     crossing = 32 + 31 * 1 / 14.9
     assert crossing == pytest.approx(34.08, abs=0.01)
     table = errors(side)
     assert table[34] < 0 < table[35]
-    assert trim_of(side) == 34
+    assert abs(table[34]) < abs(table[35])
+
+    # without offset both searches end on 34, whose step's middle is a tie
+    assert searches(side, 0.0) == (34, 34)
+    assert trim_of(side, table=table) in (34, 35)
+    # 1 mV sets them 5 codes apart and the mean in E finds 34
+    assert searches(side, 1e-3) == (36, 31)
+    assert trim_of(side, offset_v=1e-3, table=table) == 34
 
 
 def test_msb_unit_one_percent_heavy():
     # C_yy = 32 Cb / 1.01, so t* = 32 - 32 Cb (0.01 / 1.01) / Ct
-    #      = 32 - 32 x 57.335 x 0.0099 / 14.9 = 30.78, so code 30
+    #      = 32 - 32 x 57.335 x 0.0099 / 14.9 = 30.78, so code 31 is nearest
     nominal = cdac_model.ideal()
     line_x = nominal.line_x.copy()
     line_x[0, cdac_model.UNIT] *= 1.01
@@ -88,22 +106,20 @@ def test_msb_unit_one_percent_heavy():
     assert crossing == pytest.approx(30.78, abs=0.01)
     table = errors(side)
     assert table[30] < 0 < table[31]
-    assert trim_of(side) == 30
+    assert trim_of(side, offset_v=-1e-3, table=table) == 31
 
 
-def test_rounded_mean_cancels_the_offset():
-    # A trim code moves the calibration step by about 0.47 mV at the top
-    # plates, and the step crosses zero between codes 18 and 19. An offset of
-    # 1 mV holds the A-to-B search up to code 20 (step -0.86 mV) and the
-    # B-to-A search down to code 15 (step +0.97 mV). (20 + 15 + 1) >> 1 = 18.
+@pytest.mark.parametrize("offset", [0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3])
+def test_mean_in_e_cancels_the_offset(offset):
+    # the two searches move apart by about 2.1 codes per mV, in opposite
+    # directions with the sign of the offset, and the fit stays at 34
     side = cdac_model.ideal(bridge_extra=1 * FF)
-    for offset, first_code, second_code in ((1e-3, 20, 15), (-1e-3, 15, 20)):
-        converter = adc.Converter(side, side, np.array([offset]), 0.0, 0.0)
-        steps, noise = adc.calibration_steps(converter)
-        rng = np.random.default_rng(0)
-        assert int(adc.search(steps, noise, converter, rng, +1)[0]) == first_code
-        assert int(adc.search(steps, noise, converter, rng, -1)[0]) == second_code
-        assert trim_of(side, offset_v=offset) == 18
+    table = errors(side)
+    first, second = searches(side, offset)
+    assert first > 34 >= second
+    assert searches(side, -offset) == (second, first)
+    assert trim_of(side, offset_v=offset, table=table) == 34
+    assert trim_of(side, offset_v=-offset, table=table) == 34
 
 
 # ------------------------------------------------------------------------------
