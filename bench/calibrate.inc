@@ -15,7 +15,7 @@ rinp  in_src vin_p 200
 rinn  in_src vin_n 200
 
 * Test port reading at the reset trim code, then calibration from reset
-* release at 14.25 clock periods, which ends near 5.82 us, then the same
+* release at 14.25 clock periods, which ends near 5.89 us, then the same
 * reading at the found code.
 * State A is bit 5 alone (td6), state B bits 4 to 0 and e (td5 to td0).
 * test_top starts low for 0.1 us, so the top-plate switch's bootstrap
@@ -72,12 +72,12 @@ print raw_error_lsb step_error_lsb
 * calibration length and result
 meas tran cal_time trig v(rst_n) val=$&half rise=1 targ v(cal_done) val=$&half rise=1
 let cal_cycles = ceil(cal_time * fclk)
-meas tran trim_b5 find v(xadc.xcore.trim5) at=5.89u
-meas tran trim_b4 find v(xadc.xcore.trim4) at=5.89u
-meas tran trim_b3 find v(xadc.xcore.trim3) at=5.89u
-meas tran trim_b2 find v(xadc.xcore.trim2) at=5.89u
-meas tran trim_b1 find v(xadc.xcore.trim1) at=5.89u
-meas tran trim_b0 find v(xadc.xcore.trim0) at=5.89u
+meas tran trim_b5 find v(xadc.xcore.trim5) at=6.0u
+meas tran trim_b4 find v(xadc.xcore.trim4) at=6.0u
+meas tran trim_b3 find v(xadc.xcore.trim3) at=6.0u
+meas tran trim_b2 find v(xadc.xcore.trim2) at=6.0u
+meas tran trim_b1 find v(xadc.xcore.trim1) at=6.0u
+meas tran trim_b0 find v(xadc.xcore.trim0) at=6.0u
 let trim_code = 32 * (trim_b5 gt half) + 16 * (trim_b4 gt half) + 8 * (trim_b3 gt half)
 + + 4 * (trim_b2 gt half) + 2 * (trim_b1 gt half) + (trim_b0 gt half)
 print cal_cycles trim_code

@@ -30,8 +30,8 @@ PRELOADED_RUNS = 2
 CYCLES_PER_CONVERSION = 14
 
 # Valid rises one cycle after the last decision. The first run calibrates for
-# 67 cycles after reset release, the later ones convert at once.
-CALIBRATED_STOP_S = 15.85e-6
+# 69 cycles after reset release, the later ones convert at once.
+CALIBRATED_STOP_S = 15.95e-6
 PRELOADED_STOP_S = 12.1e-6
 
 PLATES = [f"v(xadc.xcore.xcdac_{side}.t{bit})" for side in "pn" for bit in range(TRIM_BITS - 1, -1, -1)]
