@@ -5,7 +5,8 @@
 # A source in series with the comparator's positive input adds a known offset
 # to the converter's own. Each case calibrates from reset and then reads the
 # boundary step through the test port, which probes x_p - x_n ahead of the
-# source, so the reading is the calibrated error itself.
+# source, so the reading is the calibrated error itself. The case without a
+# source is the calibrate bench.
 
 import os
 import re
@@ -19,7 +20,7 @@ from model import measure
 # Offset sigma at the top plates, comparator and top-plate switch injection
 # together, from the model bench's runs at tt (the larger of its corners).
 SIGMA_V = 2.0e-3
-CASES = {"m3": -3, "m2": -2, "zero": 0, "p2": 2, "p3": 3}
+CASES = {"m3": -3, "m2": -2, "p2": 2, "p3": 3}
 WORKERS = 2
 
 RELEASE_CYCLES = 3.25

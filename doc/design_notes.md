@@ -478,3 +478,35 @@ reading at code 0 holds about 0.18 LSB more drift. The converter decides
 within half a clock period of each step, as cdac_trim reads, and a part
 trimmed near code 16 sees no drift that the agreement can resolve
 (-0.004 LSB at ff_hot). The bench keeps its reading times.
+
+## 5 Controller and calibration
+
+### 5.1 Trim table in the comparator's path
+
+The first controller with the fit in E read the table with the search's
+last result, which depends on the third vote, so comp ran through the vote,
+the table and the adder into the sum register. The flow's setup slack at the
+slow corner fell from 3.41 ns to 0.59 ns (flow, routed controller). The two
+search results now wait in fit_code and trim_q, and the table is read in the
+two cycles after the last vote, which brings the slack to 3.74 ns and adds
+two cycles, 69 in all against the limit of 80.
+
+### 5.2 Controller bench model changed a cycle early
+
+With planted offsets of 4.2 LSB the controller bench reported one conversion
+6 codes off its reference SAR. The bench set the array model of the next
+case before the first edge of its reset, and that edge still closes the
+last conversion of the case before, which the reference then converted with
+the new offset. The model now takes its case after that edge. Offsets of
+0.3 LSB or less between neighbouring cases had hidden it.
+
+### 5.3 Trim code read before the fit ended
+
+The first calibrate run after the sixth trim bit printed trim code 31 and a
+calibrated step of +0.179 LSB, which is E(32) (calibrate, tt, schematic
+blocks with the extracted CDAC). calibration ends 69 cycles after reset
+release, at 5.89 us, and the bench read the trim pins at 5.89 us, in the
+fit's last cycle, where trim_q still holds the second search's result. The
+bench reads them at 6.0 us. Without offset both searches end on code 31,
+the middle of that step lies 0.030 LSB above zero, and E(31) and E(32) are
+equally far from it in the table's 1/64 LSB units, so the tie goes to 32.
