@@ -1,7 +1,7 @@
-tapir-column calibrate: extra bridge coupling, best trim code 17
+tapir-column calibrate: extra bridge coupling, final trim code 34
 * ==============================================================================
-* calibrate_17.sp : calibration with a case that moves the best code to 17
+* calibrate_34.sp : calibration with a case that moves the final code to 34
 * ==============================================================================
 
-.include ../tests/cases/bridge_code17.spice
+.include ../tests/cases/bridge_code34.spice
 .include calibrate.inc

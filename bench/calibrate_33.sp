@@ -1,7 +1,7 @@
-tapir-column calibrate: extra bridge coupling, best trim code 18
+tapir-column calibrate: extra bridge coupling, final trim code 33
 * ==============================================================================
-* calibrate_18.sp : calibration with a case that moves the best code to 18
+* calibrate_33.sp : calibration with a case that moves the final code to 33
 * ==============================================================================
 
-.include ../tests/cases/bridge_code18.spice
+.include ../tests/cases/bridge_code33.spice
 .include calibrate.inc
