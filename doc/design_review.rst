@@ -33,9 +33,9 @@ otherwise, and a unit test is one of ``tests/test_model.py``.
        a plate dropped from the code at a trial boundary otherwise starts
        from vss and follows y below ground before the reset.
      - Rows trim_plates_calibrate and trim_plates_convert (calibrate and
-       convert print trim_plate_min_v). Benches calibrate_17 and calibrate_18
-       with the cases ``tests/cases/bridge_code17.spice`` and
-       ``bridge_code18.spice``. Row model_agreement (agreement) compares the
+       convert print trim_plate_min_v). Benches calibrate_33 and calibrate_34
+       with the cases ``tests/cases/bridge_code33.spice`` and
+       ``bridge_code34.spice``. Row model_agreement (agreement) compares the
        model with the whole converter's test-port reading at trim codes 0,
        8, 16, 24 and 31 at every corner.
    * - F2

@@ -36,7 +36,8 @@ Whole-circuit runs stopped at random with 'timestep too small ... cause
 unrecorded', at 0.2 to 11 ns after a falling clock edge. `rshunt=1e12`, a 1 pF
 pin on every bench logic input and two pulse sources whose corners forced
 time points 0.7 to 4.2 ns after each falling clock edge made most runs finish,
-but calibrate_17 and calibrate_18 still stopped, at 4.501 us and 4.572 us.
+but the two cases of extra bridge coupling of the five-bit trim (benches
+calibrate_17 and calibrate_18) still stopped, at 4.501 us and 4.572 us.
 A saved run of calibrate_18 showed the cause. After the forced time point the
 step doubled from 13 ps to 0.1 ns while the StrongARM arms sat near 0.5 V in
 regeneration, whose time constant is near 20 ps. With a step several times
@@ -97,6 +98,34 @@ samples fell on the same phases and the third run repeated the second run's
 still starting at mid-scale (convert, tt, extracted, 61.4 dB). The offset bench ramps over ten conversions instead of
 thirteen and stops at 12 us, which leaves 9 conversions on the ramp against
 the 8 that its readout needs (367 s at tt).
+
+### 1.7 Bridge-coupling cases on the six-bit trim
+
+The two cases of extra coupling from x to y were sized for the five-bit
+table, 0.3 fF and 0.7 fF for codes 17 and 18 about the old reset code 16. On
+the six-bit cell the nominal crossing lies between codes 31 and 32, so they
+were sized again from the committed table (cdac_trim, tt, extracted). Coupling
+C adds to the 57.9 fF bridge, so E' = (E + 31) Cb / (Cb + C) - 31, which is
+0.54 LSB per fF near code 32 against the 0.63 LSB per fF of the smaller
+five-bit bridge. With 0.57 fF the crossing lies mid-step between codes 32 and
+33, with 1.03 fF between 33 and 34. Both searches then end on the last code
+below the crossing, and the fit of two equal results ties between that code
+and the next and takes the next, so the cases expect codes 33 and 34.
+
+The first runs (calibrate_33 and calibrate_34, tt, extracted) printed
+trim_code 32 and 33, one below the derived codes. The coupling acted as
+derived, for raw_error_lsb at the reset code read -0.121 and -0.363 LSB
+against -0.124 and -0.370 LSB from the table, a slope of 0.53 LSB per fF and
++0.18 LSB at no coupling. step_error_lsb read +0.135 and +0.141 LSB, which
+matches E' at codes 33 and 34 (+0.127 and +0.121 LSB), not at 32 and 33. The
+calibrate bench reads the trim pins at 5.89 us, but with the six-bit searches
+and the fit calibration takes 69 cycles, and the controller sets the fitted
+code together with cal_done at 5.894 us. The reading therefore holds the
+second search's result. A copy of the same deck that also read the pins at
+6.2 us, after cal_done, gave codes 33 and 34, and its trim trace showed the
+second search ending on 32 and 33. The cases are kept as derived. The code
+rows of both cases fail by one code until the calibrate bench reads the trim
+pins after cal_done.
 
 ## 2 Blocks
 
