@@ -78,10 +78,10 @@ project's own rows.
 | controller_bench | 0 failures | 0 of 459 891 checks | | | logic | controller |
 | trim_plates_calibrate | above -0.1 V | +4.1 mV | +3.8 mV | +4.5 mV | extracted | calibrate |
 | trim_plates_convert | above -0.1 V | +4.1 mV | +3.8 mV | +4.5 mV | extracted | convert |
-| calibrate_case17_code, _step | 17, within 0.5 LSB | 17, -0.137 LSB | | | extracted | calibrate_17 |
-| calibrate_case18_code, _step | 18, within 0.5 LSB | 18, -0.071 LSB | | | extracted | calibrate_18 |
-| calibrate_bridge_step | within 0.5 LSB | -0.107 LSB | | | extracted | calibrate_bridge |
-| calibrate_bridge_raw | reported | -3.06 LSB | | | extracted | calibrate_bridge |
+| calibrate_case33_code, _step | 33, within 0.5 LSB | 32 (missed), +0.135 LSB | | | extracted | calibrate_33 |
+| calibrate_case34_code, _step | 34, within 0.5 LSB | 33 (missed), +0.141 LSB | | | extracted | calibrate_34 |
+| calibrate_bridge_step | within 0.5 LSB | +0.197 LSB | | | extracted | calibrate_bridge |
+| calibrate_bridge_raw | reported | -2.29 LSB | | | extracted | calibrate_bridge |
 | comparator_offset | reported | 2.81 mV sigma, 8 seeds | | | schematic | offset |
 | bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | schematic | startup |
 | comparator_decisions | 0 wrong | 0 | 0 | 0 | schematic | comparator |
@@ -113,8 +113,12 @@ conversions of the same sine with the trim code preloaded, and fits one sine
 to the 32 codes. The figure `doc/convert_tt.png`, written by
 `bench/plot_convert.py` from the convert run at tt, shows the codes against
 the fitted sine. calibrate_bridge draws both bridges 4.7 fF large (the case
-`tests/cases/bridge_plus_4p7f.spice`), and calibrate_17 and calibrate_18 add
-coupling across both bridges so that the best code moves to 17 and 18. The
+`tests/cases/bridge_plus_4p7f.spice`), and calibrate_33 and calibrate_34 add
+coupling across both bridges so that calibration ends on codes 33 and 34. The
+figures of their rows and of calibrate_bridge come from `signoff sim
+signoff/tapir.toml BENCH --corner tt` on the six-bit trim, not from the whole
+run. Their code rows print the trim code 4 ns before the fitted code is set,
+one code low (design notes, section 1.7). The
 model takes the worst of 100 seeded mismatch draws, each calibrated by the
 controller's own sequence. The flow rows come from the stock
 OpenROAD-flow-scripts run of `flow/run_flow.py`, timed at the slow and fast
@@ -193,7 +197,7 @@ cores and ended in SIGNOFF OPEN, every failing item standing in
 | convert | 1193 s, in runs of 465 s, 360 s and 368 s |
 | offset | 367 s per seed, 8 seeds |
 | dc_levels | 373 s, in two runs |
-| calibrate_17, calibrate_18, calibrate_bridge | 184 s, 170 s, 170 s |
+| calibrate_33, calibrate_34, calibrate_bridge | 130 s, 132 s, 144 s |
 | calibrate | 126 s, with one other run beside it |
 | power | 155 s |
 | startup | 66 s |

@@ -289,7 +289,10 @@ the whole CI run (`make unit` within `make test`).
 
 Table 4.3 gives the rows that the project adds for the main function, start-up,
 the sampling block and the cases of its design review. The figures come from
-the last whole CI run, `signoff run signoff/tapir.toml`, with the bench named.
+the last whole CI run, `signoff run signoff/tapir.toml`, with the bench named,
+except the four rows of calibrate_33, calibrate_34 and calibrate_bridge, which
+come from `signoff sim signoff/tapir.toml BENCH --corner tt` on the six-bit
+trim.
 
 | Row                             | Limit               | tt                     | ss_cold  | ff_hot          | Source         | Bench            |
 |---------------------------------|---------------------|------------------------|----------|-----------------|----------------|------------------|
@@ -297,10 +300,10 @@ the last whole CI run, `signoff run signoff/tapir.toml`, with the bench named.
 | conversion_corners, worst error | at most 2 LSB       | 0.64 LSB               | 0.65 LSB | 0.46 LSB        | CDAC extracted | convert          |
 | trim_plates_calibrate           | above -0.1 V        | +4.1 mV                | +3.8 mV  | +4.5 mV         | CDAC extracted | calibrate        |
 | trim_plates_convert             | above -0.1 V        | +4.1 mV                | +3.8 mV  | +4.5 mV         | CDAC extracted | convert          |
-| calibrate_case17_code, _step    | 17, within ±0.5 LSB | 17, -0.137 LSB         |          |                 | CDAC extracted | calibrate_17     |
-| calibrate_case18_code, _step    | 18, within ±0.5 LSB | 18, -0.071 LSB         |          |                 | CDAC extracted | calibrate_18     |
-| calibrate_bridge_step           | within ±0.5 LSB     | -0.107 LSB             |          |                 | CDAC extracted | calibrate_bridge |
-| calibrate_bridge_raw            | reported            | -3.06 LSB              |          |                 | CDAC extracted | calibrate_bridge |
+| calibrate_case33_code, _step    | 33, within ±0.5 LSB | 32, missed, +0.135 LSB |          |                 | CDAC extracted | calibrate_33     |
+| calibrate_case34_code, _step    | 34, within ±0.5 LSB | 33, missed, +0.141 LSB |          |                 | CDAC extracted | calibrate_34     |
+| calibrate_bridge_step           | within ±0.5 LSB     | +0.197 LSB             |          |                 | CDAC extracted | calibrate_bridge |
+| calibrate_bridge_raw            | reported            | -2.29 LSB              |          |                 | CDAC extracted | calibrate_bridge |
 | comparator_offset               | reported            | 2.81 mV sigma, 8 seeds |          |                 | schematic      | offset           |
 | comparator_decisions            | 0 wrong             | 0                      | 0        | 0               | schematic      | comparator       |
 | bias_startup                    | 0.9 to 1.1          | 1.00                   | 1.00     | 1.00            | schematic      | startup          |
@@ -321,9 +324,13 @@ run at tt) shows the codes against the fitted sine.
 
 ![Codes of the convert bench at tt against the fitted sine](convert_tt.png)
 
-calibrate_bridge draws both bridges 4.7 fF large, and calibrate_17 and
-calibrate_18 add coupling across both bridges so that the best code moves to
-17 and 18. The comparator_offset figure comes from a lone comparator in the
+calibrate_bridge draws both bridges 4.7 fF large, and calibrate_33 and
+calibrate_34 add 0.57 fF and 1.03 fF across both bridges so that calibration
+ends one and two codes above the nominal code 32. Their code rows read the
+trim pins 4 ns before the controller sets the fitted code, so they print the
+second search's result, one code low. A copy of each deck that read the pins
+after cal_done gave 33 and 34, and calibrate_bridge ended on code 42 (design
+notes, section 1.7). The comparator_offset figure comes from a lone comparator in the
 offset bench's deck, beside the converter with its extracted CDAC (section
 10).
 

@@ -105,27 +105,47 @@ The two cases of extra coupling from x to y were sized for the five-bit
 table, 0.3 fF and 0.7 fF for codes 17 and 18 about the old reset code 16. On
 the six-bit cell the nominal crossing lies between codes 31 and 32, so they
 were sized again from the committed table (cdac_trim, tt, extracted). Coupling
-C adds to the 57.9 fF bridge, so E' = (E + 31) Cb / (Cb + C) - 31, which is
-0.54 LSB per fF near code 32 against the 0.63 LSB per fF of the smaller
-five-bit bridge. With 0.57 fF the crossing lies mid-step between codes 32 and
-33, with 1.03 fF between 33 and 34. Both searches then end on the last code
-below the crossing, and the fit of two equal results ties between that code
-and the next and takes the next, so the cases expect codes 33 and 34.
+C adds to the 57.9 fF bridge, and 0.57 fF and 1.03 fF put the crossing
+mid-step above codes 32 and 33. Both searches then end on the last code below
+the crossing, and the fit of two equal results ties between that code and the
+next and takes the next, so the cases expect codes 33 and 34.
 
 The first runs (calibrate_33 and calibrate_34, tt, extracted) printed
-trim_code 32 and 33, one below the derived codes. The coupling acted as
-derived, for raw_error_lsb at the reset code read -0.121 and -0.363 LSB
-against -0.124 and -0.370 LSB from the table, a slope of 0.53 LSB per fF and
-+0.18 LSB at no coupling. step_error_lsb read +0.135 and +0.141 LSB, which
-matches E' at codes 33 and 34 (+0.127 and +0.121 LSB), not at 32 and 33. The
-calibrate bench reads the trim pins at 5.89 us, but with the six-bit searches
-and the fit calibration takes 69 cycles, and the controller sets the fitted
-code together with cal_done at 5.894 us. The reading therefore holds the
-second search's result. A copy of the same deck that also read the pins at
-6.2 us, after cal_done, gave codes 33 and 34, and its trim trace showed the
-second search ending on 32 and 33. The cases are kept as derived. The code
-rows of both cases fail by one code until the calibrate bench reads the trim
-pins after cal_done.
+trim_code 32 and 33, one below the derived codes, with step_error_lsb of
++0.135 and +0.141 LSB. That matches E' at codes 33 and 34, not at 32 and 33.
+The calibrate bench reads the trim pins at 5.89 us, but with the six-bit
+searches and the fit calibration takes 69 cycles, and the controller sets the
+fitted code together with cal_done at 5.894 us. The reading therefore holds
+the second search's result. A copy of the same deck that also read the pins
+at 6.2 us, after cal_done, gave codes 33 and 34, and its trim trace showed
+the second search ending on 32 and 33. The cases are kept as derived. Their
+code rows fail by one code until the calibrate bench reads the trim pins
+after cal_done.
+
+The bridge case was first checked with E' = (E + 31) Cb / (Cb + C) - 31,
+which gave -2.17 LSB at the reset code and a crossing 0.03 LSB below code 42.
+Its run read -2.29 LSB at code 32 and ended on code 42 with +0.197 LSB, and
+copies of the deck with the code preloaded read +2.494 LSB at code 42 without
+the case (+2.495 in the table) and +0.376 LSB at code 43 with it. The shift
+that the case causes falls from 2.47 LSB at code 32 to 2.30 LSB at code 42,
+where that form has it rise. The test port reads E = 32 (1 - w), where w is
+the LSB array's weight in MSB units, not C_L / Cb - 31, and the two differ
+at second order in E. Scaling C_L / Cb by Cb / (Cb + C) and reading E back
+as 32 (1 - w) puts every reading of the three cases within 0.03 LSB of the
+table, and gives -0.53 LSB per fF near code 32 against the 0.63 LSB per fF
+of the smaller five-bit bridge. The case comments use that relation. The
+table below gives each reading (tt, extracted CDAC) beside E' from the
+committed table.
+
+| Case | C (fF) | Code | E' from table (LSB) | Read (LSB) | Run |
+|---|---|---|---|---|---|
+| calibrate_33 | 0.57 | 32 | -0.124 | -0.121 | calibrate_33, raw |
+| calibrate_33 | 0.57 | 33 | +0.132 | +0.135 | calibrate_33, step |
+| calibrate_34 | 1.03 | 32 | -0.368 | -0.363 | calibrate_34, raw |
+| calibrate_34 | 1.03 | 34 | +0.135 | +0.141 | calibrate_34, step |
+| calibrate_bridge | 4.71 | 32 | -2.322 | -2.292 | calibrate_bridge, raw |
+| calibrate_bridge | 4.71 | 42 | +0.169 | +0.197 | calibrate_bridge, step |
+| calibrate_bridge | 4.71 | 43 | +0.348 | +0.376 | deck copy, code 43 preloaded |
 
 ## 2 Blocks
 
