@@ -330,9 +330,9 @@ ends one and two codes above the nominal code 32. Their code rows read the
 trim pins 4 ns before the controller sets the fitted code, so they print the
 second search's result, one code low. A copy of each deck that read the pins
 after cal_done gave 33 and 34, and calibrate_bridge ended on code 42 (design
-notes, section 1.7). The comparator_offset figure comes from a lone comparator in the
-offset bench's deck, beside the converter with its extracted CDAC (section
-10).
+notes, section 1.7). The comparator_offset figure comes from a lone comparator
+in the offset bench's deck, beside the converter with its extracted CDAC
+(section 10).
 
 ### 4.5 Controller
 
