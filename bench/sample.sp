@@ -203,7 +203,7 @@ xcvcm vcm 0 cparasitic c=30f
 .save v(x_p) v(y_p) v(x_n) v(y_n)
 .save v(bp9) v(bp8) v(bp7) v(bp6) v(bp5) v(bp4) v(bp3) v(bp2) v(bp1) v(bp0) v(bpe)
 .save v(bn9) v(bn8) v(bn7) v(bn6) v(bn5) v(bn4) v(bn3) v(bn2) v(bn1) v(bn0) v(bne)
-.save v(xdut.gate_p) v(xdut.gate_n) v(xdut.gate_top) v(xdut.boost_on) v(xdut.reset_on)
+.save v(xdut.gate_p) v(xdut.gate_n) v(xdut.gate_top) v(xdut.boost_on) v(xdut.reset_on) v(xdut.boost_rail)
 .save v(xdut.xbootstrap_p.boost_top) v(xdut.xbootstrap_p.boost_bottom) v(xdut.xbootstrap_p.pass_gate)
 .save v(xdut.xbootstrap_n.boost_top) v(xdut.xbootstrap_n.boost_bottom) v(xdut.xbootstrap_n.pass_gate)
 .save v(xdut.xbootstrap_top.boost_top) v(xdut.xbootstrap_top.boost_bottom) v(xdut.xbootstrap_top.pass_gate)
@@ -300,7 +300,10 @@ meas tran cal_n max v(xdut.gate_n) from=$&reset_rise_cal to=$&cal_end > /dev/nul
 let cal_gate_max_v = max(cal_p, cal_n)
 
 * largest voltage across a device of the gate generators
-let worst = 0
+* The charging, pull-up and cascode devices sit on boost_rail, so the boosted
+* nodes are measured against it rather than against the supply.
+let rail = v(xdut.boost_rail)
+let worst = max(vecmax(abs(v(supply) - rail)), vecmax(abs(rail)))
 foreach side p n top
   let node_top = v(xdut.xbootstrap_{$side}.boost_top)
   let node_bottom = v(xdut.xbootstrap_{$side}.boost_bottom)
@@ -309,12 +312,12 @@ foreach side p n top
   let worst = max(worst, vecmax(abs(node_top - node_bottom)))
   let worst = max(worst, vecmax(abs(node_top - node_gate)))
   let worst = max(worst, vecmax(abs(node_top - node_pass)))
-  let worst = max(worst, vecmax(abs(node_top - v(supply))))
+  let worst = max(worst, vecmax(abs(node_top - rail)))
   let worst = max(worst, vecmax(abs(node_gate - node_bottom)))
   let worst = max(worst, vecmax(abs(node_gate - node_pass)))
-  let worst = max(worst, vecmax(abs(node_gate - v(supply))))
+  let worst = max(worst, vecmax(abs(node_gate - rail)))
   let worst = max(worst, vecmax(abs(node_pass - node_bottom)))
-  let worst = max(worst, vecmax(abs(node_pass - v(supply))))
+  let worst = max(worst, vecmax(abs(node_pass - rail)))
   let worst = max(worst, vecmax(abs(node_pass)))
 end
 let worst = max(worst, vecmax(abs(v(xdut.gate_p) - v(xdut.boost_on))))
@@ -333,6 +336,8 @@ meas tran supply_avg avg i(vsupply) from=$&window_from to=$&window_to > /dev/nul
 meas tran refp_avg avg i(vrefp) from=$&window_from to=$&window_to > /dev/null
 meas tran refn_avg avg i(vrefn) from=$&window_from to=$&window_to > /dev/null
 meas tran vcm_avg avg v(vcm) from=$&window_from to=$&window_to > /dev/null
+meas tran rail_avg avg v(xdut.boost_rail) from=$&window_from to=$&window_to > /dev/null
+meas tran rail_low min v(xdut.boost_rail) from=$&window_from to=$&window_to > /dev/null
 meas tran vcm_high max v(vcm) from=$&window_from to=$&window_to > /dev/null
 meas tran vcm_low min v(vcm) from=$&window_from to=$&window_to > /dev/null
 meas tran vcm_before find v(vcm) at=$&before_track > /dev/null
@@ -351,6 +356,8 @@ echo "order_ns = $&order_ns"
 echo "main_off_ns = $&main_off_ns"
 echo "cal_gate_max_v = $&cal_gate_max_v"
 echo "stress_max_v = $&stress_max_v"
+echo "boost_rail_v = $&rail_avg"
+echo "boost_rail_low_v = $&rail_low"
 echo "vcm_v = $&vcm_v"
 echo "vcm_swing_mv = $&vcm_swing_mv"
 echo "vcm_shift_mv = $&vcm_shift_mv"

@@ -32,21 +32,21 @@ xpb y   b mid vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * Turn-off takes three steps. input_on opens the input gate, collapse then
 * pulls boost_bottom down while boost_top, gate and pass_gate follow it, and
 * only then does boost_on fall and discharge the gate through the cascode.
-* Bringing the gate down to one supply first keeps every device within vdd.
+* Bringing the gate down to one rail first keeps every device within the rail.
 * At turn-on kick is a short pulse that pulls pass_gate to ground while the
 * clamp still holds boost_bottom, and xfollow then ties the two together.
-.subckt tapir_sample_bootstrap in gate input_on input_on_b collapse clamp kick boost_on vdd vss cap_side=20u
+.subckt tapir_sample_bootstrap in gate input_on input_on_b collapse clamp kick boost_on rail vdd vss cap_side=20u
 xcap      boost_top    boost_bottom cap_cmim w={cap_side} l={cap_side}
-xcharge   boost_top    gate         vdd          boost_top    sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; recharges the capacitor within 10 ns
+xcharge   boost_top    gate         rail         boost_top    sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; recharges the capacitor within 10 ns
 xpass     gate         pass_gate    boost_top    boost_top    sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; lets the gate line follow the collapse
 xfollow   pass_gate    gate         boost_bottom vss          sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small node, near minimum
 xkick     pass_gate    kick         vss          vss          sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small node, near minimum
-xpullup   pass_gate    boost_on     vdd          vdd          sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; only drives pass_gate
+xpullup   pass_gate    boost_on     rail         rail         sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; only drives pass_gate
 xinput_n  in           input_on     boost_bottom vss          sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u ; carries low inputs
 xinput_p  in           input_on_b   boost_bottom vdd          sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; carries mid-rail inputs at ss_cold
 xcollapse boost_bottom collapse     vss          vss          sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow enough for the gate line to follow
 xclamp    boost_bottom clamp        vss          vss          sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u ; holds the plate while the gate line charges
-xcascode  gate         vdd          boost_on     vss          sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; discharges the gate line in under 1 ns
+xcascode  gate         rail         boost_on     vss          sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; discharges the gate line in under 1 ns
 
 * wiring and wells
 xctop    boost_top    vss cparasitic c=6f
@@ -100,10 +100,18 @@ xreset_offinv reset_late          reset_off         vdd  vss  tapir_sample_inv w
 xreset_nor    top_rst reset_late  reset_on_b        vdd  vss  tapir_sample_nor
 xreset_oninv  reset_on_b          reset_on          vdd  vss  tapir_sample_inv wn=1u wp=0.5u ; slow rise limits coupling into pass_gate
 
+* boost rail
+* The boost capacitors charge to 0.95 vdd rather than vdd, so the edges that
+* couple into the boosted lines stay inside the 1.32 V rating at a 1.32 V
+* supply. Both legs are rhigh of one width, so the ratio holds at every corner.
+xrail_top vdd        boost_rail vss rhigh    w=0.5u l=34u b=0  ; about 0.1 MOhm
+xrail_bot boost_rail vss        vss rhigh    w=0.5u l=40u b=15 ; about 1.9 MOhm, 0.6 uA at tt
+xrail_cap boost_rail vss            cap_cmim w=26u  l=26u      ; 1 pF against coupled edges
+
 * gate generators
-xbootstrap_p   vin_p gate_p   input_on       input_on_b       collapse  clamp     kick     boost_on vdd vss tapir_sample_bootstrap cap_side=20u ; 0.6 pF keeps 0.86 vdd on the gate
-xbootstrap_n   vin_n gate_n   input_on       input_on_b       collapse  clamp     kick     boost_on vdd vss tapir_sample_bootstrap cap_side=20u ; 0.6 pF keeps 0.86 vdd on the gate
-xbootstrap_top vcm   gate_top reset_input_on reset_input_on_b reset_off reset_off reset_kick reset_on vdd vss tapir_sample_bootstrap cap_side=9u  ; 0.12 pF, gate stays within vdd of a top plate at 0.28 V
+xbootstrap_p   vin_p gate_p   input_on       input_on_b       collapse  clamp     kick     boost_on boost_rail vdd vss tapir_sample_bootstrap cap_side=20u ; 0.6 pF keeps 0.86 of the rail on the gate
+xbootstrap_n   vin_n gate_n   input_on       input_on_b       collapse  clamp     kick     boost_on boost_rail vdd vss tapir_sample_bootstrap cap_side=20u ; 0.6 pF keeps 0.86 of the rail on the gate
+xbootstrap_top vcm   gate_top reset_input_on reset_input_on_b reset_off reset_off reset_kick reset_on boost_rail vdd vss tapir_sample_bootstrap cap_side=9u  ; 0.12 pF, gate stays within the rail of a top plate at 0.28 V
 
 * main switches, p side
 xsp9 vin_p gate_p b_p9 vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 16 units of 0.3 um

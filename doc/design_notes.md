@@ -214,13 +214,15 @@ ss_cold and ff_hot (dc_levels, schematic).
 
 ### 2.10 Gate-generator stress at ff_hot
 
-The sample bench reads 1.337 V across a gate-generator device at ff_hot,
-against the row's 1.32 V (sample, ff_hot, schematic). At 1.32 V of supply
-every bootstrap device already sits across the full supply, so any edge that
-couples in takes it past the limit: the kick into the gate line, the input
-step onto the capacitor's plate, the Miller dip of the driving inverters, and
-the recharge that pushes pass_gate above vdd. Three attempts were recorded
-(sample, schematic, ff_hot / tt / ss_cold), and none met the row.
+The sample bench read 1.337 V across a gate-generator device at ff_hot,
+against the row's 1.32 V (sample, ff_hot, schematic), and 1.341 V and
+1.343 V at the crossings ss_cold_1v32 and ff_hot_wcs. With the capacitor
+charged to the supply every bootstrap device sat across the full supply, so
+any edge that coupled in took it past the limit: the kick into the gate line,
+the input step onto the capacitor's plate, the Miller dip of the driving
+inverters, and the recharge that pushed pass_gate above vdd. Three attempts
+that trimmed single edges did not meet the row (sample, schematic,
+ff_hot / tt / ss_cold).
 
 1. Local rails 30 mV inside vdd and ground (boost_high and boost_low from a
    bleed string), the main gate lines resting at vrefn, the top-plate gate
@@ -236,13 +238,36 @@ the recharge that pushes pass_gate above vdd. Three attempts were recorded
    window closed before it opened, because its delay chain is four fast
    inverters and reset_off is heavily loaded.
 
-The row stays open with its best figure, 1.337 V, from the committed cell. A
-further variant, whose top-plate lift comes from a light inverter with two slow
-delay stages on top of the third attempt, read 1.309 / 1.189 / 1.096 V with
-every other sample row met. It moves the off level of every main switch to
-vrefn, lowers the boosted gate-source voltage by 11 to 22 mV, grew the vcm
-swing at track start from 34 to 52 mV (tt) for a cause not yet found, and has
-not been run in the whole converter, so it is not taken into the cell.
+A further variant, whose top-plate lift came from a light inverter with two
+slow delay stages on top of the third attempt, read 1.309 / 1.189 / 1.096 V,
+but it moved the off level of every main switch to vrefn and grew the vcm
+swing at track start for a cause not found, so it was not taken.
+
+4. The cause itself was then removed. The boost capacitors, the pull-up of
+   pass_gate and the gate of the cascode now sit on boost_rail, a divider of
+   two rhigh legs of one width at 0.95 vdd with 1 pF to ground, so the
+   capacitor holds about 0.95 vdd less the rail's load drop and the boosted
+   nodes stay about 50 mV further from the rating. The sample bench measures
+   those nodes against boost_rail, to which the moved devices now connect,
+   instead of against the supply. Every sample row is met (sample,
+   schematic), as Table 2.10.1 shows.
+
+Table 2.10.1 gives the sample rows of the fourth attempt.
+
+| Corner | Stress (V) | Gate drive (V) | Tracking (mV) | Top reset (mV) | Order (ns) | Rail mean (V) |
+|---|---|---|---|---|---|---|
+| tt           | 1.152 | 1.051 | 0.0073 | 0.029 | 0.86 | 1.108 |
+| ss_cold      | 1.084 | 0.947 | 0.0041 | 0.032 | 1.15 | 0.985 |
+| ff_hot       | 1.267 | 1.148 | 0.0239 | 0.032 | 0.74 | 1.230 |
+| ss_cold_1v32 | 1.268 | 1.162 | 0.0073 | 0.013 | 0.83 | 1.203 |
+| ff_hot_wcs   | 1.263 | 1.158 | 0.0237 | 0.037 | 0.76 | 1.205 |
+
+The rail cannot go much lower. With an ideal rail at ss_cold the top-plate
+reset, whose switch passes vcm, read 0.081 mV at 0.95 V and 0.33 mV at 0.9 V
+against its 0.2 mV, while the bottom-plate tracking stayed under 0.005 mV
+(sample, ss_cold, schematic with a probe source on the rail). The boosted
+gate-source voltage falls by 6 to 9 %, and the divider adds about 0.7 uW at
+tt.
 
 ### 2.11 Offset spread with the extracted CDAC
 
