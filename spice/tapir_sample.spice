@@ -101,12 +101,16 @@ xreset_nor    top_rst reset_late  reset_on_b        vdd  vss  tapir_sample_nor
 xreset_oninv  reset_on_b          reset_on          vdd  vss  tapir_sample_inv wn=1u wp=0.5u ; slow rise limits coupling into pass_gate
 
 * boost rail
-* The boost capacitors charge to 0.95 vdd rather than vdd, so the edges that
-* couple into the boosted lines stay inside the 1.32 V rating at a 1.32 V
-* supply. Both legs are rhigh of one width, so the ratio holds at every corner.
-xrail_top vdd        boost_rail vss rhigh    w=0.5u l=34u b=0  ; about 0.1 MOhm
-xrail_bot boost_rail vss        vss rhigh    w=0.5u l=40u b=15 ; about 1.9 MOhm, 0.6 uA at tt
-xrail_cap boost_rail vss            cap_cmim w=26u  l=26u      ; 1 pF against coupled edges
+* The boost capacitors charge from vrefp rather than vdd, so the boosted nodes
+* sit about 1 V apart at every supply and the edges that couple in stay inside
+* the 1.32 V rating. vrefp also carries the DAC, so the recharge at the start
+* of a conversion comes from the reservoir, and vrefp refills it through
+* xrail_fill as a smooth current under 1 uA. xrail_fill must also charge the
+* reservoir before the first top_rst after power-up, so it is not weaker.
+xrail_inv   top_rst    rail_load_b vdd  vss  tapir_sample_inv wn=0.5u wp=1u
+xrail_load  boost_rail rail_load_b vrefp vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; tops up the reservoir while top_rst is high
+xrail_fill  boost_rail vss         vrefp vdd sg13_lv_pmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.3 us on the reservoir
+xrail_cap   boost_rail vss         cap_cmim w=45u l=45u ; 3 pF, about 60 mV of sag a conversion
 
 * gate generators
 xbootstrap_p   vin_p gate_p   input_on       input_on_b       collapse  clamp     kick     boost_on boost_rail vdd vss tapir_sample_bootstrap cap_side=20u ; 0.6 pF keeps 0.86 of the rail on the gate

@@ -244,30 +244,42 @@ but it moved the off level of every main switch to vrefn and grew the vcm
 swing at track start for a cause not found, so it was not taken.
 
 4. The cause itself was then removed. The boost capacitors, the pull-up of
-   pass_gate and the gate of the cascode now sit on boost_rail, a divider of
-   two rhigh legs of one width at 0.95 vdd with 1 pF to ground, so the
-   capacitor holds about 0.95 vdd less the rail's load drop and the boosted
-   nodes stay about 50 mV further from the rating. The sample bench measures
-   those nodes against boost_rail, to which the moved devices now connect,
-   instead of against the supply. Every sample row is met (sample,
-   schematic), as Table 2.10.1 shows.
+   pass_gate and the gate of the cascode now sit on boost_rail, a 3 pF
+   reservoir filled from vrefp, so the capacitor holds about 1 V at every
+   supply and the headroom no longer shrinks as vdd rises. The sample bench
+   measures the boosted nodes against boost_rail, to which the moved devices
+   now connect, instead of against the supply. Every sample row is met
+   (sample, schematic), as Table 2.10.1 shows.
 
 Table 2.10.1 gives the sample rows of the fourth attempt.
 
 | Corner | Stress (V) | Gate drive (V) | Tracking (mV) | Top reset (mV) | Order (ns) | Rail mean (V) |
 |---|---|---|---|---|---|---|
-| tt           | 1.152 | 1.051 | 0.0073 | 0.029 | 0.86 | 1.108 |
-| ss_cold      | 1.084 | 0.947 | 0.0041 | 0.032 | 1.15 | 0.985 |
-| ff_hot       | 1.267 | 1.148 | 0.0239 | 0.032 | 0.74 | 1.230 |
-| ss_cold_1v32 | 1.268 | 1.162 | 0.0073 | 0.013 | 0.83 | 1.203 |
-| ff_hot_wcs   | 1.263 | 1.158 | 0.0237 | 0.037 | 0.76 | 1.205 |
+| tt           | 1.085 | 0.923 | 0.0076 | 0.053 | 0.78 | 0.991 |
+| ss_cold      | 1.069 | 0.941 | 0.0051 | 0.041 | 1.14 | 0.991 |
+| ff_hot       | 1.064 | 0.918 | 0.0229 | 0.057 | 0.64 | 0.989 |
+| ss_cold_1v32 | 1.151 | 0.937 | 0.0082 | 0.048 | 0.70 | 0.991 |
+| ff_hot_wcs   | 1.082 | 0.927 | 0.0231 | 0.064 | 0.65 | 0.989 |
 
-The rail cannot go much lower. With an ideal rail at ss_cold the top-plate
+vrefp carries the DAC, so it must not deliver the recharge packet of the
+boost capacitors at the start of cycle 2. The reservoir delivers it and sags
+about 30 mV, and vrefp refills the reservoir through a long PMOS, xrail_fill,
+with a time constant near 0.3 us. In one conversion at tt the fill device
+carried 184 fC with a peak of 0.80 uA and the top-up switch xrail_load, which
+conducts while top_rst is high, carried 15 fC (sample, tt, schematic, a copy
+of the deck with the device currents saved). So most of the charge still
+comes from vrefp during the bit cycles, but as a smooth current, a sixth of
+the vcm generator's steady draw from the same reference. The fill cannot be
+made slower, because it must charge the reservoir between power-up and the
+first top_rst of calibration, and no port of the block marks the reset.
+
+The rail cannot sit much lower. With an ideal rail at ss_cold the top-plate
 reset, whose switch passes vcm, read 0.081 mV at 0.95 V and 0.33 mV at 0.9 V
 against its 0.2 mV, while the bottom-plate tracking stayed under 0.005 mV
-(sample, ss_cold, schematic with a probe source on the rail). The boosted
-gate-source voltage falls by 6 to 9 %, and the divider adds about 0.7 uW at
-tt.
+(sample, ss_cold, schematic with a probe source on the rail). A divider of
+rhigh from vdd at 0.95 vdd met the rows as well (1.267 V at ff_hot), but
+rhigh is outside the device set of the design, and the rsil for the same
+current would need about 270 000 squares.
 
 ### 2.11 Offset spread with the extracted CDAC
 
