@@ -5,9 +5,10 @@
 * x is the MSB top plate and goes to the comparator. y is the LSB top plate.
 * Cu is one cap_cmim of 5 um x 5 um (38.3 fF with its perimeter), set by
 * matching: 1 % / sqrt(25 um2) = 0.2 % per unit. Ct is 3.1 um x 3.1 um
-* (14.9 fF), 0.3 of the bridge, so one trim step moves the boundary by 0.3 LSB.
+* (14.9 fF), about a quarter of the bridge, and six trim bits of 1 to 32 Ct
+* give 64 codes.
 
-.subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim4 trim3 trim2 trim1 trim0
+.subckt tapir_cdac x y b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 be trim5 trim4 trim3 trim2 trim1 trim0
 + top_rst vcm vdd vss
 
 * ------------------------------------------------------------------------------
@@ -55,11 +56,13 @@ xcm5_0  x b5   cap_cmim w=5u l=5u
 * Bridge
 * ------------------------------------------------------------------------------
 
-* Bottom plate on x, so its plate parasitic loads x and not y. First sized as
-* (32 Cu + C_pL + C_trim at code 16) / 31 = 49.6 fF with C_pL estimated at
-* 75 fF, then set from the extracted cell so that E(16) sits half a trim step
-* below zero, where the truncating search leaves the least error.
-xcbridge  y x    cap_cmim w=5.75u l=5.75u
+* Bottom plate on x, so its plate parasitic loads x and not y. Cb is
+* (32 Cu + C_pL + C_trim at code 32) / 31, and C_pL holds every deselected
+* trim plate in series with its own parasitic. 6.16 um (57.9 fF)
+* is set from the extracted cell, so that E = 0 falls between codes 31 and
+* 32, the middle of the 64 codes: E(31) = -0.12 LSB and E(32) = +0.18 LSB
+* (cdac_trim, tt, extracted). 10 nm of side moves E by about 0.1 LSB.
+xcbridge  y x    cap_cmim w=6.16u l=6.16u
 
 * ------------------------------------------------------------------------------
 * LSB array, 16 8 4 2 1 Cu and the extra unit on y
@@ -105,8 +108,42 @@ xcl0_0  y b0   cap_cmim w=5u l=5u
 xce       y be   cap_cmim w=5u l=5u
 
 * ------------------------------------------------------------------------------
-* Trim array, 16 8 4 2 1 Ct on y
+* Trim array, 32 16 8 4 2 1 Ct on y
 * ------------------------------------------------------------------------------
+
+* trim 5
+xct5_0  y t5   cap_cmim w=3.1u l=3.1u
+xct5_1  y t5   cap_cmim w=3.1u l=3.1u
+xct5_2  y t5   cap_cmim w=3.1u l=3.1u
+xct5_3  y t5   cap_cmim w=3.1u l=3.1u
+xct5_4  y t5   cap_cmim w=3.1u l=3.1u
+xct5_5  y t5   cap_cmim w=3.1u l=3.1u
+xct5_6  y t5   cap_cmim w=3.1u l=3.1u
+xct5_7  y t5   cap_cmim w=3.1u l=3.1u
+xct5_8  y t5   cap_cmim w=3.1u l=3.1u
+xct5_9  y t5   cap_cmim w=3.1u l=3.1u
+xct5_10 y t5   cap_cmim w=3.1u l=3.1u
+xct5_11 y t5   cap_cmim w=3.1u l=3.1u
+xct5_12 y t5   cap_cmim w=3.1u l=3.1u
+xct5_13 y t5   cap_cmim w=3.1u l=3.1u
+xct5_14 y t5   cap_cmim w=3.1u l=3.1u
+xct5_15 y t5   cap_cmim w=3.1u l=3.1u
+xct5_16 y t5   cap_cmim w=3.1u l=3.1u
+xct5_17 y t5   cap_cmim w=3.1u l=3.1u
+xct5_18 y t5   cap_cmim w=3.1u l=3.1u
+xct5_19 y t5   cap_cmim w=3.1u l=3.1u
+xct5_20 y t5   cap_cmim w=3.1u l=3.1u
+xct5_21 y t5   cap_cmim w=3.1u l=3.1u
+xct5_22 y t5   cap_cmim w=3.1u l=3.1u
+xct5_23 y t5   cap_cmim w=3.1u l=3.1u
+xct5_24 y t5   cap_cmim w=3.1u l=3.1u
+xct5_25 y t5   cap_cmim w=3.1u l=3.1u
+xct5_26 y t5   cap_cmim w=3.1u l=3.1u
+xct5_27 y t5   cap_cmim w=3.1u l=3.1u
+xct5_28 y t5   cap_cmim w=3.1u l=3.1u
+xct5_29 y t5   cap_cmim w=3.1u l=3.1u
+xct5_30 y t5   cap_cmim w=3.1u l=3.1u
+xct5_31 y t5   cap_cmim w=3.1u l=3.1u
 
 * trim 4
 xct4_0  y t4   cap_cmim w=3.1u l=3.1u
@@ -156,6 +193,7 @@ xct0_0  y t0   cap_cmim w=3.1u l=3.1u
 * not pull it below ground, where the off switch would clamp it.
 
 * switch widths keep R Ct near 0.3 ns at tt
+xtsw5 t5 trim5 top_rst vcm vdd vss tapir_trim_switch wsw=8u
 xtsw4 t4 trim4 top_rst vcm vdd vss tapir_trim_switch wsw=4u
 xtsw3 t3 trim3 top_rst vcm vdd vss tapir_trim_switch wsw=2u
 xtsw2 t2 trim2 top_rst vcm vdd vss tapir_trim_switch wsw=1u
