@@ -9,11 +9,11 @@
 * ------------------------------------------------------------------------------
 
 * beta multiplier
-xmb1   bias_n     bias_n     vss        vss  sg13_lv_nmos w=8u     l=1u     ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u   ; diode, reference of every mirror
-xmb2   bias_p     bias_n     bias_r     vss  sg13_lv_nmos w=32u    l=1u     ng=8   as=7.28p   ad=6.08p   ps=43.64u  pd=35.04u  ; four times xmb1
-xmb3   bias_n     bias_p     vdd        vdd  sg13_lv_pmos w=4u     l=2u     ng=1   as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; half of the resistor branch
-xmb4   bias_p     bias_p     vdd        vdd  sg13_lv_pmos w=8u     l=2u     ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u   ; diode, twice xmb3
-xrb    bias_r     vss        vss             rsil         w=0.5u   l=35.7u  b=12                                                   ; about 6.5 kOhm, 6 uA
+xmb1   bias_n     bias_n     vss        vss  sg13_lv_nmos w=2.5u   l=1u     ng=1   as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   ; diode, reference of every mirror
+xmb2   bias_p     bias_n     bias_r     vss  sg13_lv_nmos w=10u    l=1u     ng=4   as=2.65p   ad=1.9p    ps=17.12u  pd=11.52u  ; four times xmb1
+xmb3   bias_n     bias_p     vdd        vdd  sg13_lv_pmos w=1.25u  l=2u     ng=1   as=0.425p  ad=0.425p  ps=3.18u   pd=3.18u   ; half of the resistor branch
+xmb4   bias_p     bias_p     vdd        vdd  sg13_lv_pmos w=2.5u   l=2u     ng=1   as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   ; diode, twice xmb3
+xrb    bias_r     vss        vss             rsil         w=0.5u   l=39.7u  b=41                                                   ; about 23 kOhm, 1.8 uA
 
 * start-up
 xms1   start      vss        vdd        vdd  sg13_lv_pmos w=0.3u   l=20u    ng=1   as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; weak pull-up, under 1 uA
@@ -27,7 +27,7 @@ xms3   bias_p     start      bias_n     vss  sg13_lv_nmos w=1u     l=0.5u   ng=1
 * The tail is switched at the mirror's drain, so bias_n never shares its
 * charge with the gate of xmt. pre_en rises while the top plates are still
 * reset, because the pair's source jumps when the tail turns on.
-xmt    mirror     bias_n     vss        vss  sg13_lv_nmos w=96u    l=1u     ng=24  as=19.44p  ad=18.24p  ps=113.72u pd=105.12u ; twelve times xmb1, 36 uA
+xmt    mirror     bias_n     vss        vss  sg13_lv_nmos w=95u    l=1u     ng=38  as=18.8p   ad=18.05p  ps=115.04u pd=109.44u ; 38 fingers of xmb1, 36 uA
 xmsw   tail       pre_en     mirror     vss  sg13_lv_nmos w=8u     l=0.13u  ng=4   as=1.52p   ad=1.36p   ps=11.04u  pd=8.68u   ; about 10 mV at 36 uA, keeps xmt saturated
 xcdec  bias_n     vss                        cap_cmim     w=8u     l=8u                                                            ; holds bias_n against the drain step of xmt
 xmi1   pre_n      inp        tail       vss  sg13_lv_nmos w=16u    l=1.5u   ng=4   as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u  ; 24 um2 for 1.1 mV pair offset

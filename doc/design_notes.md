@@ -278,8 +278,8 @@ reset, whose switch passes vcm, read 0.081 mV at 0.95 V and 0.33 mV at 0.9 V
 against its 0.2 mV, while the bottom-plate tracking stayed under 0.005 mV
 (sample, ss_cold, schematic with a probe source on the rail). A divider of
 rhigh from vdd at 0.95 vdd met the rows as well (1.267 V at ff_hot), but
-rhigh is outside the device set of the design, and the rsil for the same
-current would need about 270 000 squares.
+rhigh is outside the device set of the design, and rsil for the same
+current would need about 290 000 squares.
 
 ### 2.11 Offset spread with the extracted CDAC
 
@@ -295,6 +295,49 @@ over 8 samples is unlikely from the same distribution, so the cause is not
 settled. The calibrate mismatch row holds on the extracted CDAC (-0.217 to
 +0.274 LSB over 6 seeds), and the model bench is to take its offset sigma
 from a larger set of seeded comparator runs at each corner.
+
+### 2.12 Bias branches of the comparator
+
+The beta multiplier carried 2.9 and 5.8 uA in its two branches for a
+35.6 uA tail, and with its start-up leg took about 10 uW through every cycle.
+Its branches are now scaled to 0.92 and 1.70 uA with the tail unchanged,
+because the tail sets the noise. xmb1 to xmb4 are 2.5 um wide per finger
+and xrb is 23 kOhm (about 3 300 squares of rsil). The first cut kept xmt's
+4 um fingers against a single 2.4 um finger of xmb1, and the tail came out
+at 46 times xmb1 instead of 40, 48.9 uA at tt, because the narrow reference
+finger sat at a different threshold. xmt is now 38 fingers of 2.5 um, the
+same finger as xmb1, and reads 38.3 times xmb1 (startup, tt, schematic, a
+copy of the deck with the device currents saved).
+
+Table 2.12.1 gives the comparator's bias current with the latch in reset
+(startup, bias_ua) and its noise (noise, vn_rms_mv) before and after the
+change, on the schematic.
+
+| Corner | Bias before (uA) | Bias after (uA) | Noise before (mV) | Noise after (mV) |
+|---|---|---|---|---|
+| tt      | 44.9 | 38.2 | 0.170 | 0.171 |
+| ss_cold | 29.3 | 24.2 | 0.169 | 0.172 |
+| ff_hot  | 64.8 | 56.5 | 0.180 | 0.180 |
+
+The converter's power at tt fell from 56.9 to 49.9 uW (power, tt, the CDAC
+extracted, the other blocks from their schematics, both runs with the boost
+rail of section 2.10). The rest of the way to 45 uW lies in the tail, which
+runs 11 of 14 cycles and is kept for the noise.
+
+### 2.13 First decision after the preamplifier enable
+
+The first_decision bench raises pre_en and cmp_en together while both
+inputs rest at vcm, applies 0.3 mV half a cycle before the latch fires, and
+alternates the sign over eight frames. With the deck's default reltol of
+1e-3 the run stopped with a time step too small while the latch resolved
+the fifth decision at tt, and the deck now sets reltol to 1e-4. bias_n dips
+16 to 25 mV at the enable edge, and every decision is right at tt, ss_cold
+and ff_hot with xmsw and xcdec as drawn, before and after the bias trim of
+section 2.12 (first_decision, schematic). The converter raises pre_en a
+whole cycle ahead of the first decision, so the bench is the harder case.
+The midscale bench calibrates from reset and then converts a DC input half
+an LSB above mid-scale, and both conversions after calibration read code 512
+(midscale, tt, the CDAC extracted, the other blocks from their schematics).
 
 ## 3 Drawn CDAC
 
