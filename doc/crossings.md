@@ -32,116 +32,116 @@ and startup benches simulate their own block from its schematic (the sample
 bench carries its own CDAC load). The calibrate bench simulates the whole
 circuit with the CDAC extracted from its drawn layout and the other blocks
 from their schematics, and the Source column names the netlists that
-signoff reported for each run. The drawn CDAC was not yet committed when
-these runs were made, so the calibrate figures hold for its extraction at
-that time.
+signoff reported for each run. The runs in the tables below went two at a
+time, with the six-bit trim array of the drawn CDAC, the boost rail of the
+sampling block fed from vrefp, and the trimmed comparator bias.
 
 <!-- crossings table: written by bench/crossings.py -->
 Table 2.1 gives every row that the runs printed, as signoff judged it at the crossing.
 
 | Corner | Bench | Row | Result | Source |
 |---|---|---|---|---|
-| ss_cold_1v32 | sample | sample_tracking | met: 0.00724486 mV (at most 0.2) | schematic |
-| ss_cold_1v32 | sample | sample_top_reset | met: 0.0117726 mV (at most 0.2) | schematic |
-| ss_cold_1v32 | sample | sample_order | met: 0.9139 ns (at least 0.2) | schematic |
-| ss_cold_1v32 | sample | sample_gate_drive | met: 1.22383 V (at most 1.32) | schematic |
-| ss_cold_1v32 | sample | sample_device_stress | missed: 1.34085 V (at most 1.32) | schematic |
+| ss_cold_1v32 | sample | sample_tracking | met: 0.00818606 mV (at most 0.2) | schematic |
+| ss_cold_1v32 | sample | sample_top_reset | met: 0.0477098 mV (at most 0.2) | schematic |
+| ss_cold_1v32 | sample | sample_order | met: 0.7002 ns (at least 0.2) | schematic |
+| ss_cold_1v32 | sample | sample_gate_drive | met: 0.937316 V (at most 1.32) | schematic |
+| ss_cold_1v32 | sample | sample_device_stress | met: 1.15124 V (at most 1.32) | schematic |
 | ss_cold_1v32 | sample | sample_measures | met: 0 measures (at most 0) | schematic |
 | ss_cold_1v32 | comparator | comparator_decisions | met: 0 decisions (at most 0) | schematic |
-| ss_cold_1v32 | noise | comparator_noise | met: 0.1544405 mV (at most 0.4) | schematic |
-| ss_cold_1v32 | noise | comparator_noise_stretch | met: 0.1544405 mV (at most 0.25) | schematic |
-| ss_cold_1v32 | startup | bias_startup | met: 0.9999992 ratio (at least 0.9, at most 1.1) | schematic |
-| ss_cold_1v32 | startup | bias_startup_level | met: 1.000001 ratio (at least 0.8, at most 1.2) | schematic |
-| ss_cold_1v32 | calibrate | boundary_calibrated | met: -0.11059 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
-| ss_cold_1v32 | calibrate | boundary_raw | measured: -0.3657753 LSB (no limit) | schematic, CDAC extracted |
-| ss_cold_1v32 | calibrate | calibration_cycles | met: 51 cycles (at most 80) | schematic, CDAC extracted |
-| ss_cold_1v32 | calibrate | trim_plates_calibrate | met: 0.003819558 V (at least -0.1) | schematic, CDAC extracted |
-| ff_hot_1v08 | sample | sample_tracking | met: 0.00906829 mV (at most 0.2) | schematic |
-| ff_hot_1v08 | sample | sample_top_reset | met: 0.0330051 mV (at most 0.2) | schematic |
-| ff_hot_1v08 | sample | sample_order | met: 0.9561 ns (at least 0.2) | schematic |
-| ff_hot_1v08 | sample | sample_gate_drive | met: 0.98955 V (at most 1.32) | schematic |
-| ff_hot_1v08 | sample | sample_device_stress | met: 1.09603 V (at most 1.32) | schematic |
+| ss_cold_1v32 | noise | comparator_noise | met: 0.157132 mV (at most 0.4) | schematic |
+| ss_cold_1v32 | noise | comparator_noise_stretch | met: 0.157132 mV (at most 0.25) | schematic |
+| ss_cold_1v32 | startup | bias_startup | met: 0.9999986 ratio (at least 0.9, at most 1.1) | schematic |
+| ss_cold_1v32 | startup | bias_startup_level | met: 1.000002 ratio (at least 0.8, at most 1.2) | schematic |
+| ss_cold_1v32 | calibrate | boundary_calibrated | met: 0.01312583 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
+| ss_cold_1v32 | calibrate | boundary_raw | measured: 0.01268018 LSB (no limit) | schematic, CDAC extracted |
+| ss_cold_1v32 | calibrate | calibration_cycles | met: 69 cycles (at most 80) | schematic, CDAC extracted |
+| ss_cold_1v32 | calibrate | trim_plates_calibrate | met: 0.003354303 V (at least -0.1) | schematic, CDAC extracted |
+| ff_hot_1v08 | sample | sample_tracking | met: 0.00832991 mV (at most 0.2) | schematic |
+| ff_hot_1v08 | sample | sample_top_reset | met: 0.0415003 mV (at most 0.2) | schematic |
+| ff_hot_1v08 | sample | sample_order | met: 0.8913 ns (at least 0.2) | schematic |
+| ff_hot_1v08 | sample | sample_gate_drive | met: 0.915671 V (at most 1.32) | schematic |
+| ff_hot_1v08 | sample | sample_device_stress | met: 1.068 V (at most 1.32) | schematic |
 | ff_hot_1v08 | sample | sample_measures | met: 0 measures (at most 0) | schematic |
 | ff_hot_1v08 | comparator | comparator_decisions | met: 0 decisions (at most 0) | schematic |
-| ff_hot_1v08 | noise | comparator_noise | met: 0.1914975 mV (at most 0.4) | schematic |
-| ff_hot_1v08 | noise | comparator_noise_stretch | met: 0.1914975 mV (at most 0.25) | schematic |
+| ff_hot_1v08 | noise | comparator_noise | met: 0.1915418 mV (at most 0.4) | schematic |
+| ff_hot_1v08 | noise | comparator_noise_stretch | met: 0.1915418 mV (at most 0.25) | schematic |
 | ff_hot_1v08 | startup | bias_startup | met: 1 ratio (at least 0.9, at most 1.1) | schematic |
 | ff_hot_1v08 | startup | bias_startup_level | met: 1 ratio (at least 0.8, at most 1.2) | schematic |
-| ff_hot_1v08 | calibrate | boundary_calibrated | met: 0.02332749 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
-| ff_hot_1v08 | calibrate | boundary_raw | measured: 0.5079898 LSB (no limit) | schematic, CDAC extracted |
-| ff_hot_1v08 | calibrate | calibration_cycles | met: 51 cycles (at most 80) | schematic, CDAC extracted |
-| ff_hot_1v08 | calibrate | trim_plates_calibrate | met: 0.004489869 V (at least -0.1) | schematic, CDAC extracted |
-| ss_cold_bcs | sample | sample_tracking | met: 0.00806301 mV (at most 0.2) | schematic |
-| ss_cold_bcs | sample | sample_top_reset | met: 0.0231153 mV (at most 0.2) | schematic |
-| ss_cold_bcs | sample | sample_order | met: 1.1785 ns (at least 0.2) | schematic |
-| ss_cold_bcs | sample | sample_gate_drive | met: 0.987533 V (at most 1.32) | schematic |
-| ss_cold_bcs | sample | sample_device_stress | met: 1.10386 V (at most 1.32) | schematic |
+| ff_hot_1v08 | calibrate | boundary_calibrated | met: 0.255485 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
+| ff_hot_1v08 | calibrate | boundary_raw | measured: 0.4711344 LSB (no limit) | schematic, CDAC extracted |
+| ff_hot_1v08 | calibrate | calibration_cycles | met: 69 cycles (at most 80) | schematic, CDAC extracted |
+| ff_hot_1v08 | calibrate | trim_plates_calibrate | met: 0.00392139 V (at least -0.1) | schematic, CDAC extracted |
+| ss_cold_bcs | sample | sample_tracking | met: 0.00648868 mV (at most 0.2) | schematic |
+| ss_cold_bcs | sample | sample_top_reset | met: 0.0463222 mV (at most 0.2) | schematic |
+| ss_cold_bcs | sample | sample_order | met: 1.0714 ns (at least 0.2) | schematic |
+| ss_cold_bcs | sample | sample_gate_drive | met: 0.932256 V (at most 1.32) | schematic |
+| ss_cold_bcs | sample | sample_device_stress | met: 1.06973 V (at most 1.32) | schematic |
 | ss_cold_bcs | sample | sample_measures | met: 0 measures (at most 0) | schematic |
 | ss_cold_bcs | comparator | comparator_decisions | met: 0 decisions (at most 0) | schematic |
-| ss_cold_bcs | noise | comparator_noise | met: 0.182985 mV (at most 0.4) | schematic |
-| ss_cold_bcs | noise | comparator_noise_stretch | met: 0.182985 mV (at most 0.25) | schematic |
-| ss_cold_bcs | startup | bias_startup | met: 0.999999 ratio (at least 0.9, at most 1.1) | schematic |
-| ss_cold_bcs | startup | bias_startup_level | met: 1.000001 ratio (at least 0.8, at most 1.2) | schematic |
-| ss_cold_bcs | calibrate | boundary_calibrated | met: -0.008103945 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
-| ss_cold_bcs | calibrate | boundary_raw | measured: -0.008039013 LSB (no limit) | schematic, CDAC extracted |
-| ss_cold_bcs | calibrate | calibration_cycles | met: 51 cycles (at most 80) | schematic, CDAC extracted |
-| ss_cold_bcs | calibrate | trim_plates_calibrate | met: 0.004038867 V (at least -0.1) | schematic, CDAC extracted |
-| ff_hot_wcs | sample | sample_tracking | met: 0.022956 mV (at most 0.2) | schematic |
-| ff_hot_wcs | sample | sample_top_reset | met: 0.0335261 mV (at most 0.2) | schematic |
-| ff_hot_wcs | sample | sample_order | met: 0.8223 ns (at least 0.2) | schematic |
-| ff_hot_wcs | sample | sample_gate_drive | met: 1.2229 V (at most 1.32) | schematic |
-| ff_hot_wcs | sample | sample_device_stress | missed: 1.34251 V (at most 1.32) | schematic |
+| ss_cold_bcs | noise | comparator_noise | met: 0.1857881 mV (at most 0.4) | schematic |
+| ss_cold_bcs | noise | comparator_noise_stretch | met: 0.1857881 mV (at most 0.25) | schematic |
+| ss_cold_bcs | startup | bias_startup | met: 0.9999991 ratio (at least 0.9, at most 1.1) | schematic |
+| ss_cold_bcs | startup | bias_startup_level | met: 1.000002 ratio (at least 0.8, at most 1.2) | schematic |
+| ss_cold_bcs | calibrate | boundary_calibrated | met: 0.08729768 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
+| ss_cold_bcs | calibrate | boundary_raw | measured: 0.3883896 LSB (no limit) | schematic, CDAC extracted |
+| ss_cold_bcs | calibrate | calibration_cycles | met: 69 cycles (at most 80) | schematic, CDAC extracted |
+| ss_cold_bcs | calibrate | trim_plates_calibrate | met: 0.003524791 V (at least -0.1) | schematic, CDAC extracted |
+| ff_hot_wcs | sample | sample_tracking | met: 0.023066 mV (at most 0.2) | schematic |
+| ff_hot_wcs | sample | sample_top_reset | met: 0.0638362 mV (at most 0.2) | schematic |
+| ff_hot_wcs | sample | sample_order | met: 0.649 ns (at least 0.2) | schematic |
+| ff_hot_wcs | sample | sample_gate_drive | met: 0.927446 V (at most 1.32) | schematic |
+| ff_hot_wcs | sample | sample_device_stress | met: 1.08177 V (at most 1.32) | schematic |
 | ff_hot_wcs | sample | sample_measures | met: 0 measures (at most 0) | schematic |
 | ff_hot_wcs | comparator | comparator_decisions | met: 0 decisions (at most 0) | schematic |
-| ff_hot_wcs | noise | comparator_noise | met: 0.1670662 mV (at most 0.4) | schematic |
-| ff_hot_wcs | noise | comparator_noise_stretch | met: 0.1670662 mV (at most 0.25) | schematic |
+| ff_hot_wcs | noise | comparator_noise | met: 0.1673219 mV (at most 0.4) | schematic |
+| ff_hot_wcs | noise | comparator_noise_stretch | met: 0.1673219 mV (at most 0.25) | schematic |
 | ff_hot_wcs | startup | bias_startup | met: 1 ratio (at least 0.9, at most 1.1) | schematic |
 | ff_hot_wcs | startup | bias_startup_level | met: 1 ratio (at least 0.8, at most 1.2) | schematic |
-| ff_hot_wcs | calibrate | boundary_calibrated | met: -0.1103653 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
-| ff_hot_wcs | calibrate | boundary_raw | measured: -0.364821 LSB (no limit) | schematic, CDAC extracted |
-| ff_hot_wcs | calibrate | calibration_cycles | met: 51 cycles (at most 80) | schematic, CDAC extracted |
-| ff_hot_wcs | calibrate | trim_plates_calibrate | met: 0.004201412 V (at least -0.1) | schematic, CDAC extracted |
+| ff_hot_wcs | calibrate | boundary_calibrated | met: 0.007596486 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
+| ff_hot_wcs | calibrate | boundary_raw | measured: 0.006679623 LSB (no limit) | schematic, CDAC extracted |
+| ff_hot_wcs | calibrate | calibration_cycles | met: 69 cycles (at most 80) | schematic, CDAC extracted |
+| ff_hot_wcs | calibrate | trim_plates_calibrate | met: 0.003692011 V (at least -0.1) | schematic, CDAC extracted |
 
 Table 2.2 gives the exit status of each run and the CPU time of its signoff process with the ngspice runs under it.
 
 | Corner | Bench | Exit | CPU (s) |
 |---|---|---|---|
-| ss_cold_1v32 | sample | 1 | 35 |
-| ss_cold_1v32 | comparator | 0 | 3 |
-| ss_cold_1v32 | noise | 0 | 2 |
-| ss_cold_1v32 | startup | 0 | 56 |
-| ss_cold_1v32 | calibrate | 0 | 149 |
-| ff_hot_1v08 | sample | 0 | 36 |
-| ff_hot_1v08 | comparator | 0 | 3 |
-| ff_hot_1v08 | noise | 0 | 2 |
-| ff_hot_1v08 | startup | 0 | 57 |
-| ff_hot_1v08 | calibrate | 0 | 135 |
-| ss_cold_bcs | sample | 0 | 33 |
-| ss_cold_bcs | comparator | 0 | 3 |
-| ss_cold_bcs | noise | 0 | 2 |
-| ss_cold_bcs | startup | 0 | 49 |
-| ss_cold_bcs | calibrate | 0 | 129 |
-| ff_hot_wcs | sample | 1 | 29 |
+| ss_cold_1v32 | sample | 0 | 24 |
+| ss_cold_1v32 | comparator | 0 | 2 |
+| ss_cold_1v32 | noise | 0 | 1 |
+| ss_cold_1v32 | startup | 0 | 36 |
+| ss_cold_1v32 | calibrate | 0 | 132 |
+| ff_hot_1v08 | sample | 0 | 22 |
+| ff_hot_1v08 | comparator | 0 | 2 |
+| ff_hot_1v08 | noise | 0 | 1 |
+| ff_hot_1v08 | startup | 0 | 39 |
+| ff_hot_1v08 | calibrate | 0 | 130 |
+| ss_cold_bcs | sample | 0 | 26 |
+| ss_cold_bcs | comparator | 0 | 2 |
+| ss_cold_bcs | noise | 0 | 1 |
+| ss_cold_bcs | startup | 0 | 38 |
+| ss_cold_bcs | calibrate | 0 | 127 |
+| ff_hot_wcs | sample | 0 | 24 |
 | ff_hot_wcs | comparator | 0 | 3 |
-| ff_hot_wcs | noise | 0 | 2 |
-| ff_hot_wcs | startup | 0 | 52 |
-| ff_hot_wcs | calibrate | 0 | 142 |
+| ff_hot_wcs | noise | 0 | 1 |
+| ff_hot_wcs | startup | 0 | 38 |
+| ff_hot_wcs | calibrate | 0 | 127 |
 <!-- end of crossings table -->
 
 ## 3 Cases outside the rows
 
-Every block works at every crossing, and every row is met but one. The
-largest voltage across a gate-generator device of the sampling switches is
-1.341 V at ss_cold_1v32 and 1.343 V at ff_hot_wcs, against the limit of
-1.32 V. Both crossings have a supply of 1.32 V, as the locked corner ff_hot
-has, where the same row reads 1.337 V, and the cause is the same (the design
-notes, section 2.10). The row stands open in signoff/pending with these
-figures.
+Every block works at every crossing, and every row is met. The largest
+voltage across a gate-generator device of the sampling switches read
+1.341 V at ss_cold_1v32 and 1.343 V at ff_hot_wcs while the boost capacitors
+charged to the supply, against the limit of 1.32 V. They now charge from a
+reservoir on vrefp (the design notes, section 2.10), and the same row reads
+1.151 V and 1.082 V there, with 1.068 V and 1.070 V at the two crossings with
+a 1.08 V supply.
 
 An earlier run of the sampling cell read a top-plate settling error of
 0.0037 mV at ss_cold_1v32, which signoff took for a figure printed in the
 wrong unit, so it reported sample_top_reset as not measured. The sample bench
-now lists top_settle_mv under as_printed, and the run above reads 0.012 mV.
+now lists top_settle_mv under as_printed.
 
 ## 4 Boundary ramp
 
