@@ -110,7 +110,7 @@ xreset_oninv  reset_on_b          reset_on          vdd  vss  tapir_sample_inv w
 xrail_inv   top_rst    rail_load_b vdd  vss  tapir_sample_inv wn=0.5u wp=1u
 xrail_load  boost_rail rail_load_b vrefp vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; tops up the reservoir while top_rst is high
 xrail_fill  boost_rail vss         vrefp vdd sg13_lv_pmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.3 us on the reservoir
-xrail_cap   boost_rail vss         cap_cmim w=45u l=45u ; 3 pF, about 60 mV of sag a conversion
+xrail_cap   boost_rail vss         cap_cmim w=45u l=45u ; 3 pF, about 30 mV of sag a conversion
 
 * gate generators
 xbootstrap_p   vin_p gate_p   input_on       input_on_b       collapse  clamp     kick     boost_on boost_rail vdd vss tapir_sample_bootstrap cap_side=20u ; 0.6 pF keeps 0.86 of the rail on the gate
