@@ -56,6 +56,7 @@ Table 2.1 gives every row that the runs printed, as signoff judged it at the cro
 | ss_cold_1v32 | calibrate | boundary_raw | measured: 0.01268018 LSB (no limit) | schematic, CDAC extracted |
 | ss_cold_1v32 | calibrate | calibration_cycles | met: 69 cycles (at most 80) | schematic, CDAC extracted |
 | ss_cold_1v32 | calibrate | trim_plates_calibrate | met: 0.003354303 V (at least -0.1) | schematic, CDAC extracted |
+| ss_cold_1v32 | calibrate | calibrated_offset_zero | met: 0.01312583 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
 | ff_hot_1v08 | sample | sample_tracking | met: 0.00832991 mV (at most 0.2) | schematic |
 | ff_hot_1v08 | sample | sample_top_reset | met: 0.0415003 mV (at most 0.2) | schematic |
 | ff_hot_1v08 | sample | sample_order | met: 0.8913 ns (at least 0.2) | schematic |
@@ -71,6 +72,7 @@ Table 2.1 gives every row that the runs printed, as signoff judged it at the cro
 | ff_hot_1v08 | calibrate | boundary_raw | measured: 0.4711344 LSB (no limit) | schematic, CDAC extracted |
 | ff_hot_1v08 | calibrate | calibration_cycles | met: 69 cycles (at most 80) | schematic, CDAC extracted |
 | ff_hot_1v08 | calibrate | trim_plates_calibrate | met: 0.00392139 V (at least -0.1) | schematic, CDAC extracted |
+| ff_hot_1v08 | calibrate | calibrated_offset_zero | met: 0.255485 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
 | ss_cold_bcs | sample | sample_tracking | met: 0.00648868 mV (at most 0.2) | schematic |
 | ss_cold_bcs | sample | sample_top_reset | met: 0.0463222 mV (at most 0.2) | schematic |
 | ss_cold_bcs | sample | sample_order | met: 1.0714 ns (at least 0.2) | schematic |
@@ -86,6 +88,7 @@ Table 2.1 gives every row that the runs printed, as signoff judged it at the cro
 | ss_cold_bcs | calibrate | boundary_raw | measured: 0.3883896 LSB (no limit) | schematic, CDAC extracted |
 | ss_cold_bcs | calibrate | calibration_cycles | met: 69 cycles (at most 80) | schematic, CDAC extracted |
 | ss_cold_bcs | calibrate | trim_plates_calibrate | met: 0.003524791 V (at least -0.1) | schematic, CDAC extracted |
+| ss_cold_bcs | calibrate | calibrated_offset_zero | met: 0.08729768 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
 | ff_hot_wcs | sample | sample_tracking | met: 0.023066 mV (at most 0.2) | schematic |
 | ff_hot_wcs | sample | sample_top_reset | met: 0.0638362 mV (at most 0.2) | schematic |
 | ff_hot_wcs | sample | sample_order | met: 0.649 ns (at least 0.2) | schematic |
@@ -101,31 +104,32 @@ Table 2.1 gives every row that the runs printed, as signoff judged it at the cro
 | ff_hot_wcs | calibrate | boundary_raw | measured: 0.006679623 LSB (no limit) | schematic, CDAC extracted |
 | ff_hot_wcs | calibrate | calibration_cycles | met: 69 cycles (at most 80) | schematic, CDAC extracted |
 | ff_hot_wcs | calibrate | trim_plates_calibrate | met: 0.003692011 V (at least -0.1) | schematic, CDAC extracted |
+| ff_hot_wcs | calibrate | calibrated_offset_zero | met: 0.007596486 LSB (at least -0.5, at most 0.5) | schematic, CDAC extracted |
 
 Table 2.2 gives the exit status of each run and the CPU time of its signoff process with the ngspice runs under it.
 
 | Corner | Bench | Exit | CPU (s) |
 |---|---|---|---|
-| ss_cold_1v32 | sample | 0 | 24 |
+| ss_cold_1v32 | sample | 0 | 20 |
 | ss_cold_1v32 | comparator | 0 | 2 |
 | ss_cold_1v32 | noise | 0 | 1 |
-| ss_cold_1v32 | startup | 0 | 36 |
-| ss_cold_1v32 | calibrate | 0 | 132 |
+| ss_cold_1v32 | startup | 0 | 34 |
+| ss_cold_1v32 | calibrate | 0 | 129 |
 | ff_hot_1v08 | sample | 0 | 22 |
 | ff_hot_1v08 | comparator | 0 | 2 |
 | ff_hot_1v08 | noise | 0 | 1 |
-| ff_hot_1v08 | startup | 0 | 39 |
-| ff_hot_1v08 | calibrate | 0 | 130 |
-| ss_cold_bcs | sample | 0 | 26 |
+| ff_hot_1v08 | startup | 0 | 37 |
+| ff_hot_1v08 | calibrate | 0 | 107 |
+| ss_cold_bcs | sample | 0 | 24 |
 | ss_cold_bcs | comparator | 0 | 2 |
 | ss_cold_bcs | noise | 0 | 1 |
-| ss_cold_bcs | startup | 0 | 38 |
-| ss_cold_bcs | calibrate | 0 | 127 |
-| ff_hot_wcs | sample | 0 | 24 |
-| ff_hot_wcs | comparator | 0 | 3 |
+| ss_cold_bcs | startup | 0 | 37 |
+| ss_cold_bcs | calibrate | 0 | 109 |
+| ff_hot_wcs | sample | 0 | 23 |
+| ff_hot_wcs | comparator | 0 | 2 |
 | ff_hot_wcs | noise | 0 | 1 |
-| ff_hot_wcs | startup | 0 | 38 |
-| ff_hot_wcs | calibrate | 0 | 127 |
+| ff_hot_wcs | startup | 0 | 37 |
+| ff_hot_wcs | calibrate | 0 | 107 |
 <!-- end of crossings table -->
 
 ## 3 Cases outside the rows

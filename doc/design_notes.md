@@ -273,6 +273,13 @@ the vcm generator's steady draw from the same reference. The fill cannot be
 made slower, because it must charge the reservoir between power-up and the
 first top_rst of calibration, and no port of the block marks the reset.
 
+The converter was run with the new rail from power-up, where xrail_fill
+alone charges the reservoir before calibration. dc_levels read a worst error
+of 0 LSB and a mid-scale offset of 0 LSB at tt, the over-range bench read no
+wrong code and recovered within 1 LSB at ss_cold and ff_hot, and the
+midscale bench read code 512 in both conversions after calibration at tt
+and ss_cold (the CDAC extracted, the other blocks from their schematics).
+
 The rail cannot sit much lower. With an ideal rail at ss_cold the top-plate
 reset, whose switch passes vcm, read 0.081 mV at 0.95 V and 0.33 mV at 0.9 V
 against its 0.2 mV, while the bottom-plate tracking stayed under 0.005 mV
@@ -333,11 +340,13 @@ alternates the sign over eight frames. With the deck's default reltol of
 the fifth decision at tt, and the deck now sets reltol to 1e-4. bias_n dips
 16 to 25 mV at the enable edge, and every decision is right at tt, ss_cold
 and ff_hot with xmsw and xcdec as drawn, before and after the bias trim of
-section 2.12 (first_decision, schematic). The converter raises pre_en a
+section 2.12, and after it also at the four corner crossings
+(first_decision, schematic). The converter raises pre_en a
 whole cycle ahead of the first decision, so the bench is the harder case.
 The midscale bench calibrates from reset and then converts a DC input half
 an LSB above mid-scale, and both conversions after calibration read code 512
-(midscale, tt, the CDAC extracted, the other blocks from their schematics).
+(midscale, tt and ss_cold, the CDAC extracted, the other blocks from their
+schematics). The run takes about 180 s of CPU at tt, most of it calibration.
 
 ## 3 Drawn CDAC
 
