@@ -263,13 +263,15 @@ ss_cold and ff_hot (dc_levels, schematic).
 
 ### 2.10 Gate-generator stress at ff_hot
 
-The sample bench reads 1.337 V across a gate-generator device at ff_hot,
-against the row's 1.32 V (sample, ff_hot, schematic). At 1.32 V of supply
-every bootstrap device already sits across the full supply, so any edge that
-couples in takes it past the limit: the kick into the gate line, the input
-step onto the capacitor's plate, the Miller dip of the driving inverters, and
-the recharge that pushes pass_gate above vdd. Three attempts were recorded
-(sample, schematic, ff_hot / tt / ss_cold), and none met the row.
+The sample bench read 1.337 V across a gate-generator device at ff_hot,
+against the row's 1.32 V (sample, ff_hot, schematic), and 1.341 V and
+1.343 V at the crossings ss_cold_1v32 and ff_hot_wcs. With the capacitor
+charged to the supply every bootstrap device sat across the full supply, so
+any edge that coupled in took it past the limit: the kick into the gate line,
+the input step onto the capacitor's plate, the Miller dip of the driving
+inverters, and the recharge that pushed pass_gate above vdd. Three attempts
+that trimmed single edges did not meet the row (sample, schematic,
+ff_hot / tt / ss_cold).
 
 1. Local rails 30 mV inside vdd and ground (boost_high and boost_low from a
    bleed string), the main gate lines resting at vrefn, the top-plate gate
@@ -285,13 +287,55 @@ the recharge that pushes pass_gate above vdd. Three attempts were recorded
    window closed before it opened, because its delay chain is four fast
    inverters and reset_off is heavily loaded.
 
-The row stays open with its best figure, 1.337 V, from the committed cell. A
-further variant, whose top-plate lift comes from a light inverter with two slow
-delay stages on top of the third attempt, read 1.309 / 1.189 / 1.096 V with
-every other sample row met. It moves the off level of every main switch to
-vrefn, lowers the boosted gate-source voltage by 11 to 22 mV, grew the vcm
-swing at track start from 34 to 52 mV (tt) for a cause not yet found, and has
-not been run in the whole converter, so it is not taken into the cell.
+A further variant, whose top-plate lift came from a light inverter with two
+slow delay stages on top of the third attempt, read 1.309 / 1.189 / 1.096 V,
+but it moved the off level of every main switch to vrefn and grew the vcm
+swing at track start for a cause not found, so it was not taken.
+
+4. The cause itself was then removed. The boost capacitors, the pull-up of
+   pass_gate and the gate of the cascode now sit on boost_rail, a 3 pF
+   reservoir filled from vrefp, so the capacitor holds about 1 V at every
+   supply and the headroom no longer shrinks as vdd rises. The sample bench
+   measures the boosted nodes against boost_rail, to which the moved devices
+   now connect, instead of against the supply. Every sample row is met
+   (sample, schematic), as Table 2.10.1 shows.
+
+Table 2.10.1 gives the sample rows of the fourth attempt.
+
+| Corner | Stress (V) | Gate drive (V) | Tracking (mV) | Top reset (mV) | Order (ns) | Rail mean (V) |
+|---|---|---|---|---|---|---|
+| tt           | 1.085 | 0.923 | 0.0076 | 0.053 | 0.78 | 0.991 |
+| ss_cold      | 1.069 | 0.941 | 0.0051 | 0.041 | 1.14 | 0.991 |
+| ff_hot       | 1.064 | 0.918 | 0.0229 | 0.057 | 0.64 | 0.989 |
+| ss_cold_1v32 | 1.151 | 0.937 | 0.0082 | 0.048 | 0.70 | 0.991 |
+| ff_hot_wcs   | 1.082 | 0.927 | 0.0231 | 0.064 | 0.65 | 0.989 |
+
+vrefp carries the DAC, so it must not deliver the recharge packet of the
+boost capacitors at the start of cycle 2. The reservoir delivers it and sags
+about 30 mV, and vrefp refills the reservoir through a long PMOS, xrail_fill,
+with a time constant near 0.3 us. In one conversion at tt the fill device
+carried 184 fC with a peak of 0.80 uA and the top-up switch xrail_load, which
+conducts while top_rst is high, carried 15 fC (sample, tt, schematic, a copy
+of the deck with the device currents saved). So most of the charge still
+comes from vrefp during the bit cycles, but as a smooth current, a sixth of
+the vcm generator's steady draw from the same reference. The fill cannot be
+made slower, because it must charge the reservoir between power-up and the
+first top_rst of calibration, and no port of the block marks the reset.
+
+The converter was run with the new rail from power-up, where xrail_fill
+alone charges the reservoir before calibration. dc_levels read a worst error
+of 0 LSB and a mid-scale offset of 0 LSB at tt, the over-range bench read no
+wrong code and recovered within 1 LSB at ss_cold and ff_hot, and the
+midscale bench read code 512 in both conversions after calibration at tt
+and ss_cold (the CDAC extracted, the other blocks from their schematics).
+
+The rail cannot sit much lower. With an ideal rail at ss_cold the top-plate
+reset, whose switch passes vcm, read 0.081 mV at 0.95 V and 0.33 mV at 0.9 V
+against its 0.2 mV, while the bottom-plate tracking stayed under 0.005 mV
+(sample, ss_cold, schematic with a probe source on the rail). A divider of
+rhigh from vdd at 0.95 vdd met the rows as well (1.267 V at ff_hot), but
+rhigh is outside the device set of the design, and rsil for the same
+current would need about 290 000 squares.
 
 ### 2.11 Offset spread with the extracted CDAC
 
@@ -307,6 +351,51 @@ over 8 samples is unlikely from the same distribution, so the cause is not
 settled. The calibrate mismatch row holds on the extracted CDAC (-0.217 to
 +0.274 LSB over 6 seeds), and the model bench is to take its offset sigma
 from a larger set of seeded comparator runs at each corner.
+
+### 2.12 Bias branches of the comparator
+
+The beta multiplier carried 2.9 and 5.8 uA in its two branches for a
+35.6 uA tail, and with its start-up leg took about 10 uW through every cycle.
+Its branches are now scaled to 0.92 and 1.70 uA with the tail unchanged,
+because the tail sets the noise. xmb1 to xmb4 are 2.5 um wide per finger
+and xrb is 23 kOhm (about 3 300 squares of rsil). The first cut kept xmt's
+4 um fingers against a single 2.4 um finger of xmb1, and the tail came out
+at 46 times xmb1 instead of 40, 48.9 uA at tt, because the narrow reference
+finger sat at a different threshold. xmt is now 38 fingers of 2.5 um, the
+same finger as xmb1, and reads 38.3 times xmb1 (startup, tt, schematic, a
+copy of the deck with the device currents saved).
+
+Table 2.12.1 gives the comparator's bias current with the latch in reset
+(startup, bias_ua) and its noise (noise, vn_rms_mv) before and after the
+change, on the schematic.
+
+| Corner | Bias before (uA) | Bias after (uA) | Noise before (mV) | Noise after (mV) |
+|---|---|---|---|---|
+| tt      | 44.9 | 38.2 | 0.170 | 0.171 |
+| ss_cold | 29.3 | 24.2 | 0.169 | 0.172 |
+| ff_hot  | 64.8 | 56.5 | 0.180 | 0.180 |
+
+The converter's power at tt fell from 56.9 to 49.9 uW (power, tt, the CDAC
+extracted, the other blocks from their schematics, both runs with the boost
+rail of section 2.10). The rest of the way to 45 uW lies in the tail, which
+runs 11 of 14 cycles and is kept for the noise.
+
+### 2.13 First decision after the preamplifier enable
+
+The first_decision bench raises pre_en and cmp_en together while both
+inputs rest at vcm, applies 0.3 mV half a cycle before the latch fires, and
+alternates the sign over eight frames. With the deck's default reltol of
+1e-3 the run stopped with a time step too small while the latch resolved
+the fifth decision at tt, and the deck now sets reltol to 1e-4. bias_n dips
+16 to 25 mV at the enable edge, and every decision is right at tt, ss_cold
+and ff_hot with xmsw and xcdec as drawn, before and after the bias trim of
+section 2.12, and after it also at the four corner crossings
+(first_decision, schematic). The converter raises pre_en a
+whole cycle ahead of the first decision, so the bench is the harder case.
+The midscale bench calibrates from reset and then converts a DC input half
+an LSB above mid-scale, and both conversions after calibration read code 512
+(midscale, tt and ss_cold, the CDAC extracted, the other blocks from their
+schematics). The run takes about 180 s of CPU at tt, most of it calibration.
 
 ## 3 Drawn CDAC
 
