@@ -1,15 +1,15 @@
 # ==============================================================================
-# dc_levels.py : calibration, then eight DC levels with the trim preloaded
+# dc_levels.py : calibration, mid-scale, then DC levels preloaded
 # ==============================================================================
 
 import os
-import re
 from pathlib import Path
 
-from model import measure
-from bench.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES,
-                         TRIM_BITS, TRIM_VECTORS, adc_line, command, deck, preload_lines, preloaded_adc_line, printed, read_codes, run,
+from bench import midscale
+from bench.decks import (BITS, CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, RESET, SAMPLE_BEFORE_VALID_CYCLES,
+                         TRIM_VECTORS, command, deck, preload_lines, preloaded_adc_line, printed, read_codes, run,
                          trim_code_lines)
+from model import measure
 
 LEVELS_V = [-0.7, -0.5, -0.3, -0.1, 0.0, 0.1, 0.3, 0.5, 0.7]
 
@@ -27,19 +27,23 @@ SETTLE_S = 0.3e-6
 # ------------------------------------------------------------------------------
 
 def calibrate(folder):
-    stimulus = "\n".join([
-        "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200", RESET,
-        adc_line("low", ["low"] * TRIM_BITS)])
+    """Calibration from reset with a mid-scale input, then two conversions of it.
+
+    Returns the trim code and the worst error of those conversions against
+    the mid code.
+    """
     control = "\n".join([
-        f"save v(par_vdd) v(cal_done) {TRIM_VECTORS}",
-        "tran 10n 6.0u",
-        *trim_code_lines(5.95e-6),
-        "meas tran done_at when v(cal_done)=$&half rise=1",
-        "print done_at"])
-    log = run(folder, "calibrate", deck("dc_levels calibration", stimulus, control))
-    if "done_at" not in log or re.search(r"done_at.*failed", log):
-        raise measure.MeasureError("calibration did not finish in the calibration deck")
-    return int(round(printed(log, "trim_code")))
+        f"save v(par_vdd) {CODE_VECTORS} {TRIM_VECTORS}",
+        f"tran 10n {midscale.STOP_S:.4e}",
+        *trim_code_lines(midscale.STOP_S - 20e-9),
+        f"linearize {CODE_VECTORS}",
+        f"wrdata calibrate.data {CODE_VECTORS}"])
+    log = run(folder, "calibrate", deck("dc_levels calibration, then a mid-scale input", midscale.stimulus(), control))
+    table = measure.read_wrdata(folder / "calibrate.data", ["valid", "cal_done", *BITS])
+    codes, stamps = measure.codes_at_strobes(table, BITS)
+    after = midscale.codes_after(codes, stamps, midscale.calibration_end(table))
+    print("mid-scale codes after calibration: " + " ".join(str(code) for code in after))
+    return int(round(printed(log, "trim_code"))), midscale.error_lsb(after)
 
 
 def run_levels(folder, name, title, applied_v, trim_code):
@@ -83,7 +87,7 @@ def code_of_each_level(codes, stamps, period, count):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
-    trim_code = calibrate(folder)
+    trim_code, midscale_error = calibrate(folder)
     _, codes, stamps = run_levels(folder, "levels", "dc_levels with the trim preloaded",
                                   [level + SHIFT_V for level in LEVELS_V], trim_code)
     per_level = code_of_each_level(codes, stamps, period, len(LEVELS_V))
@@ -91,6 +95,7 @@ def main():
     others = [(level, code) for level, code in zip(LEVELS_V, per_level) if level != 0.0]
     offset, errors = measure.dc_errors([level for level, _ in others], [code for _, code in others], zero)
     print(f"trim_code = {trim_code}")
+    print(f"midscale_error_lsb = {midscale_error:+.0f}")
     print(f"midscale_offset_lsb = {offset - SHIFT_V / measure.LSB_V:.2f}")
     for (level, code), error in zip(others, errors):
         print(f"level {level:+.2f} V: code {code}, error {error:+.2f} LSB")

@@ -2,22 +2,19 @@
 # midscale.py : mid-scale DC input converted right after calibration
 # ==============================================================================
 
-import os
-from pathlib import Path
-
 import numpy as np
 
 from model import measure
-from bench.decks import BITS, CODE_VECTORS, RESET, TRIM_BITS, adc_line, command, deck, run
+from bench.decks import RESET, TRIM_BITS, adc_line
 
 # Half an LSB above mid-scale, so the input sits in the middle of code 512
 # rather than on the transition from 511.
 LEVEL_V = measure.LSB_V / 2
 EXPECTED_CODE = 512
 
-# Calibration ends within 80 cycles of reset release at 1 us, so 8.6 us
-# leaves at least two whole conversions after it.
-STOP_S = 8.6e-6
+# Calibration ends 69 cycles after reset release at 1 us, at 5.89 us, and two
+# whole conversions follow by 7.95 us.
+STOP_S = 7.95e-6
 MIN_CONVERSIONS = 2
 
 
@@ -33,14 +30,6 @@ def stimulus():
         "rinn inn_src vin_n 200",
         RESET,
         adc_line("low", ["low"] * TRIM_BITS)])
-
-
-def control():
-    return "\n".join([
-        f"save {CODE_VECTORS}",
-        f"tran 10n {STOP_S:.4e}",
-        f"linearize {CODE_VECTORS}",
-        f"wrdata midscale.data {CODE_VECTORS}"])
 
 
 # ------------------------------------------------------------------------------
@@ -67,20 +56,3 @@ def codes_after(codes, stamps, done_at):
 def error_lsb(codes):
     """Worst code error against the mid code, with its sign."""
     return measure.worst_of(np.asarray(codes, dtype=float) - EXPECTED_CODE)
-
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    log = run(folder, "midscale", deck("midscale: calibration, then a mid-scale DC input", stimulus(), control()))
-    table = measure.read_wrdata(folder / "midscale.data", ["valid", "cal_done", *BITS])
-    codes, stamps = measure.codes_at_strobes(table, BITS)
-    done_at = calibration_end(table)
-    after = codes_after(codes, stamps, done_at)
-    print(f"calibration_end_us = {1e6 * done_at:.3f}")
-    print("codes after calibration: " + " ".join(str(code) for code in after))
-    print(f"midscale_error_lsb = {error_lsb(after):+.0f}")
-    print(log.strip().splitlines()[-1])
-
-
-if __name__ == "__main__":
-    command(main)
