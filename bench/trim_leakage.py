@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, SAMPLE_BEFORE_VALID_CYCLES, TRIM_BITS, command,
-                         deck, pin, preload_lines, preloaded_adc_line, printed, read_codes, run)
+                         deck, pin, preload_lines, preloaded_adc_line, printed, run)
 from model import measure
 
 CODES = (0, 16, 31, 32)
@@ -86,7 +86,7 @@ def run_code(folder, code, period):
     names = ["valid", "cal_done", *[f"q{bit}" for bit in range(9, -1, -1)], "y_p", "y_n",
              *[f"{side}{bit}" for side in "pn" for bit in range(TRIM_BITS)]]
     table = measure.read_wrdata(run_folder / "leakage.data", names)
-    codes, stamps = read_codes(run_folder / "leakage.data")
+    codes, stamps = measure.codes_at_strobes(table, [f"q{bit}" for bit in range(9, -1, -1)])
     rows = []
     for index, level_fs in enumerate(LEVELS_FS):
         start = LEVEL_START_S + index * HOLD_S

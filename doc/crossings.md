@@ -204,3 +204,34 @@ under 10 minutes.
 | ramp, part 1 (17 levels) | 18.2 us | 462 |
 | ramp, part 2 (16 levels) | 17.2 us | 432 |
 | ramp, part 3 (16 levels) | 17.2 us | 412 |
+
+## 5 Floating trim plates near full scale
+
+A deselected trim plate floats on y through its Ct, and its switch's off
+NMOS sits near zero gate drive with up to 0.6 V across it at ff_hot. `make
+trim-leakage` runs `signoff sim bench/crossings.toml trim_leakage --corner
+ff_hot --samples 0`, which preloads the trim code 0, 16, 31 and 32 (the lowest
+code, a quarter, the middle less one and the middle) and converts a level
+0.95 of full scale above and one below mid-scale, saving every trim plate
+and y on both sides. Over the bit cycles of each conversion every floating
+plate is fitted to a + ratio * y + rate * t, and the rate over those cycles
+times the plate's capacitance gives the charge it moves in LSB of the LSB
+array. Table 5.1 gives the largest of these for each run (ff_hot, CDAC
+extracted, other blocks schematic). Each run took about 60 s of CPU.
+
+Table 5.1 Codes and the largest plate drift, ff_hot
+
+| Trim code | Code at +0.95 FS | Drift (LSB) | Code at -0.95 FS | Drift (LSB) |
+|---|---|---|---|---|
+| 0 | 1004 | +0.083 | 20 | +0.003 |
+| 16 | 1001 | +0.010 | 23 | +0.001 |
+| 31 | 998 | +0.003 | 26 | +0.002 |
+| 32 | 998 | +0.002 | 26 | +0.001 |
+
+The largest drift, 9.4 mV/us on the 32 Ct plate of the P side at trim code
+0 and +0.95 of full scale, moves 0.083 LSB, which agrees with the drift that
+the agreement bench saw at code 0 (design notes, section 4.7). At the codes
+that calibration reaches it stays under 0.01 LSB. The codes differ from one
+trim code to the next by the boundary error of that code (E runs from
+-10.1 LSB at code 0 to +0.18 LSB at code 32), not by the drift, so no code
+moves and the off devices stay as drawn, with no row added.
