@@ -158,3 +158,98 @@ otherwise, and a unit test is one of ``tests/test_model.py``.
      - kT/C_x, with C_x from the extracted cell and its loads.
      - A unit test of the model with only kT/C on gives sqrt(kT/C_x) over k
        at each input, and the model bench prints c_x_ff and ktc_lsb2.
+
+2 Review of the built converter
+-------------------------------
+
+A review of the converter as built, with held-out runs, found the findings
+below, and a reading of the plan's sections on the offset, the standby mode
+and the drawn blocks added P2 and P3. The table gives the fix of each and
+the run that covers it. P1, P4 and P5 belong to the standby mode and the
+split sampling blocks, which are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The model's offset runs appended a second seed after signoff's, so
+       its 16 samples were 8 counted twice, and the offset bench's 2.81 mV
+       and 1.21 mV were 8-draw estimates of one distribution.
+     - high
+     - Every deck that the project seeds carries exactly one seed. A lone
+       comparator on its own deck, from its operating point, with the step
+       held through each decision and a ramp that rises and then falls. The
+       model takes the whole offset at the top plates from runs at its
+       corner.
+     - Row comparator_offset (offset_comparator, 32 seeds at every corner)
+       and its hysteresis row. ``tests/test_seeds.py`` shows one seed line
+       a deck and two draws for two seeds. The model bench prints
+       offset_sigma_mv, offset_sigma_upper_mv and offset_samples. ``make
+       offset-terms`` mismatches one device group at a time.
+   * - C2
+     - The rounded mean of two codes over-corrects a large offset, because
+       E(code) is neither linear nor centred on zero.
+     - high
+     - The mean of the two searches is taken in E from the drawn cell's
+       table, each search standing for the middle of its last step. The
+       bridge puts E = 0 between codes 31 and 32, and a sixth trim bit
+       doubles the range.
+     - Controller bench (reference fit in E over the table, offsets to
+       4.2 LSB), rows calibrated_offset_m3, _m2, _zero, _p2 and _p3 at tt
+       and ss_cold, calibration_yield (model, 100 000 calibrations at the
+       upper bound of the offset sigma, every corner),
+       boundary_calibrated_mismatch_corners.
+   * - C3
+     - The boost capacitors charged to the full supply, so the gate
+       generators' devices sat across vdd plus any coupled edge (1.337 V at
+       ff_hot).
+     - medium
+     - The capacitors charge from boost_rail, a 3 pF reservoir near 1 V
+       filled from vrefp, topped up while top_rst is high.
+     - Row sample_device_stress at every corner, and the sample bench at
+       the two crossings with a 1.32 V supply (``make crossings``).
+   * - C4
+     - Deselected trim plates may leak at 85 C and move codes near full
+       scale.
+     - medium
+     - None needed: the drift is at most 0.083 LSB at trim code 0 and under
+       0.01 LSB near the middle.
+     - ``make trim-leakage`` at ff_hot, recorded in ``doc/crossings.md``
+       section 5.
+   * - C5
+     - The preamplifier tail and the bias ran through every cycle.
+     - medium
+     - pre_en switches the tail at the mirror's drain from cycle 1 to the
+       last decision and through calibration, with bias_n decoupled, and
+       the beta multiplier's branches are cut.
+     - Row power, row comparator_first_decision (first_decision, every
+       corner).
+   * - C6
+     - The 32-code SNDR only shows that the loop converts, and over-range
+       inputs were never simulated.
+     - low
+     - The README says what conversion_tt is. An over-range bench and a
+       reset in mid-conversion.
+     - Rows overrange_codes, overrange_recovery and reset_recovery
+       (overrange, ss_cold and ff_hot).
+   * - P2
+     - A tail switched by cmp_en starves the first decision.
+     - high
+     - A separate pre_en, raised while the top plates are still reset.
+     - Row comparator_first_decision, and row midscale_code (dc_levels, a
+       mid-scale input in the first conversions after calibration, every
+       corner).
+   * - P3
+     - No single change of the offset plan reaches the yield.
+     - high
+     - All three: mean in E, range centred, sixth trim bit, and the latch
+       offset cut.
+     - Row calibration_yield and the model's calibration_outside figures at
+       every corner; ``make offset-terms``.
