@@ -185,14 +185,30 @@ def noise_run(folder):
     return printed(log, "vn_rms_mv") * 1e-3
 
 
+SEED_OPTION = re.compile(r"^(\.options?\b.*?\bseed\s*=\s*)(\d+)", re.M | re.I)
+
+
+def with_seed(text, seed):
+    """The header with its one seed option replaced.
+
+    ngspice keeps the first seed option of a deck and ignores any later one,
+    so a seed appended after the header would leave every run on the header's
+    draws.
+    """
+    found = SEED_OPTION.findall(text)
+    if len(found) != 1 or len(re.findall(r"\bseed\s*=", text, re.I)) != 1:
+        raise measure.MeasureError(f"the header holds {len(found)} seed options, one expected")
+    return SEED_OPTION.sub(lambda match: f"{match.group(1)}{int(seed)}", text)
+
+
 def mismatch_header(seed):
-    """The corner's header with the kit's mismatch sections and a seed."""
+    """The corner's header with the kit's mismatch sections and its seed replaced."""
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     sections = r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(?:_mismatch)?\s*$"
     text, count = re.subn(sections, r"\1\2_mismatch", text, flags=re.M)
     if count != 5:
         raise measure.MeasureError(f"the header names {count} of the kit's five mismatch libraries")
-    return text + f"\n.option seed={seed}\n"
+    return with_seed(text, seed)
 
 
 def offset_deck(seed):
