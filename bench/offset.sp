@@ -1,6 +1,6 @@
-tapir-column offset: mid-scale offset on a slow ramp, and the comparator alone
+tapir-column offset: mid-scale offset on a slow ramp
 * ==============================================================================
-* offset.sp : mid-scale offset with its residue, and the comparator's offset
+* offset.sp : mid-scale offset with its residue
 * ==============================================================================
 
 .include ../spice/tapir_core.spice
@@ -30,31 +30,14 @@ xadc vin_p vin_n vrefp vrefn clk rst_n high high low low low low
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done vdd 0 tapir_adc
 
 * ------------------------------------------------------------------------------
-* Comparator alone on a slow ramp
-* ------------------------------------------------------------------------------
-
-* A second comparator with its own mismatch draw, loaded as in the core,
-* trips where its input crosses minus its offset. Its ramp starts at 1 us,
-* once its bias has started.
-vcp cp_src 0 pwl(0 {0.6-6m} 1u {0.6-6m} 12u {0.6+6m})
-vcn cn_src 0 pwl(0 {0.6+6m} 1u {0.6+6m} 12u {0.6-6m})
-rcp cp_src cmp_p 1k
-rcn cn_src cmp_n 1k
-xcxp cmp_p 0 cparasitic c=1.3p
-xcxn cmp_n 0 cparasitic c=1.3p
-xbcl clk_b clk vdd 0 sg13g2_buf_2
-xcmp cmp_p cmp_n clk_b high high cmp_out vdd 0 tapir_comparator
-xlcmp cmp_load cmp_out vdd 0 sg13g2_buf_1
-
-* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
 .control
 save v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-+ v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n) v(par_vdd)
++ v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n)
 tran 10n 12u uic
-linearize v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n)
-wrdata offset.data v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(cmp_out) v(cmp_p) v(cmp_n)
+linearize v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n)
+wrdata offset.data v(valid) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(vin_p) v(vin_n) v(xadc.xcore.x_p) v(xadc.xcore.x_n)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ==============================================================================
-# offset_post.py : mid-scale offset, residue and comparator offset
+# offset_post.py : mid-scale offset and its residue
 # ==============================================================================
 
 import os
@@ -10,10 +10,9 @@ import numpy as np
 from model import measure
 from bench.decks import BITS, SAMPLE_BEFORE_VALID_CYCLES, command
 
-COLUMNS = ["valid", *BITS, "vin_p", "vin_n", "x_p", "x_n", "cmp_out", "cmp_p", "cmp_n"]
+COLUMNS = ["valid", *BITS, "vin_p", "vin_n", "x_p", "x_n"]
 RAMP_DELAY_S = 1e-6
 RESET_CYCLES = 14.25
-COMPARATOR_START_S = 1e-6
 
 
 def midscale_offset(table, period):
@@ -33,33 +32,14 @@ def midscale_offset(table, period):
     return float(np.mean(errors[on_ramp])), residue * 1e3, int(on_ramp.sum())
 
 
-def comparator_offset(table, threshold, ramp_start=COMPARATOR_START_S):
-    """Input offset of the lone comparator from where its output first rises.
-
-    Its ramp is held until ramp_start, and decisions before that are left
-    out, because the first ones come while its bias is still starting.
-    """
-    start = np.searchsorted(table["time"], ramp_start)
-    high = table["cmp_out"][start:] > threshold
-    if not len(high):
-        raise measure.MeasureError("the run ends before the lone comparator's ramp")
-    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    if not len(rises) or high[0]:
-        raise measure.MeasureError("the lone comparator did not switch from low on its ramp")
-    trip = start + rises[0]
-    return -(table["cmp_p"][trip] - table["cmp_n"][trip]) * 1e3
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
-    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     table = measure.read_wrdata(folder / "offset.data", COLUMNS)
     offset, residue, count = midscale_offset(table, period)
     print(f"ramp_conversions = {count}")
     print(f"offset_lsb = {offset:.3f}")
     print(f"residue_mv = {residue:.3f}")
-    print(f"cmp_offset_mv = {comparator_offset(table, threshold):.3f}")
 
 
 if __name__ == "__main__":

@@ -11,8 +11,8 @@ from model import measure
 PERIOD = 1 / 14e6
 
 
-def ramp_table(offset_lsb, trip_mv):
-    """Conversions of a ramp by an ideal converter with an offset, and a lone comparator."""
+def ramp_table(offset_lsb):
+    """Conversions of a ramp by an ideal converter with an offset."""
     step = 1e-9
     time = np.arange(0, 14e-6, step)
     vdiff = np.interp(time, [0, 2.02e-6, 2.02e-6 + 13e-6], [-3, -3, 3]) * measure.LSB_V
@@ -29,38 +29,14 @@ def ramp_table(offset_lsb, trip_mv):
             bits[bit, window] = 1.2 * ((code >> bit) & 1)
     for bit in range(10):
         table[f"q{bit}"] = bits[bit]
-    cmp_diff = np.interp(time, [0, 1e-6, 14e-6], [-8e-3, -8e-3, 8e-3])
-    table["cmp_p"], table["cmp_n"] = 0.6 + cmp_diff / 2, 0.6 - cmp_diff / 2
-    table["cmp_out"] = np.where(cmp_diff > -trip_mv * 1e-3, 1.2, 0.0)
-    # a start-up decision of 1 before the ramp, which the readout must pass over
-    table["cmp_out"][(time > 0.2e-6) & (time < 0.3e-6)] = 1.2
     return table
 
 
 @pytest.mark.parametrize("offset", [1.3, -0.7])
 def test_midscale_offset_follows_sign_and_size(offset):
-    found, _, count = offset_post.midscale_offset(ramp_table(offset, 0.5), PERIOD)
+    found, _, count = offset_post.midscale_offset(ramp_table(offset), PERIOD)
     assert count >= 8
     assert found == pytest.approx(offset, abs=0.2)
-
-
-@pytest.mark.parametrize("trip", [0.8, -1.1])
-def test_comparator_offset_sign(trip):
-    assert offset_post.comparator_offset(ramp_table(0.0, trip), 0.6) == pytest.approx(trip, abs=0.02)
-
-
-def test_comparator_high_at_ramp_start_fails():
-    table = ramp_table(0.0, 0.5)
-    table["cmp_out"][:] = 1.2
-    with pytest.raises(measure.MeasureError):
-        offset_post.comparator_offset(table, 0.6)
-
-
-def test_comparator_that_never_switches_fails():
-    table = ramp_table(0.0, 0.5)
-    table["cmp_out"][:] = 0.0
-    with pytest.raises(measure.MeasureError):
-        offset_post.comparator_offset(table, 0.6)
 
 
 def test_each_level_takes_its_last_settled_code():

@@ -1,0 +1,122 @@
+tapir_comparator offset and hysteresis on a rising then falling ramp
+* ==============================================================================
+* offset_comparator.sp : lone comparator offset and hysteresis
+* ==============================================================================
+
+.param vcm    = 0.6
+.param period = {1/fclk}
+.param legs   = 6
+.param centre = 0
+.param swing  = 9m
+
+* ------------------------------------------------------------------------------
+* Supply, enables and clock
+* ------------------------------------------------------------------------------
+
+vsup   vdd 0 {vdd}
+vhigh  high 0 {vdd}
+
+* clk is high at the operating point, so the latch starts in reset
+vclk   clk_src 0 pulse({vdd} 0 {period/2} 200p 200p {period/2-200p} {period})
+rclk   clk_src clk 50
+xpin   clk 0 cparasitic c=1p
+xbclk  clk_b clk vdd 0 sg13g2_buf_2
+
+* The zero pulses place a breakpoint every 36 ps from 0.2 to 1.5 ns after
+* each falling edge of clk. ngspice cuts the step to a tenth of the spacing
+* at a breakpoint and at most doubles it after, so every step through a
+* decision stays under 20 ps. Longer steps damp the latch's regeneration
+* into a false balance. A repeated pwl places its breakpoints in its first
+* period only.
+vstep0 step0 0 pulse(0 0 {period/2+200p} 36p 36p 36p {period})
+rstep0 step0 0 1k
+vstep1 step1 0 pulse(0 0 {period/2+344p} 36p 36p 36p {period})
+rstep1 step1 0 1k
+vstep2 step2 0 pulse(0 0 {period/2+488p} 36p 36p 36p {period})
+rstep2 step2 0 1k
+vstep3 step3 0 pulse(0 0 {period/2+632p} 36p 36p 36p {period})
+rstep3 step3 0 1k
+vstep4 step4 0 pulse(0 0 {period/2+776p} 36p 36p 36p {period})
+rstep4 step4 0 1k
+vstep5 step5 0 pulse(0 0 {period/2+920p} 36p 36p 36p {period})
+rstep5 step5 0 1k
+vstep6 step6 0 pulse(0 0 {period/2+1064p} 36p 36p 36p {period})
+rstep6 step6 0 1k
+vstep7 step7 0 pulse(0 0 {period/2+1208p} 36p 36p 36p {period})
+rstep7 step7 0 1k
+vstep8 step8 0 pulse(0 0 {period/2+1352p} 36p 36p 36p {period})
+rstep8 step8 0 1k
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+
+* Differential input centre-swing, ramped to centre+swing over legs
+* decisions and back, with one decision held at each end.
+.param ta = {period}
+.param tb = {ta+legs*period}
+.param tc = {tb+period}
+.param td = {tc+legs*period}
+.param tstop = {td+period}
+vdiff  diff 0 pwl(0 {centre-swing} {ta} {centre-swing} {tb} {centre+swing}
++                 {tc} {centre+swing} {td} {centre-swing})
+rdiff  diff 0 1k
+einp   inp_src common diff 0 0.5
+einn   common inn_src diff 0 0.5
+vcom   common 0 {vcm}
+rinp   inp_src inp 1k
+rinn   inn_src inn 1k
+xcp    inp 0 cparasitic c=1.3p
+xcn    inn 0 cparasitic c=1.3p
+
+* ------------------------------------------------------------------------------
+* Comparator and load
+* ------------------------------------------------------------------------------
+
+xcmp   inp inn clk_b high high comp vdd 0 tapir_comparator
+xload  comp_load comp vdd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* The tran step of one period lets ngspice take long steps between
+* decisions, and linearize then samples comp once a period, half a period
+* after each decision.
+.tran {period} {tstop}
+
+.control
+save v(comp) v(diff) v(high)
+
+* Three passes, each centred where the one before placed the trip point
+* from its count of high decisions. Only the last, at 0.1 mV a decision,
+* is measured.
+let centre = 0
+let swing = 9m
+let legs = 6
+let pass = 1
+while pass <= 3
+  if pass > 1
+    alterparam centre = $&centre
+    alterparam swing = $&swing
+    alterparam legs = $&legs
+    reset
+  end
+  run
+  linearize v(comp) v(diff) v(high)
+  let decided = v(comp)[1,length(v(comp))-1] gt 0.5*v(high)[0]
+  let high_count = mean(decided)*length(decided)
+  let centre = centre + swing - swing/legs*(high_count - 1)
+  echo pass $&pass trip near $&centre V
+  if pass = 1
+    let swing = 2m
+    let legs = 8
+  else
+    let swing = 0.6m
+    let legs = 12
+  end
+  let pass = pass + 1
+end
+wrdata offset_comparator.data v(comp) v(diff) v(high)
+.endc
+.end
