@@ -2,7 +2,7 @@
 # bench.mk : recorded sweeps outside CI
 # ==============================================================================
 
-.PHONY: crossings boundary-ramp
+.PHONY: crossings boundary-ramp offset-terms
 
 # each block's shortest bench and calibrate at the four corner crossings
 crossings: cosim layout
@@ -11,3 +11,7 @@ crossings: cosim layout
 # fine ramp across codes 31 to 33 beside the test-port reading, at tt
 boundary-ramp: cosim layout
 	signoff sim bench/crossings.toml boundary_ramp --corner tt --samples 0 --out build/boundary_ramp
+
+# lone comparator offset with one device group mismatched at a time, at tt
+offset-terms:
+	$(PYTHON) bench/offset_terms.py
