@@ -10,22 +10,25 @@ from pathlib import Path
 import numpy as np
 
 from bench import cdac_trim
-from bench.decks import includes, printed, run
-from bench.offset_post import comparator_offset
+from concurrent.futures import ThreadPoolExecutor
+
+from bench.decks import ROOT, includes, printed, run
+from bench import offset_comparator_post
 from model import cdac_measure as cm
 from model import cdac_model, measure
 
 AC_HZ = 1e6
 GATE_OFF_V = cdac_trim.GATE_OFF
 
-# The comparators of an offset run sit on one slow ramp, each with its own
-# mismatch draw, because a run keeps its draw for every instance it holds. Two
-# runs side by side give 16 samples. The ramp moves 0.7 mV a clock period.
-OFFSET_SEEDS = (11, 12)
-OFFSET_COMPARATORS = 8
-OFFSET_RAMP_MV = 10.0
-OFFSET_START_S = 0.3e-6
-OFFSET_STOP_S = 2.3e-6
+# The offset at the top plates is the lone comparator's, one deck a seed, and
+# the differential residue that the top-plate reset switches leave on x, from
+# one deck of INJECTION_BLOCKS sampling blocks. Draws are paired in order.
+OFFSET_SEEDS = tuple(range(101, 133))
+OFFSET_JOBS = 2
+INJECTION_SEED = 201
+INJECTION_BLOCKS = 32
+TOP_PLATE_F = 1.3e-12
+CONFIDENCE_Z = 1.959964
 
 
 def corner_value(name):
@@ -211,44 +214,60 @@ def mismatch_header(seed):
     return with_seed(text, seed)
 
 
-def offset_deck(seed):
-    """Lone comparators loaded as in the core, from an operating point.
+def comparator_offset_run(folder, seed):
+    """Offset in volts of the lone comparator deck at one seed.
 
-    The run starts from its operating point with the supply already up,
-    because a supply ramp with the mismatch models stopped with a time step
-    too small at the comparators' start-up.
+    The deck stops after its second ramp, at 0.5 mV a decision, which adds
+    about 0.1 mV rms to each sample and nothing that shows in the sigma.
     """
-    ramp = OFFSET_RAMP_MV * 1e-3
+    title, body = (ROOT / "bench" / "offset_comparator.sp").read_text().split("\n", 1)
+    if body.count("let passes = 3") != 1:
+        raise measure.MeasureError("the lone comparator deck sets no pass count")
+    body = body.replace("let passes = 3", "let passes = 2")
+    text = "\n".join([title, mismatch_header(seed), f".include {os.environ['SIGNOFF_NETLIST']}", body])
+    run(folder, "offset", text)
+    table = measure.read_wrdata(folder / "offset_comparator.data", offset_comparator_post.COLUMNS)
+    return offset_comparator_post.offset_and_hysteresis(table)[0]
+
+
+def injection_deck(seed):
+    """Sampling blocks through one top-plate reset, x and y loaded as by the CDAC.
+
+    The bottom plates sit on vrefn with track low, so only the top-plate
+    reset switches act. top_rst is high for one clock period from 10 ns.
+    """
+    plates = [f"b_{side}{bit}" for side in "pn" for bit in range(9, -1, -1)]
+    plates = [*plates[:10], "be_p", *plates[10:], "be_n"]
+    stop = 10e-9 + 2 / corner_value("fclk")
     lines = [
-        "model_params: offsets of lone comparators on a slow ramp",
+        "model_params: top-plate reset residue of tapir_sample",
         mismatch_header(seed),
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        ".param vcm_level={(vrefp+vrefn)/2}",
         "vsup vdd 0 {vdd}",
-        "vclk clk_src 0 pulse(0 {vdd} {0.5/fclk} 200p 200p {0.5/fclk-200p} {1/fclk})",
-        "rclk clk_src clk 50",
-        "xpin_clk clk 0 cparasitic c=1p",
-        f"vcp cp_src 0 pwl(0 {{0.6-{ramp}}} {OFFSET_START_S} {{0.6-{ramp}}} {OFFSET_STOP_S} {{0.6+{ramp}}})",
-        f"vcn cn_src 0 pwl(0 {{0.6+{ramp}}} {OFFSET_START_S} {{0.6+{ramp}}} {OFFSET_STOP_S} {{0.6-{ramp}}})",
-        "vhigh high 0 {vdd}",
+        "vrp vrefp 0 {vrefp}",
+        "vrn vrefn 0 {vrefn}",
+        "vin in_src 0 {vcm_level}",
+        "rinp in_src vin_p 200",
+        "rinn in_src vin_n 200",
+        *[f"v{plate} {plate} 0 {{vrefn}}" for plate in plates],
+        "vtrack track 0 0",
+        "vtop top_src 0 pwl(0 0 10n 0 10.2n {vdd} {10n+1/fclk} {vdd} {10.2n+1/fclk} 0)",
+        "rtop top_src top_rst 50",
     ]
-    saved = []
-    for index in range(OFFSET_COMPARATORS):
-        lines += [
-            f"rcp{index} cp_src cmp_p{index} 1k",
-            f"rcn{index} cn_src cmp_n{index} 1k",
-            f"xcxp{index} cmp_p{index} 0 cparasitic c=1.3p",
-            f"xcxn{index} cmp_n{index} 0 cparasitic c=1.3p",
-            f"xbcl{index} clk_b{index} clk vdd 0 sg13g2_buf_2",
-            f"xcmp{index} cmp_p{index} cmp_n{index} clk_b{index} high high out{index} vdd 0 tapir_comparator",
-            f"xlcmp{index} load{index} out{index} vdd 0 sg13g2_buf_1",
-        ]
-        saved += [f"v(out{index})", f"v(cmp_p{index})", f"v(cmp_n{index})"]
+    for index in range(INJECTION_BLOCKS):
+        tops = [f"{plate}{index}" for plate in ("x_p", "y_p", "x_n", "y_n")]
+        lines.append(f"xsample{index} vin_p vin_n {' '.join(plates)} {' '.join(tops)} vcm{index} track top_rst "
+                     "vrefp vrefn vdd 0 tapir_sample")
+        lines += [f"xc{top} {top} 0 cparasitic c={TOP_PLATE_F:g}" for top in tops]
+    residues = [f"let residue{index} = v(x_p{index})[last] - v(x_n{index})[last]\nprint residue{index}"
+                for index in range(INJECTION_BLOCKS)]
     lines += [
         ".control",
-        "save " + " ".join(saved),
-        f"tran 10n {OFFSET_STOP_S:g}",
-        "linearize " + " ".join(saved),
-        "wrdata offsets.data " + " ".join(saved),
+        "save " + " ".join(f"v(x_p{index}) v(x_n{index})" for index in range(INJECTION_BLOCKS)),
+        f"tran 1n {stop:g}",
+        "let last = length(time) - 1",
+        *residues,
         ".endc",
         ".end",
         "",
@@ -256,18 +275,43 @@ def offset_deck(seed):
     return "\n".join(lines)
 
 
-def offset_run(folder, seed):
-    """Offsets in volts of OFFSET_COMPARATORS lone comparators, each its own draw."""
-    run(folder, "offsets", offset_deck(seed))
-    names = [f"{kind}{index}" for index in range(OFFSET_COMPARATORS) for kind in ("out", "cmp_p", "cmp_n")]
-    table = measure.read_wrdata(folder / "offsets.data", names)
-    threshold = corner_value("vdd") / 2
-    offsets = []
-    for index in range(OFFSET_COMPARATORS):
-        single = {"time": table["time"], "cmp_out": table[f"out{index}"],
-                  "cmp_p": table[f"cmp_p{index}"], "cmp_n": table[f"cmp_n{index}"]}
-        offsets.append(comparator_offset(single, threshold, OFFSET_START_S) * 1e-3)
-    return np.array(offsets)
+def injection_run(folder):
+    """Differential residue in volts on x of every sampling block after its top-plate reset."""
+    log = run(folder, "injection", injection_deck(INJECTION_SEED))
+    return np.array([printed(log, f"residue{index}") for index in range(INJECTION_BLOCKS)])
+
+
+def sigma_bounds(samples):
+    """Standard deviation and its two-sided 95 % confidence bounds, from chi-square.
+
+    The chi-square quantiles use the Wilson-Hilferty approximation, within
+    0.2 % of the tables from 10 samples up.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 10 or not np.all(np.isfinite(samples)):
+        raise measure.MeasureError(f"{samples.size} offset samples, at least 10 finite ones needed")
+    freedom = len(samples) - 1
+    sigma = float(np.std(samples, ddof=1))
+
+    def quantile(z):
+        return freedom * (1 - 2 / (9 * freedom) + z * math.sqrt(2 / (9 * freedom))) ** 3
+
+    return sigma, sigma * math.sqrt(freedom / quantile(CONFIDENCE_Z)), sigma * math.sqrt(freedom / quantile(-CONFIDENCE_Z))
+
+
+def offset_run(folder):
+    """Offsets in volts at the top plates, each a comparator draw plus a reset-switch draw."""
+    residues = injection_run(folder)
+
+    def one(seed):
+        place = folder / f"seed{seed}"
+        place.mkdir(exist_ok=True)
+        return comparator_offset_run(place, seed)
+
+    with ThreadPoolExecutor(OFFSET_JOBS) as pool:
+        comparators = np.array(list(pool.map(one, OFFSET_SEEDS)))
+    return {"comparator": comparators, "residue": residues[:len(comparators)],
+            "offsets": comparators + residues[:len(comparators)]}
 
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 
 import os
 from concurrent.futures import ThreadPoolExecutor
-from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,7 @@ def block_runs(folder, runs):
     """Each block run in its own folder, side by side."""
     for name in runs:
         (folder / name).mkdir(exist_ok=True)
-    with ThreadPoolExecutor(len(runs)) as pool:
+    with ThreadPoolExecutor(min(len(runs), params.OFFSET_JOBS)) as pool:
         futures = {name: pool.submit(job, folder / name) for name, job in runs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -51,9 +50,9 @@ def main():
         "capacitance": params.capacitance_run,
         "loads": params.load_run,
         "noise": params.noise_run,
-        **{f"offset_{seed}": partial(params.offset_run, seed=seed) for seed in params.OFFSET_SEEDS},
+        "offset": params.offset_run,
     })
-    offsets = np.concatenate([found[f"offset_{seed}"] for seed in params.OFFSET_SEEDS])
+    offsets = found["offset"]["offsets"]
     nominal, load_x, load_y = nominal_side(found)
     areas = params.mim_areas(os.environ["SIGNOFF_NETLIST"])
     noise = found["noise"]
@@ -61,18 +60,22 @@ def main():
     if forced:
         noise = float(forced) * 1e-3
         print(f"comparator noise forced to {forced} mV in place of the .noise estimate of {found['noise'] * 1e3:.4f} mV")
-    offset_sigma = float(np.std(offsets, ddof=1))
+    offset_sigma, _, offset_upper = params.sigma_bounds(offsets)
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     records, figures = analysis.performance(nominal, areas, offset_sigma, noise, temperature)
     write_records(folder, records)
     yields = analysis.calibration_yield(nominal, areas, offset_sigma, noise, temperature)
+    yields_upper = analysis.calibration_yield(nominal, areas, offset_upper, noise, temperature)
 
     print(f"y_load_ff = {found['loads']['sample_y'] * 1e15:.3f}")
     print(f"y_load_added_ff = {load_y * 1e15:.3f}")
     print(f"x_load_added_ff = {load_x * 1e15:.3f}")
     print(f"offset_sigma_mv = {offset_sigma * 1e3:.3f}")
+    print(f"offset_sigma_upper_mv = {offset_upper * 1e3:.3f}")
     print(f"offset_samples = {len(offsets)}")
+    print(f"offset_comparator_sigma_mv = {np.std(found['offset']['comparator'], ddof=1) * 1e3:.3f}")
+    print(f"offset_reset_sigma_mv = {np.std(found['offset']['residue'], ddof=1) * 1e3:.3f}")
     print(f"noise_mv = {noise * 1e3:.4f}")
     print(f"bridge_ff = {float(nominal.bridge[0]) * 1e15:.3f}")
     print(f"raw_error_lsb = {float(cdac_model.boundary_error(nominal, nominal, 16)[0]):.4f}")
@@ -82,6 +85,9 @@ def main():
         print(f"calibration_raw_{name}_lsb = {case['raw_lsb']:.3f}")
         print(f"calibration_outside_{name} = {case['outside']:.5f}")
         print(f"calibration_worst_{name}_lsb = {case['worst_lsb']:.3f}")
+    for name, case in yields_upper.items():
+        print(f"calibration_outside_{name}_upper = {case['outside']:.5f}")
+        print(f"calibration_worst_{name}_upper_lsb = {case['worst_lsb']:.3f}")
 
 
 if __name__ == "__main__":

@@ -94,8 +94,9 @@ save v(comp) v(diff) v(high)
 let centre = 0
 let swing = 9m
 let legs = 6
+let passes = 3
 let pass = 1
-while pass <= 3
+while pass <= passes
   if pass > 1
     alterparam centre = $&centre
     alterparam swing = $&swing

@@ -387,6 +387,7 @@ HEADER = """\
 .lib /kit/cornerRES.lib res_typ
 .lib /kit/cornerCAP.lib cap_typ
 .lib /kit/cornerHBT.lib hbt_typ
+.option seed=1 method=gear
 .param vdd=1.2
 """
 

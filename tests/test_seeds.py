@@ -38,10 +38,11 @@ def test_one_seed_each(header):
         assert "method=gear" in lines[0]
 
 
-def test_offset_deck_one_seed(header, monkeypatch):
+def test_injection_deck_one_seed(header, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_FCLK", "14e6")
     for seed in (11, 12):
-        assert len(seed_lines(model_params.offset_deck(seed))) == 1
+        assert len(seed_lines(model_params.injection_deck(seed))) == 1
 
 
 @pytest.mark.parametrize("options", ["method=gear reltol=1e-3", "seed=1\n.option seed=2"])
