@@ -28,7 +28,8 @@ GROUPS = {
     "preamp_loads":  ["xrl1", "xrl2"],
     "tail_and_bias": ["xmt", "xmsw", "xcdec", "xmb1", "xmb2", "xmb3", "xmb4", "xrb", "xms1", "xms2", "xms3"],
     "latch_inputs":  ["xma3", "xma4"],
-    "latch_cross":   ["xma5", "xma6", "xma7", "xma8"],
+    "latch_cross_n": ["xma5", "xma6"],
+    "latch_cross_p": ["xma7", "xma8"],
     "latch_clock":   ["xma2", "xme1", "xme2", "xmc1", "xmc2", "xmc3", "xmc4", "xmr1", "xmr2", "xmr3", "xmr4"],
     "sr_latch":      ["xmo1", "xmo2", "xmo3", "xmo4", "xmo5", "xmo6", "xmo7", "xmo8",
                       "xmq1", "xmq2", "xmq3", "xmq4", "xmq5", "xmq6", "xmq7", "xmq8"],
@@ -94,20 +95,21 @@ def simulate(group):
     return offsets(folder / "run"), usage.ru_utime + usage.ru_stime
 
 
-def main():
-    names = ["all", *GROUPS]
+def main(names=None):
+    names = names or ["all", *GROUPS]
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = dict(zip(names, pool.map(simulate, names)))
     print(f"{'group':<16} {'sigma_mv':>9} {'cpu_s':>7}")
     for name, (values, cpu) in results.items():
         print(f"{name:<16} {np.std(values, ddof=1):9.3f} {cpu:7.0f}")
-    total = sum(np.var(results[name][0], ddof=1) for name in GROUPS)
-    print(f"{'root_sum_square':<16} {np.sqrt(total):9.3f}")
+    if set(GROUPS) <= set(results):
+        total = sum(np.var(results[name][0], ddof=1) for name in GROUPS)
+        print(f"{'root_sum_square':<16} {np.sqrt(total):9.3f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -15,9 +15,9 @@ def kit_devices(text):
 
 
 def test_only_the_group_keeps_its_mismatch():
-    devices = kit_devices(offset_terms.isolate(offset_terms.SOURCE.read_text(), offset_terms.GROUPS["latch_cross"]))
+    devices = kit_devices(offset_terms.isolate(offset_terms.SOURCE.read_text(), offset_terms.GROUPS["latch_cross_n"]))
     kept = [name for name, line in devices.items() if "mm_ok=0" not in line]
-    assert sorted(kept) == ["xma5", "xma6", "xma7", "xma8"]
+    assert sorted(kept) == ["xma5", "xma6"]
     assert "mm_ok=0 ;" in devices["xmi1"]
 
 
