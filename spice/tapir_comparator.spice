@@ -61,13 +61,13 @@ xmc4   evaluate   clk        clock_mid  vdd  sg13_lv_pmos w=2u     l=0.13u  ng=1
 * The tail is a plain switch. A current-limited tail of 6 uA left the latch
 * with a stable balanced state, both arms at 0.7 V for the whole half
 * period, for inputs below about 8 mV at the latch.
-xma2   latch_tail evaluate   vss        vss  sg13_lv_nmos w=2u     l=0.13u  ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; tail switch
-xma3   inner_set  pre_p      latch_tail vss  sg13_lv_nmos w=6u     l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u   ; 6 um2, latch offset
-xma4   inner_rst  pre_n      latch_tail vss  sg13_lv_nmos w=6u     l=1u     ng=2   as=2.04p   ad=1.14p   ps=13.36u  pd=6.76u   ; 6 um2, latch offset
-xma5   arm_set_b  arm_rst_b  inner_set  vss  sg13_lv_nmos w=2u     l=0.5u   ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 1 um2, offset of the NMOS pair
-xma6   arm_rst_b  arm_set_b  inner_rst  vss  sg13_lv_nmos w=2u     l=0.5u   ng=1   as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; 1 um2, offset of the NMOS pair
-xma7   arm_set_b  arm_rst_b  vdd        vdd  sg13_lv_pmos w=1u     l=0.2u   ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; little offset weight
-xma8   arm_rst_b  arm_set_b  vdd        vdd  sg13_lv_pmos w=1u     l=0.2u   ng=1   as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; little offset weight
+xma2   latch_tail evaluate   vss        vss  sg13_lv_nmos w=4u     l=0.13u  ng=2   as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   ; tail switch
+xma3   inner_set  pre_p      latch_tail vss  sg13_lv_nmos w=12u    l=1u     ng=4   as=3.18p   ad=2.28p   ps=20.12u  pd=13.52u  ; 12 um2, latch offset
+xma4   inner_rst  pre_n      latch_tail vss  sg13_lv_nmos w=12u    l=1u     ng=4   as=3.18p   ad=2.28p   ps=20.12u  pd=13.52u  ; 12 um2, latch offset
+xma5   arm_set_b  arm_rst_b  inner_set  vss  sg13_lv_nmos w=8u     l=0.5u   ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u   ; 4 um2, offset of the NMOS pair
+xma6   arm_rst_b  arm_set_b  inner_rst  vss  sg13_lv_nmos w=8u     l=0.5u   ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u   ; 4 um2, offset of the NMOS pair
+xma7   arm_set_b  arm_rst_b  vdd        vdd  sg13_lv_pmos w=4u     l=0.2u   ng=2   as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   ; 0.8 um2, offset of the PMOS pair
+xma8   arm_rst_b  arm_set_b  vdd        vdd  sg13_lv_pmos w=4u     l=0.2u   ng=2   as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   ; 0.8 um2, offset of the PMOS pair
 
 * reset
 xmr1   arm_set_b  evaluate   vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
