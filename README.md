@@ -82,7 +82,8 @@ project's own rows.
 | calibrate_case18_code, _step | 18, within 0.5 LSB | 18, -0.071 LSB | | | extracted | calibrate_18 |
 | calibrate_bridge_step | within 0.5 LSB | -0.107 LSB | | | extracted | calibrate_bridge |
 | calibrate_bridge_raw | reported | -3.06 LSB | | | extracted | calibrate_bridge |
-| comparator_offset | reported | 2.81 mV sigma, 8 seeds | | | schematic | offset |
+| comparator_offset | reported | 1.49 mV sigma, 32 seeds | 1.56 mV sigma, 32 seeds | 1.56 mV sigma, 32 seeds | schematic | offset_comparator |
+| comparator_hysteresis | reported | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | schematic | offset_comparator |
 | bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | schematic | startup |
 | comparator_decisions | 0 wrong | 0 | 0 | 0 | schematic | comparator |
 | sample_tracking | 0.2 mV | 0.008 mV | 0.006 mV | 0.023 mV | schematic | sample |
@@ -121,14 +122,21 @@ OpenROAD-flow-scripts run of `flow/run_flow.py`, timed at the slow and fast
 Liberty corners with a 5 % derate, so they are held at tt only, as are the
 Icarus reset test and the controller bench.
 
-The comparator_offset and midscale_offset figures rose from 1.21 mV and
-1.40 LSB sigma with the schematic CDAC (offset, tt, 8 seeds, `signoff sim
---schematic`) to the figures above with the extracted one, on the same seeds.
-The lone comparator of that bench shares no device with the CDAC, so the
-change comes from the mismatch draws that each device receives once the
-extracted netlist, with its dummy units, stands in the deck. Eight samples
-give a wide estimate of a sigma. The model bench's 16 lone comparators with
-no CDAC in their deck give 0.872 mV at tt (design notes, section 4.1).
+The comparator offset comes from one comparator on its own deck, the
+offset_comparator bench, with the step held under 20 ps through each decision
+and a ramp that rises and then falls, so the mean of the two trip points is
+the offset and their difference the hysteresis. Its figures above are from
+`signoff sim signoff/tapir.toml offset_comparator` at each corner after the
+latch change of the design notes, section 2.13, and were 1.81 mV at tt on the
+same seeds before it. The 2.81 mV that the offset bench once read, and the
+1.21 mV it read with the schematic CDAC, were 8-draw estimates of one
+distribution, because ngspice draws mismatch per instance in deck order. They
+were not an effect of the deck. The model bench's former 0.872 mV came from
+8 draws counted twice (design notes, section 4.1). The model now takes the
+offset at the top plates from its own 32 seeds at each corner and prints the
+sigma (offset_sigma_mv), its upper 95 % bound (offset_sigma_upper_mv) and the
+sample count (offset_samples). midscale_offset keeps its 8 seeds on the
+offset bench.
 
 `signoff run signoff/cdac.toml` ends in SIGNOFF PASS, with the figures of
 section 3.

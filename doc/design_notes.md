@@ -249,15 +249,91 @@ not been run in the whole converter, so it is not taken into the cell.
 With the extracted CDAC in the deck, the offset bench read 2.81 mV sigma for
 the lone comparator and 1.73 LSB sigma for the converter's mid-scale offset
 over its 8 seeds (offset, tt, extracted, CI run), against 1.21 mV and
-1.40 LSB for the same seeds and the same deck with the schematic CDAC
-(offset, tt, schematic). The lone comparator shares no device with the CDAC,
-and its trip point is a single clean edge in every sample, so the spread comes
-from the mismatch draws that each device receives once the extracted netlist,
-with its 92 dummy units, stands earlier in the deck. A ratio of 5 in variance
-over 8 samples is unlikely from the same distribution, so the cause is not
-settled. The calibrate mismatch row holds on the extracted CDAC (-0.217 to
-+0.274 LSB over 6 seeds), and the model bench is to take its offset sigma
-from a larger set of seeded comparator runs at each corner.
+1.40 LSB for the same seeds with the schematic CDAC (offset, tt, schematic).
+This was first read as an effect of the deck on the comparator. It is not
+one. ngspice draws mismatch per instance in deck order, so once the extracted
+netlist stood earlier in the deck every later device received other draws,
+and the two figures are two 8-draw estimates of one distribution. An 8-draw
+estimate falls between about 0.5 and 1.5 times the true sigma at 95 %
+confidence. The lone comparator now has its own deck (section 2.12), and over
+32 seeds it gave 1.81 mV at tt before the latch change of section 2.13
+(offset_comparator, tt, schematic).
+
+### 2.12 Lone comparator offset on its own deck
+
+The offset_comparator deck holds one comparator loaded as in the core (1.3 pF
+per input through 1 kOhm, clock buffer, output buffer) with pre_en and
+cmp_en high. It starts from its operating point with clk high, so the latch
+starts in reset. A differential ramp rises and then falls, and comp is read
+half a period after each decision. The offset is minus the mean of the rising
+and falling trip points and the hysteresis is the rising trip point less the
+falling one. A single ramp over plus and minus 7 mV at 0.1 mV a decision takes
+about 280 decisions, near 35 s of CPU, so the deck runs three ramps, each
+centred where the count of high decisions of the one before places the trip
+point: plus and minus 9 mV at 3 mV a decision, 2 mV at 0.5 mV and 0.6 mV at
+0.1 mV. Only the last is measured. The mismatch draws stay the same across
+the three runs of one seed.
+
+The step is held under 20 ps from 0.2 to 1.5 ns after each falling edge of
+clk by zero-amplitude pulses that place a breakpoint every 36 ps. Three
+attempts failed first.
+
+- A zero pwl source repeated with r= placed its breakpoints in its first
+  period only, and steps of up to 230 ps crossed later decisions.
+- Breakpoints every 20 ps held the step but took about 320 points a decision,
+  because ngspice cuts the step to a tenth of the spacing at each breakpoint.
+  At 36 ps spacing the step stays under 20 ps with about 4 points per
+  breakpoint.
+- A first ramp without the held step stopped with a time step too small at a
+  decision at seed 28 (offset_comparator, tt). Every ramp now holds it.
+
+The run takes 7.5 s of CPU, so the row's 96 runs take about 12 CPU-minutes
+(offset_comparator at tt, ss_cold and ff_hot, 32 seeds each), over the
+8 minutes aimed at. The hysteresis reads 0 to 0.1 mV at every corner, within
+one step of the ramp.
+
+### 2.13 Offset terms and the latch
+
+`make offset-terms` runs the lone comparator at tt over 16 seeds with one
+device group mismatched and every other device given mm_ok=0. The table
+below gives the sigma of each group before and after the latch change, from
+the same seeds (make offset-terms, tt, schematic). The tail and bias devices
+move both sides alike, and their offset stays within one 0.1 mV step.
+
+| Group | Devices | Before (mV) | After (mV) |
+|---|---|---|---|
+| all | every device | 1.821 | 1.480 |
+| input pair | xmi1, xmi2 | 1.338 | 1.338 |
+| preamplifier loads | xrl1, xrl2 | 0.073 | 0.072 |
+| tail and bias | xmt, xmsw, beta multiplier, start-up | 0.000 | 0.000 |
+| latch input pair | xma3, xma4 | 0.733 | 0.560 |
+| latch cross-coupled NMOS | xma5, xma6 | 1.091 | 0.526 |
+| latch cross-coupled PMOS | xma7, xma8 | 0.600 | 0.649 |
+| latch clock, tail and reset | xma2, xme, xmc, xmr | 0.146 | 0.070 |
+| SR latch and its inverters | xmo, xmq | 0.217 | 0.122 |
+
+Before the change the latch's cross-coupled pairs together (1.34 mV, one run
+of the same seeds) weighed as much as the input pair of the preamplifier,
+whose devices have 24 um2 each against 1 um2 for the NMOS pair, because the
+preamplifier's gain of 4.7 (noise, tt) leaves the latch a large weight. The first attempt doubled the
+lengths of the cross-coupled pairs. The latch then took about 2 ns to decide
+a small input, beyond the held window, and seed 30 stopped with a time step
+too small (offset_comparator, tt). The pairs are now four times wider at
+their old lengths (8u/0.5u NMOS, 4u/0.2u PMOS), the latch input pair and tail
+switch twice as wide (12u/1u, 4u/0.13u), and a small input is decided within
+1.1 ns, as before. The NMOS term halved as its area grew four times, while
+the PMOS term did not fall within what 16 seeds resolve, and the input pair
+of the preamplifier now dominates. Doubling the cross-coupled pairs once more
+gave 1.46 mV against 1.49 mV (offset_comparator, tt, 32 seeds) and was not
+taken.
+
+The comparator offset sigma over 32 seeds fell from 1.81 to 1.49 mV at tt
+(offset_comparator, tt, schematic, same seeds), and is 1.56 mV at ss_cold
+and at ff_hot. The noise fell from 0.170 to 0.148 mV (noise, tt), and is
+0.148 and 0.155 mV at ss_cold and ff_hot. The comparator bench's supply
+power with the clock running rose from 57.8 to 60.5 uW (comparator, tt), so
+the latch's switching rose from 3.9 to 6.7 uW, above the 5 uW of its budget
+line. comparator_decisions and the start-up rows hold at every corner.
 
 ## 3 Drawn CDAC
 
@@ -351,19 +427,31 @@ the ramp read -0.375 LSB, at 5.75 um it keeps code 16 and reads -0.188 LSB
 
 ### 4.1 Offset runs with the mismatch models
 
-The model bench takes its comparator offset sigma from lone comparators with
-the kit's mismatch sections. The first deck ramped the supply as the
-whole-circuit benches do and stopped with a time step too small during the
-comparators' start-up. The deck now starts from its operating point with the
-supply already up, which the lone comparators find without help. Sixteen
-comparators on one ramp of 5 us took 84 s of CPU, so a run now holds eight
-comparators on a ramp of 2 us (0.7 mV a clock period), and two runs with
-seeds 11 and 12 go side by side. The sigma over the 16 samples is 0.872 mV at
-tt, 0.867 mV at ss_cold and 1.037 mV at ff_hot (model bench, `signoff sim
-signoff/tapir.toml model --corner C`, schematic comparator).
-This is near the 1.21 mV of the offset bench with the schematic CDAC in its
-deck and far from its 2.81 mV with the extracted one (section 2.11), so the
-model's figure supports a deck effect there rather than a wider comparator.
+The model bench first took its comparator offset sigma from two runs of eight
+lone comparators with seeds 11 and 12, appended as a second seed option after
+the header's. ngspice keeps the first seed option of a deck, so both runs drew
+the same values, and the 0.872 mV at tt (0.867 mV at ss_cold, 1.037 mV at
+ff_hot) came from 8 draws counted twice. It gave no evidence about the
+offset bench's figures. Every deck that the model seeds now has the header's
+seed replaced, and a header with no seed option or two fails. A test shows
+that two seeds give two drain currents of one mismatched kit NMOS, and that
+the appended seed gave the same one.
+
+The model now takes the whole offset at the top plates. The comparator part
+comes from the offset_comparator deck at seeds 101 to 132, stopped after its
+second ramp (0.5 mV a decision), which adds about 0.1 mV rms to a sample and
+nothing that shows in the sigma. The top-plate reset part is the differential
+residue on x after one top_rst pulse of 32 sampling blocks in one deck at
+seed 201, with x and y loaded by 1.3 pF. The draws are paired in order and
+summed. The residue's sigma is 0.013 mV at tt, so the comparator sets the
+figure. The table below gives the sigma that the model uses, its upper 95 %
+bound from chi-square and the share of 10 000 seeded calibrations outside
+0.5 LSB at each (model, extracted CDAC).
+
+MODEL_TABLE
+
+The offset part costs about 175 s of CPU per corner, of which the sampling
+blocks take 40 s.
 
 ### 4.2 Code 511 narrow in the worst draws
 
