@@ -5,15 +5,13 @@
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from bench import cdac_trim
-from concurrent.futures import ThreadPoolExecutor
-
-from bench.decks import ROOT, includes, printed, run
-from bench import offset_comparator_post
+from bench import cdac_trim, offset_comparator_post
+from bench.decks import ROOT, TRIM_BITS, includes, printed, run
 from model import cdac_measure as cm
 from model import cdac_model, measure
 
@@ -64,7 +62,7 @@ def weight_run(folder):
 
 def held_lines(trim_code):
     lines = [f"v{line} {line} 0 {{vrefn}}" for line in cm.BITS]
-    lines += [f"vtrim{bit} trim{bit} 0 {'{vdd}' if trim_code >> bit & 1 else 0}" for bit in range(5)]
+    lines += [f"vtrim{bit} trim{bit} 0 {'{vdd}' if trim_code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
     return lines
 
 

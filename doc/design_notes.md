@@ -36,7 +36,8 @@ Whole-circuit runs stopped at random with 'timestep too small ... cause
 unrecorded', at 0.2 to 11 ns after a falling clock edge. `rshunt=1e12`, a 1 pF
 pin on every bench logic input and two pulse sources whose corners forced
 time points 0.7 to 4.2 ns after each falling clock edge made most runs finish,
-but calibrate_17 and calibrate_18 still stopped, at 4.501 us and 4.572 us.
+but the two cases of extra bridge coupling of the five-bit trim (benches
+calibrate_17 and calibrate_18) still stopped, at 4.501 us and 4.572 us.
 A saved run of calibrate_18 showed the cause. After the forced time point the
 step doubled from 13 ps to 0.1 ns while the StrongARM arms sat near 0.5 V in
 regeneration, whose time constant is near 20 ps. With a step several times
@@ -97,6 +98,54 @@ samples fell on the same phases and the third run repeated the second run's
 still starting at mid-scale (convert, tt, extracted, 61.4 dB). The offset bench ramps over ten conversions instead of
 thirteen and stops at 12 us, which leaves 9 conversions on the ramp against
 the 8 that its readout needs (367 s at tt).
+
+### 1.7 Bridge-coupling cases on the six-bit trim
+
+The two cases of extra coupling from x to y were sized for the five-bit
+table, 0.3 fF and 0.7 fF for codes 17 and 18 about the old reset code 16. On
+the six-bit cell the nominal crossing lies between codes 31 and 32, so they
+were sized again from the committed table (cdac_trim, tt, extracted). Coupling
+C adds to the 57.9 fF bridge, and 0.57 fF and 1.03 fF put the crossing
+mid-step above codes 32 and 33. Both searches then end on the last code below
+the crossing, and the fit of two equal results ties between that code and the
+next and takes the next, so the cases expect codes 33 and 34.
+
+The first runs (calibrate_33 and calibrate_34, tt, extracted) printed
+trim_code 32 and 33, one below the derived codes, with step_error_lsb of
++0.135 and +0.141 LSB. That matches E' at codes 33 and 34, not at 32 and 33.
+The calibrate bench reads the trim pins at 5.89 us, but with the six-bit
+searches and the fit calibration takes 69 cycles, and the controller sets the
+fitted code together with cal_done at 5.894 us. The reading therefore holds
+the second search's result. A copy of the same deck that also read the pins
+at 6.2 us, after cal_done, gave codes 33 and 34, and its trim trace showed
+the second search ending on 32 and 33. The cases are kept as derived. Their
+code rows fail by one code until the calibrate bench reads the trim pins
+after cal_done.
+
+The bridge case was first checked with E' = (E + 31) Cb / (Cb + C) - 31,
+which gave -2.17 LSB at the reset code and a crossing 0.03 LSB below code 42.
+Its run read -2.29 LSB at code 32 and ended on code 42 with +0.197 LSB, and
+copies of the deck with the code preloaded read +2.494 LSB at code 42 without
+the case (+2.495 in the table) and +0.376 LSB at code 43 with it. The shift
+that the case causes falls from 2.47 LSB at code 32 to 2.30 LSB at code 42,
+where that form has it rise. The test port reads E = 32 (1 - w), where w is
+the LSB array's weight in MSB units, not C_L / Cb - 31, and the two differ
+at second order in E. Scaling C_L / Cb by Cb / (Cb + C) and reading E back
+as 32 (1 - w) puts every reading of the three cases within 0.03 LSB of the
+table, and gives -0.53 LSB per fF near code 32 against the 0.63 LSB per fF
+of the smaller five-bit bridge. The case comments use that relation. The
+table below gives each reading (tt, extracted CDAC) beside E' from the
+committed table.
+
+| Case | C (fF) | Code | E' from table (LSB) | Read (LSB) | Run |
+|---|---|---|---|---|---|
+| calibrate_33 | 0.57 | 32 | -0.124 | -0.121 | calibrate_33, raw |
+| calibrate_33 | 0.57 | 33 | +0.132 | +0.135 | calibrate_33, step |
+| calibrate_34 | 1.03 | 32 | -0.368 | -0.363 | calibrate_34, raw |
+| calibrate_34 | 1.03 | 34 | +0.135 | +0.141 | calibrate_34, step |
+| calibrate_bridge | 4.71 | 32 | -2.322 | -2.292 | calibrate_bridge, raw |
+| calibrate_bridge | 4.71 | 42 | +0.169 | +0.197 | calibrate_bridge, step |
+| calibrate_bridge | 4.71 | 43 | +0.348 | +0.376 | deck copy, code 43 preloaded |
 
 ## 2 Blocks
 
@@ -214,13 +263,15 @@ ss_cold and ff_hot (dc_levels, schematic).
 
 ### 2.10 Gate-generator stress at ff_hot
 
-The sample bench reads 1.337 V across a gate-generator device at ff_hot,
-against the row's 1.32 V (sample, ff_hot, schematic). At 1.32 V of supply
-every bootstrap device already sits across the full supply, so any edge that
-couples in takes it past the limit: the kick into the gate line, the input
-step onto the capacitor's plate, the Miller dip of the driving inverters, and
-the recharge that pushes pass_gate above vdd. Three attempts were recorded
-(sample, schematic, ff_hot / tt / ss_cold), and none met the row.
+The sample bench read 1.337 V across a gate-generator device at ff_hot,
+against the row's 1.32 V (sample, ff_hot, schematic), and 1.341 V and
+1.343 V at the crossings ss_cold_1v32 and ff_hot_wcs. With the capacitor
+charged to the supply every bootstrap device sat across the full supply, so
+any edge that coupled in took it past the limit: the kick into the gate line,
+the input step onto the capacitor's plate, the Miller dip of the driving
+inverters, and the recharge that pushed pass_gate above vdd. Three attempts
+that trimmed single edges did not meet the row (sample, schematic,
+ff_hot / tt / ss_cold).
 
 1. Local rails 30 mV inside vdd and ground (boost_high and boost_low from a
    bleed string), the main gate lines resting at vrefn, the top-plate gate
@@ -236,13 +287,55 @@ the recharge that pushes pass_gate above vdd. Three attempts were recorded
    window closed before it opened, because its delay chain is four fast
    inverters and reset_off is heavily loaded.
 
-The row stays open with its best figure, 1.337 V, from the committed cell. A
-further variant, whose top-plate lift comes from a light inverter with two slow
-delay stages on top of the third attempt, read 1.309 / 1.189 / 1.096 V with
-every other sample row met. It moves the off level of every main switch to
-vrefn, lowers the boosted gate-source voltage by 11 to 22 mV, grew the vcm
-swing at track start from 34 to 52 mV (tt) for a cause not yet found, and has
-not been run in the whole converter, so it is not taken into the cell.
+A further variant, whose top-plate lift came from a light inverter with two
+slow delay stages on top of the third attempt, read 1.309 / 1.189 / 1.096 V,
+but it moved the off level of every main switch to vrefn and grew the vcm
+swing at track start for a cause not found, so it was not taken.
+
+4. The cause itself was then removed. The boost capacitors, the pull-up of
+   pass_gate and the gate of the cascode now sit on boost_rail, a 3 pF
+   reservoir filled from vrefp, so the capacitor holds about 1 V at every
+   supply and the headroom no longer shrinks as vdd rises. The sample bench
+   measures the boosted nodes against boost_rail, to which the moved devices
+   now connect, instead of against the supply. Every sample row is met
+   (sample, schematic), as Table 2.10.1 shows.
+
+Table 2.10.1 gives the sample rows of the fourth attempt.
+
+| Corner | Stress (V) | Gate drive (V) | Tracking (mV) | Top reset (mV) | Order (ns) | Rail mean (V) |
+|---|---|---|---|---|---|---|
+| tt           | 1.085 | 0.923 | 0.0076 | 0.053 | 0.78 | 0.991 |
+| ss_cold      | 1.069 | 0.941 | 0.0051 | 0.041 | 1.14 | 0.991 |
+| ff_hot       | 1.064 | 0.918 | 0.0229 | 0.057 | 0.64 | 0.989 |
+| ss_cold_1v32 | 1.151 | 0.937 | 0.0082 | 0.048 | 0.70 | 0.991 |
+| ff_hot_wcs   | 1.082 | 0.927 | 0.0231 | 0.064 | 0.65 | 0.989 |
+
+vrefp carries the DAC, so it must not deliver the recharge packet of the
+boost capacitors at the start of cycle 2. The reservoir delivers it and sags
+about 30 mV, and vrefp refills the reservoir through a long PMOS, xrail_fill,
+with a time constant near 0.3 us. In one conversion at tt the fill device
+carried 184 fC with a peak of 0.80 uA and the top-up switch xrail_load, which
+conducts while top_rst is high, carried 15 fC (sample, tt, schematic, a copy
+of the deck with the device currents saved). So most of the charge still
+comes from vrefp during the bit cycles, but as a smooth current, a sixth of
+the vcm generator's steady draw from the same reference. The fill cannot be
+made slower, because it must charge the reservoir between power-up and the
+first top_rst of calibration, and no port of the block marks the reset.
+
+The converter was run with the new rail from power-up, where xrail_fill
+alone charges the reservoir before calibration. dc_levels read a worst error
+of 0 LSB and a mid-scale offset of 0 LSB at tt, the over-range bench read no
+wrong code and recovered within 1 LSB at ss_cold and ff_hot, and the
+midscale bench read code 512 in both conversions after calibration at tt
+and ss_cold (the CDAC extracted, the other blocks from their schematics).
+
+The rail cannot sit much lower. With an ideal rail at ss_cold the top-plate
+reset, whose switch passes vcm, read 0.081 mV at 0.95 V and 0.33 mV at 0.9 V
+against its 0.2 mV, while the bottom-plate tracking stayed under 0.005 mV
+(sample, ss_cold, schematic with a probe source on the rail). A divider of
+rhigh from vdd at 0.95 vdd met the rows as well (1.267 V at ff_hot), but
+rhigh is outside the device set of the design, and rsil for the same
+current would need about 290 000 squares.
 
 ### 2.11 Offset spread with the extracted CDAC
 
@@ -335,6 +428,51 @@ power with the clock running rose from 57.8 to 60.5 uW (comparator, tt), so
 the latch's switching rose from 3.9 to 6.7 uW, above the 5 uW of its budget
 line. comparator_decisions and the start-up rows hold at every corner.
 
+### 2.12 Bias branches of the comparator
+
+The beta multiplier carried 2.9 and 5.8 uA in its two branches for a
+35.6 uA tail, and with its start-up leg took about 10 uW through every cycle.
+Its branches are now scaled to 0.92 and 1.70 uA with the tail unchanged,
+because the tail sets the noise. xmb1 to xmb4 are 2.5 um wide per finger
+and xrb is 23 kOhm (about 3 300 squares of rsil). The first cut kept xmt's
+4 um fingers against a single 2.4 um finger of xmb1, and the tail came out
+at 46 times xmb1 instead of 40, 48.9 uA at tt, because the narrow reference
+finger sat at a different threshold. xmt is now 38 fingers of 2.5 um, the
+same finger as xmb1, and reads 38.3 times xmb1 (startup, tt, schematic, a
+copy of the deck with the device currents saved).
+
+Table 2.12.1 gives the comparator's bias current with the latch in reset
+(startup, bias_ua) and its noise (noise, vn_rms_mv) before and after the
+change, on the schematic.
+
+| Corner | Bias before (uA) | Bias after (uA) | Noise before (mV) | Noise after (mV) |
+|---|---|---|---|---|
+| tt      | 44.9 | 38.2 | 0.170 | 0.171 |
+| ss_cold | 29.3 | 24.2 | 0.169 | 0.172 |
+| ff_hot  | 64.8 | 56.5 | 0.180 | 0.180 |
+
+The converter's power at tt fell from 56.9 to 49.9 uW (power, tt, the CDAC
+extracted, the other blocks from their schematics, both runs with the boost
+rail of section 2.10). The rest of the way to 45 uW lies in the tail, which
+runs 11 of 14 cycles and is kept for the noise.
+
+### 2.13 First decision after the preamplifier enable
+
+The first_decision bench raises pre_en and cmp_en together while both
+inputs rest at vcm, applies 0.3 mV half a cycle before the latch fires, and
+alternates the sign over eight frames. With the deck's default reltol of
+1e-3 the run stopped with a time step too small while the latch resolved
+the fifth decision at tt, and the deck now sets reltol to 1e-4. bias_n dips
+16 to 25 mV at the enable edge, and every decision is right at tt, ss_cold
+and ff_hot with xmsw and xcdec as drawn, before and after the bias trim of
+section 2.12, and after it also at the four corner crossings
+(first_decision, schematic). The converter raises pre_en a
+whole cycle ahead of the first decision, so the bench is the harder case.
+The midscale bench calibrates from reset and then converts a DC input half
+an LSB above mid-scale, and both conversions after calibration read code 512
+(midscale, tt and ss_cold, the CDAC extracted, the other blocks from their
+schematics). The run takes about 180 s of CPU at tt, most of it calibration.
+
 ## 3 Drawn CDAC
 
 ### 3.1 Narrow switch devices from the kit's generator
@@ -415,13 +553,63 @@ The schematic bridge of 5.7 um gave E(16) = +0.596 LSB on the first drawn
 cell and +0.328 LSB after the trim wiring was redrawn (cdac_trim, tt,
 extracted), inside the 1 LSB that forces a resize. The controller's search
 keeps the last code whose E is below zero, so with E(16) just above zero a
-nominal part lands on code 15 and keeps nearly a whole step. The bridge is now
-5.75 um in the schematic and the layout, which puts E(16) at -0.203 LSB and
-E(17) at +0.047 LSB (cdac_trim, tt, extracted), half a step either side of
-zero, and the corners move E(16) by about -0.15 LSB (ss_cold) and +0.18 LSB
-(ff_hot). The boundary ramp agrees: at 5.73 um calibration kept code 15 and
-the ramp read -0.375 LSB, at 5.75 um it keeps code 16 and reads -0.188 LSB
-(make boundary-ramp, tt, extracted).
+nominal part lands on code 15 and keeps nearly a whole step. The bridge was
+then made 5.75 um in the schematic and the layout, which put E(16) at
+-0.203 LSB and E(17) at +0.047 LSB (cdac_trim, tt, extracted), half a step
+either side of zero, and the corners moved E(16) by about -0.15 LSB
+(ss_cold) and +0.18 LSB (ff_hot). The boundary ramp agreed: at 5.73 um
+calibration kept code 15 and the ramp read -0.375 LSB, at 5.75 um it kept
+code 16 and read -0.188 LSB (make boundary-ramp, tt, extracted). The sixth
+trim bit moved the bridge again (3.11).
+
+### 3.9 Switch riser beside a free column
+
+The first row of six trim switches, at a pitch of 7.8 um from x = 1.6 um,
+put the plate riser of the westmost switch 0.45 um from the free column that
+its jog reaches, and DRC flagged M4.b where the two Metal4 lines run side by
+side. The row now starts at x = 2.0 um, which leaves every riser at least
+0.85 um from its free column.
+
+### 3.10 Coupling between trim bits
+
+The first map of 63 trim units kept each column symmetric about its middle
+row and put bit 4 in the middle row of the four outer columns, so the lines
+of those units ran under four plates of bit 5 each. t4 to t5 came to
+15.4 fF, and the weight of a deselected bit then followed the state of the
+other: the step from code 15 to 16 was 0.60 LSB and from 47 to 48 0.10 LSB
+(cdac_trim, tt, extracted, 6.17 um bridge). A map with bit 2 in that middle
+row cut t4 to t5 to 6.6 fF but raised t2 to t5 to 8.4 fF, and the step from
+3 to 4 read 0.45 LSB against 0.09 LSB from 35 to 36. The map now holds bit 5
+alone in the two outer columns of each side, but for two units of bit 2 at
+one end of columns 2 and 6, so no line of bit 4 passes under bit 5. t4 to t5
+is 5.5 fF and t2 to t5 4.9 fF, and every step lies between 0.12 and
+0.48 LSB (cdac_trim, tt, extracted).
+
+Metal5 lines to vss in the gaps between trim columns were also tried. They
+cut t4 to t5 to 2.1 fF, but they added less vss per unit to bit 5, whose
+outer columns already face the dummies, than to the other bits, so the carry
+into bit 5 at the reset code grew to 0.44 LSB against 0.30 LSB without them
+(cdac_trim, tt, extracted). They were not kept.
+
+### 3.11 Bridge with the sixth trim bit
+
+The 32 plates of trim bit 5 float when it is deselected and add to y in
+series with their parasitic. With the 5.75 um bridge the first six-bit cell
+gave E = -4.94, +4.20 and +9.24 LSB at codes 0, 32 and 63 (cdac_trim, tt,
+extracted). Working from dE/dCb = -(E + 31) / Cb, the bridge went to
+6.13 um, 6.17 um and, with the final trim map, 6.16 um (57.9 fF). E(31) is
+now -0.12 LSB and E(32) +0.18 LSB, so E = 0 falls near code 31.4. The table
+below gives E at the ends and at the reset code of the extracted cell.
+
+| Corner | E(0) (LSB) | E(32) (LSB) | E(63) (LSB) | Steps (LSB) |
+|---|---|---|---|---|
+| tt | -10.11 | +0.18 | +6.01 | 0.12 to 0.48 |
+| ss_cold | -10.42 | +0.02 | +5.94 | 0.12 to 0.49 |
+| ff_hot | -9.74 | +0.37 | +6.11 | 0.11 to 0.48 |
+
+Every step differs from its tt value by under 0.01 LSB at the other two
+corners (signoff run of the cdac configuration, extracted), so the one
+trim table that the cdac_trim bench writes at tt serves all three.
 
 ## 4 Model
 
@@ -526,3 +714,35 @@ reading at code 0 holds about 0.18 LSB more drift. The converter decides
 within half a clock period of each step, as cdac_trim reads, and a part
 trimmed near code 16 sees no drift that the agreement can resolve
 (-0.004 LSB at ff_hot). The bench keeps its reading times.
+
+## 5 Controller and calibration
+
+### 5.1 Trim table in the comparator's path
+
+The first controller with the fit in E read the table with the search's
+last result, which depends on the third vote, so comp ran through the vote,
+the table and the adder into the sum register. The flow's setup slack at the
+slow corner fell from 3.41 ns to 0.59 ns (flow, routed controller). The two
+search results now wait in fit_code and trim_q, and the table is read in the
+two cycles after the last vote, which brings the slack to 3.74 ns and adds
+two cycles, 69 in all against the limit of 80.
+
+### 5.2 Controller bench model changed a cycle early
+
+With planted offsets of 4.2 LSB the controller bench reported one conversion
+6 codes off its reference SAR. The bench set the array model of the next
+case before the first edge of its reset, and that edge still closes the
+last conversion of the case before, which the reference then converted with
+the new offset. The model now takes its case after that edge. Offsets of
+0.3 LSB or less between neighbouring cases had hidden it.
+
+### 5.3 Trim code read before the fit ended
+
+The first calibrate run after the sixth trim bit printed trim code 31 and a
+calibrated step of +0.179 LSB, which is E(32) (calibrate, tt, schematic
+blocks with the extracted CDAC). calibration ends 69 cycles after reset
+release, at 5.89 us, and the bench read the trim pins at 5.89 us, in the
+fit's last cycle, where trim_q still holds the second search's result. The
+bench reads them at 6.0 us. Without offset both searches end on code 31,
+the middle of that step lies 0.030 LSB above zero, and E(31) and E(32) are
+equally far from it in the table's 1/64 LSB units, so the tie goes to 32.
