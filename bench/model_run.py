@@ -65,8 +65,8 @@ def main():
 
     records, figures = analysis.performance(nominal, areas, offset_sigma, noise, temperature)
     write_records(folder, records)
-    yields = analysis.calibration_yield(nominal, areas, offset_sigma, noise, temperature)
-    yields_upper = analysis.calibration_yield(nominal, areas, offset_upper, noise, temperature)
+    yields = analysis.calibration_yield(nominal, areas, {"sigma": offset_sigma, "bound": offset_upper},
+                                        noise, temperature)
 
     print(f"y_load_ff = {found['loads']['sample_y'] * 1e15:.3f}")
     print(f"y_load_added_ff = {load_y * 1e15:.3f}")
@@ -85,9 +85,6 @@ def main():
         print(f"calibration_raw_{name}_lsb = {case['raw_lsb']:.3f}")
         print(f"calibration_outside_{name} = {case['outside']:.5f}")
         print(f"calibration_worst_{name}_lsb = {case['worst_lsb']:.3f}")
-    for name, case in yields_upper.items():
-        print(f"calibration_outside_{name}_upper = {case['outside']:.5f}")
-        print(f"calibration_worst_{name}_upper_lsb = {case['worst_lsb']:.3f}")
 
 
 if __name__ == "__main__":

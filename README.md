@@ -82,7 +82,7 @@ project's own rows.
 | calibrate_case34_code, _step | 34, within 0.5 LSB | 33 (missed), +0.141 LSB | | | extracted | calibrate_34 |
 | calibrate_bridge_step | within 0.5 LSB | +0.197 LSB | | | extracted | calibrate_bridge |
 | calibrate_bridge_raw | reported | -2.29 LSB | | | extracted | calibrate_bridge |
-| comparator_offset | reported | 1.49 mV sigma, 32 seeds | 1.56 mV sigma, 32 seeds | 1.56 mV sigma, 32 seeds | schematic | offset_comparator |
+| comparator_offset | reported | 1.52 mV sigma, 32 seeds | 1.61 mV sigma, 32 seeds | 1.57 mV sigma, 32 seeds | schematic | offset_comparator |
 | comparator_hysteresis | reported | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | schematic | offset_comparator |
 | bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | schematic | startup |
 | comparator_decisions | 0 wrong | 0 | 0 | 0 | schematic | comparator |
@@ -131,7 +131,7 @@ offset_comparator bench, with the step held under 20 ps through each decision
 and a ramp that rises and then falls, so the mean of the two trip points is
 the offset and their difference the hysteresis. Its figures above are from
 `signoff sim signoff/tapir.toml offset_comparator` at each corner after the
-latch change of the design notes, section 2.13, and were 1.81 mV at tt on the
+latch change of the design notes, section 2.15, and were 1.81 mV at tt on the
 same seeds before it. The 2.81 mV that the offset bench once read, and the
 1.21 mV it read with the schematic CDAC, were 8-draw estimates of one
 distribution, because ngspice draws mismatch per instance in deck order. They

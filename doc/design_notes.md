@@ -348,85 +348,9 @@ one. ngspice draws mismatch per instance in deck order, so once the extracted
 netlist stood earlier in the deck every later device received other draws,
 and the two figures are two 8-draw estimates of one distribution. An 8-draw
 estimate falls between about 0.5 and 1.5 times the true sigma at 95 %
-confidence. The lone comparator now has its own deck (section 2.12), and over
-32 seeds it gave 1.81 mV at tt before the latch change of section 2.13
+confidence. The lone comparator now has its own deck (section 2.14), and over
+32 seeds it gave 1.81 mV at tt before the latch change of section 2.15
 (offset_comparator, tt, schematic).
-
-### 2.12 Lone comparator offset on its own deck
-
-The offset_comparator deck holds one comparator loaded as in the core (1.3 pF
-per input through 1 kOhm, clock buffer, output buffer) with pre_en and
-cmp_en high. It starts from its operating point with clk high, so the latch
-starts in reset. A differential ramp rises and then falls, and comp is read
-half a period after each decision. The offset is minus the mean of the rising
-and falling trip points and the hysteresis is the rising trip point less the
-falling one. A single ramp over plus and minus 7 mV at 0.1 mV a decision takes
-about 280 decisions, near 35 s of CPU, so the deck runs three ramps, each
-centred where the count of high decisions of the one before places the trip
-point: plus and minus 9 mV at 3 mV a decision, 2 mV at 0.5 mV and 0.6 mV at
-0.1 mV. Only the last is measured. The mismatch draws stay the same across
-the three runs of one seed.
-
-The step is held under 20 ps from 0.2 to 1.5 ns after each falling edge of
-clk by zero-amplitude pulses that place a breakpoint every 36 ps. Three
-attempts failed first.
-
-- A zero pwl source repeated with r= placed its breakpoints in its first
-  period only, and steps of up to 230 ps crossed later decisions.
-- Breakpoints every 20 ps held the step but took about 320 points a decision,
-  because ngspice cuts the step to a tenth of the spacing at each breakpoint.
-  At 36 ps spacing the step stays under 20 ps with about 4 points per
-  breakpoint.
-- A first ramp without the held step stopped with a time step too small at a
-  decision at seed 28 (offset_comparator, tt). Every ramp now holds it.
-
-The run takes 7.5 s of CPU, so the row's 96 runs take about 12 CPU-minutes
-(offset_comparator at tt, ss_cold and ff_hot, 32 seeds each), over the
-8 minutes aimed at. The hysteresis reads 0 to 0.1 mV at every corner, within
-one step of the ramp.
-
-### 2.13 Offset terms and the latch
-
-`make offset-terms` runs the lone comparator at tt over 16 seeds with one
-device group mismatched and every other device given mm_ok=0. The table
-below gives the sigma of each group before and after the latch change, from
-the same seeds (make offset-terms, tt, schematic). The tail and bias devices
-move both sides alike, and their offset stays within one 0.1 mV step.
-
-| Group | Devices | Before (mV) | After (mV) |
-|---|---|---|---|
-| all | every device | 1.821 | 1.480 |
-| input pair | xmi1, xmi2 | 1.338 | 1.338 |
-| preamplifier loads | xrl1, xrl2 | 0.073 | 0.072 |
-| tail and bias | xmt, xmsw, beta multiplier, start-up | 0.000 | 0.000 |
-| latch input pair | xma3, xma4 | 0.733 | 0.560 |
-| latch cross-coupled NMOS | xma5, xma6 | 1.091 | 0.526 |
-| latch cross-coupled PMOS | xma7, xma8 | 0.600 | 0.649 |
-| latch clock, tail and reset | xma2, xme, xmc, xmr | 0.146 | 0.070 |
-| SR latch and its inverters | xmo, xmq | 0.217 | 0.122 |
-
-Before the change the latch's cross-coupled pairs together (1.34 mV, one run
-of the same seeds) weighed as much as the input pair of the preamplifier,
-whose devices have 24 um2 each against 1 um2 for the NMOS pair, because the
-preamplifier's gain of 4.7 (noise, tt) leaves the latch a large weight. The first attempt doubled the
-lengths of the cross-coupled pairs. The latch then took about 2 ns to decide
-a small input, beyond the held window, and seed 30 stopped with a time step
-too small (offset_comparator, tt). The pairs are now four times wider at
-their old lengths (8u/0.5u NMOS, 4u/0.2u PMOS), the latch input pair and tail
-switch twice as wide (12u/1u, 4u/0.13u), and a small input is decided within
-1.1 ns, as before. The NMOS term halved as its area grew four times, while
-the PMOS term did not fall within what 16 seeds resolve, and the input pair
-of the preamplifier now dominates. Doubling the cross-coupled pairs once more
-gave 1.46 mV against 1.49 mV (offset_comparator, tt, 32 seeds) and was not
-taken.
-
-The comparator offset sigma over 32 seeds fell from 1.81 to 1.49 mV at tt
-(offset_comparator, tt, schematic, same seeds), and is 1.56 mV at ss_cold
-and at ff_hot. The noise fell from 0.170 to 0.148 mV (noise, tt), and is
-0.148 and 0.155 mV at ss_cold and ff_hot. The comparator bench's supply
-power with the clock running rose from 57.8 to 60.5 uW (comparator, tt), so
-the latch's switching rose from 3.9 to 6.7 uW, above the 5 uW of its budget
-line. comparator_decisions and the start-up rows hold at every corner.
 
 ### 2.12 Bias branches of the comparator
 
@@ -473,6 +397,88 @@ an LSB above mid-scale, and both conversions after calibration read code 512
 (midscale, tt and ss_cold, the CDAC extracted, the other blocks from their
 schematics). The run takes about 180 s of CPU at tt, most of it calibration.
 
+### 2.14 Lone comparator offset on its own deck
+
+The offset_comparator deck holds one comparator loaded as in the core (1.3 pF
+per input through 1 kOhm, clock buffer, output buffer) with pre_en and
+cmp_en high. It starts from its operating point with clk high, so the latch
+starts in reset. A differential ramp rises and then falls, and comp is read
+half a period after each decision. The offset is minus the mean of the rising
+and falling trip points and the hysteresis is the rising trip point less the
+falling one. A single ramp over plus and minus 7 mV at 0.1 mV a decision takes
+about 280 decisions, near 35 s of CPU, so the deck runs three ramps, each
+centred where the count of high decisions of the one before places the trip
+point: plus and minus 9 mV at 3 mV a decision, 2 mV at 0.5 mV and 0.6 mV at
+0.1 mV. Only the last is measured. The mismatch draws stay the same across
+the three runs of one seed.
+
+The step is held under 20 ps from 0.2 to 1.5 ns after each falling edge of
+clk by zero-amplitude pulses that place a breakpoint every 36 ps. Three
+attempts failed first.
+
+- A zero pwl source repeated with r= placed its breakpoints in its first
+  period only, and steps of up to 230 ps crossed later decisions.
+- Breakpoints every 20 ps held the step but took about 320 points a decision,
+  because ngspice cuts the step to a tenth of the spacing at each breakpoint.
+  At 36 ps spacing the step stays under 20 ps with about 4 points per
+  breakpoint.
+- A first ramp without the held step stopped with a time step too small at a
+  decision at seed 28 (offset_comparator, tt). Every ramp now holds it.
+
+The run takes 7.5 s of CPU, so the row's 96 runs take about 12 CPU-minutes
+(offset_comparator at tt, ss_cold and ff_hot, 32 seeds each), over the
+8 minutes aimed at. The hysteresis reads 0 to 0.1 mV at every corner, within
+one step of the ramp.
+
+### 2.15 Offset terms and the latch
+
+`make offset-terms` runs the lone comparator at tt over 16 seeds with one
+device group mismatched and every other device given mm_ok=0. The table
+below gives the sigma of each group before and after the latch change, from
+the same seeds (make offset-terms, tt, schematic). The tail and bias devices
+move both sides alike, and their offset stays within one 0.1 mV step.
+
+| Group | Devices | Before (mV) | After (mV) |
+|---|---|---|---|
+| all | every device | 1.821 | 1.480 |
+| input pair | xmi1, xmi2 | 1.338 | 1.338 |
+| preamplifier loads | xrl1, xrl2 | 0.073 | 0.072 |
+| tail and bias | xmt, xmsw, beta multiplier, start-up | 0.000 | 0.000 |
+| latch input pair | xma3, xma4 | 0.733 | 0.560 |
+| latch cross-coupled NMOS | xma5, xma6 | 1.091 | 0.526 |
+| latch cross-coupled PMOS | xma7, xma8 | 0.600 | 0.649 |
+| latch clock, tail and reset | xma2, xme, xmc, xmr | 0.146 | 0.070 |
+| SR latch and its inverters | xmo, xmq | 0.217 | 0.122 |
+
+Before the change the latch's cross-coupled pairs together (1.34 mV, one run
+of the same seeds) weighed as much as the input pair of the preamplifier,
+whose devices have 24 um2 each against 1 um2 for the NMOS pair, because the
+preamplifier's gain of 4.7 (noise, tt) leaves the latch a large weight. The first attempt doubled the
+lengths of the cross-coupled pairs. The latch then took about 2 ns to decide
+a small input, beyond the held window, and seed 30 stopped with a time step
+too small (offset_comparator, tt). The pairs are now four times wider at
+their old lengths (8u/0.5u NMOS, 4u/0.2u PMOS), the latch input pair and tail
+switch twice as wide (12u/1u, 4u/0.13u), and a small input is decided within
+1.1 ns, as before. The NMOS term halved as its area grew four times, while
+the PMOS term did not fall within what 16 seeds resolve, and the input pair
+of the preamplifier now dominates. Doubling the cross-coupled pairs once more
+gave 1.46 mV against 1.49 mV (offset_comparator, tt, 32 seeds) and was not
+taken.
+
+The comparator offset sigma over 32 seeds fell from 1.81 to 1.49 mV at tt
+(offset_comparator, tt, schematic, same seeds), and is 1.56 mV at ss_cold
+and at ff_hot. The noise fell from 0.170 to 0.148 mV (noise, tt), and is
+0.148 and 0.155 mV at ss_cold and ff_hot. The comparator bench's supply
+power with the clock running rose from 57.8 to 60.5 uW (comparator, tt), so
+the latch's switching rose from 3.9 to 6.7 uW, above the 5 uW of its budget
+line. comparator_decisions and the start-up rows hold at every corner.
+
+These before and after figures predate the bias trim of section 2.12. With
+it, the offset sigma over 32 seeds is 1.52 mV at tt, 1.61 mV at ss_cold and
+1.57 mV at ff_hot, with 95 % bounds of 1.22 to 2.02, 1.29 to 2.14 and 1.26
+to 2.09 mV (offset_comparator at each corner, schematic). The noise is
+0.149, 0.150 and 0.155 mV (noise), and the latch's switching 6.6 uW at tt
+(comparator, tt).
 ## 3 Drawn CDAC
 
 ### 3.1 Narrow switch devices from the kit's generator
