@@ -637,25 +637,22 @@ second ramp (0.5 mV a decision), which adds about 0.1 mV rms to a sample and
 nothing that shows in the sigma. The top-plate reset part is the differential
 residue on x after one top_rst pulse of 32 sampling blocks in one deck at seed
 201, with x and y loaded by 1.3 pF. The draws are paired in order and summed.
-The comparator sets the figure. The table below gives the sigma that the model
-uses, its upper 95 % bound from chi-square and the share of 10 000 seeded
-calibrations outside 0.5 LSB at each (model at tt, ss_cold and ff_hot,
-extracted CDAC).
+The comparator sets the figure. The table below gives the sigma that the
+model uses, its upper 95 % bound from chi-square and the share of 100 000
+seeded calibrations outside 0.5 LSB at each, the rows calibration_yield_sigma
+and calibration_yield (model at tt, ss_cold and ff_hot, extracted CDAC).
 
 | Corner | Sigma (mV) | Upper bound (mV) | Outside at sigma | Outside at bound |
 |---|---|---|---|---|
-| tt | 1.357 | 1.805 | 0.26 % | 1.30 % |
-| ss_cold | 1.388 | 1.846 | 0.05 % | 0.28 % |
-| ff_hot | 1.418 | 1.885 | 0.97 % | 3.55 % |
+| tt | 1.357 | 1.805 | 0 | 0 |
+| ss_cold | 1.434 | 1.907 | 0 | 0 |
+| ff_hot | 1.413 | 1.879 | 0 | 0 |
 
 These seeds give a lower sigma than the offset_comparator row's seeds 1 to 32
-(1.49 to 1.56 mV), and each figure lies within the other's 95 % bounds. The
-residue's sigma is 0.013 mV at tt, 0.112 mV at ss_cold and 0.028 mV at
-ff_hot. The calibration shares are those of the controller as it stands,
-before the changes of section 10 of the architecture.
-
-The offset part costs 162 s of CPU at tt, 174 s at ss_cold and 162 s at
-ff_hot, of which the sampling blocks take about 35 s.
+(1.52 to 1.61 mV), and each figure lies within the other's 95 % bounds. The
+residue's sigma is 0.017 mV at tt, 0.280 mV at ss_cold and 0.051 mV at
+ff_hot. The offset part costs 157 s of CPU at tt, 163 s at ss_cold and 151 s
+at ff_hot, of which the sampling blocks take 31 to 36 s.
 
 ### 4.2 Code 511 narrow in the worst draws
 
