@@ -203,7 +203,8 @@ cores and ended in SIGNOFF OPEN, every failing item standing in
 | Bench | CPU time |
 |---|---|
 | convert | 1193 s, in runs of 465 s, 360 s and 368 s |
-| offset | 367 s per seed, 8 seeds |
+| offset | 244 s per seed, 8 seeds |
+| offset_comparator | 7.3 s per seed, 32 seeds at each corner, 701 s for the 96 runs |
 | dc_levels | 373 s, in two runs |
 | calibrate_33, calibrate_34, calibrate_bridge | 130 s, 132 s, 144 s |
 | calibrate | 126 s, with one other run beside it |
@@ -213,7 +214,7 @@ cores and ended in SIGNOFF OPEN, every failing item standing in
 | cdac_trim (`signoff/cdac.toml`) | 10 s |
 | controller | 11 s |
 | agreement | 104 s, in five test-port runs side by side with the block runs |
-| model | 64 s, 30 s from start to end |
+| model | 175 s, 157 s of it in the offset runs, two at a time |
 | flow | 108 s from start to end, on one core |
 | comparator, noise, cosim_order | 4.3 s, 1.9 s, 1.3 s |
 

@@ -425,7 +425,7 @@ attempts failed first.
 - A first ramp without the held step stopped with a time step too small at a
   decision at seed 28 (offset_comparator, tt). Every ramp now holds it.
 
-The run takes 7.5 s of CPU, so the row's 96 runs take about 12 CPU-minutes
+The run takes 7.3 s of CPU, so the row's 96 runs take about 12 CPU-minutes
 (offset_comparator at tt, ss_cold and ff_hot, 32 seeds each), over the
 8 minutes aimed at. The hysteresis reads 0 to 0.1 mV at every corner, within
 one step of the ramp.
