@@ -453,17 +453,17 @@ move both sides alike, and their offset stays within one 0.1 mV step.
 Before the change the latch's cross-coupled pairs together (1.34 mV, one run
 of the same seeds) weighed as much as the input pair of the preamplifier,
 whose devices have 24 um2 each against 1 um2 for the NMOS pair, because the
-preamplifier's gain of 4.7 (noise, tt) leaves the latch a large weight. The first attempt doubled the
-lengths of the cross-coupled pairs. The latch then took about 2 ns to decide
-a small input, beyond the held window, and seed 30 stopped with a time step
-too small (offset_comparator, tt). The pairs are now four times wider at
-their old lengths (8u/0.5u NMOS, 4u/0.2u PMOS), the latch input pair and tail
-switch twice as wide (12u/1u, 4u/0.13u), and a small input is decided within
-1.1 ns, as before. The NMOS term halved as its area grew four times, while
-the PMOS term did not fall within what 16 seeds resolve, and the input pair
-of the preamplifier now dominates. Doubling the cross-coupled pairs once more
-gave 1.46 mV against 1.49 mV (offset_comparator, tt, 32 seeds) and was not
-taken.
+preamplifier's gain of 4.7 (noise, tt) leaves the latch a large weight. The
+first attempt doubled the lengths of the cross-coupled pairs. The latch then
+took about 2 ns to decide a small input, beyond the held window, and seed 30
+stopped with a time step too small (offset_comparator, tt). The pairs are now
+four times wider at their old lengths (8u/0.5u NMOS, 4u/0.2u PMOS), the latch
+input pair and tail switch twice as wide (12u/1u, 4u/0.13u), and a small input
+is decided within 1.1 ns, as before. The NMOS term halved as its area grew
+four times, while the PMOS term did not fall within what 16 seeds resolve, and
+the input pair of the preamplifier now dominates. Doubling the cross-coupled
+pairs once more gave 1.46 mV against 1.49 mV (offset_comparator, tt, 32 seeds)
+and was not taken.
 
 The comparator offset sigma over 32 seeds fell from 1.81 to 1.49 mV at tt
 (offset_comparator, tt, schematic, same seeds), and is 1.56 mV at ss_cold
@@ -479,6 +479,7 @@ it, the offset sigma over 32 seeds is 1.52 mV at tt, 1.61 mV at ss_cold and
 to 2.09 mV (offset_comparator at each corner, schematic). The noise is
 0.149, 0.150 and 0.155 mV (noise), and the latch's switching 6.6 uW at tt
 (comparator, tt).
+
 ## 3 Drawn CDAC
 
 ### 3.1 Narrow switch devices from the kit's generator
