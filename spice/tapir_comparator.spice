@@ -66,8 +66,8 @@ xma3   inner_set  pre_p      latch_tail vss  sg13_lv_nmos w=12u    l=1u     ng=4
 xma4   inner_rst  pre_n      latch_tail vss  sg13_lv_nmos w=12u    l=1u     ng=4   as=3.18p   ad=2.28p   ps=20.12u  pd=13.52u  ; 12 um2, latch offset
 xma5   arm_set_b  arm_rst_b  inner_set  vss  sg13_lv_nmos w=8u     l=0.5u   ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u   ; 4 um2, offset of the NMOS pair
 xma6   arm_rst_b  arm_set_b  inner_rst  vss  sg13_lv_nmos w=8u     l=0.5u   ng=2   as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u   ; 4 um2, offset of the NMOS pair
-xma7   arm_set_b  arm_rst_b  vdd        vdd  sg13_lv_pmos w=4u     l=0.2u   ng=2   as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   ; 0.8 um2, offset of the PMOS pair
-xma8   arm_rst_b  arm_set_b  vdd        vdd  sg13_lv_pmos w=4u     l=0.2u   ng=2   as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   ; 0.8 um2, offset of the PMOS pair
+xma7   arm_set_b  arm_rst_b  vdd        vdd  sg13_lv_pmos w=4u     l=0.4u   ng=2   as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   ; 1.6 um2, offset of the PMOS pair
+xma8   arm_rst_b  arm_set_b  vdd        vdd  sg13_lv_pmos w=4u     l=0.4u   ng=2   as=1.36p   ad=0.76p   ps=9.36u   pd=4.76u   ; 1.6 um2, offset of the PMOS pair
 
 * reset
 xmr1   arm_set_b  evaluate   vdd        vdd  sg13_lv_pmos w=0.5u   l=0.13u  ng=1   as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; minimum
