@@ -82,7 +82,7 @@ project's own rows.
 | calibrate_case34_code, _step | 34, within 0.5 LSB | 33 (missed), +0.141 LSB | | | extracted | calibrate_34 |
 | calibrate_bridge_step | within 0.5 LSB | +0.197 LSB | | | extracted | calibrate_bridge |
 | calibrate_bridge_raw | reported | -2.29 LSB | | | extracted | calibrate_bridge |
-| comparator_offset | reported | 1.52 mV sigma, 32 seeds | 1.61 mV sigma, 32 seeds | 1.57 mV sigma, 32 seeds | schematic | offset_comparator |
+| comparator_offset | reported | 1.45 mV sigma, 32 seeds | 1.56 mV sigma, 32 seeds | 1.43 mV sigma, 32 seeds | schematic | offset_comparator |
 | comparator_hysteresis | reported | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | schematic | offset_comparator |
 | bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | schematic | startup |
 | comparator_decisions | 0 wrong | 0 | 0 | 0 | schematic | comparator |
@@ -204,7 +204,7 @@ cores and ended in SIGNOFF OPEN, every failing item standing in
 |---|---|
 | convert | 1193 s, in runs of 465 s, 360 s and 368 s |
 | offset | 244 s per seed, 8 seeds |
-| offset_comparator | 7.3 s per seed, 32 seeds at each corner, 701 s for the 96 runs |
+| offset_comparator | 7.4 s per seed, 32 seeds at each corner, 712 s for the 96 runs |
 | dc_levels | 373 s, in two runs |
 | calibrate_33, calibrate_34, calibrate_bridge | 130 s, 132 s, 144 s |
 | calibrate | 126 s, with one other run beside it |

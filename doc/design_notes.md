@@ -425,7 +425,7 @@ attempts failed first.
 - A first ramp without the held step stopped with a time step too small at a
   decision at seed 28 (offset_comparator, tt). Every ramp now holds it.
 
-The run takes 7.3 s of CPU, so the row's 96 runs take about 12 CPU-minutes
+The run takes 7.4 s of CPU, so the row's 96 runs take about 12 CPU-minutes
 (offset_comparator at tt, ss_cold and ff_hot, 32 seeds each), over the
 8 minutes aimed at. The hysteresis reads 0 to 0.1 mV at every corner, within
 one step of the ramp.
@@ -473,12 +473,27 @@ power with the clock running rose from 57.8 to 60.5 uW (comparator, tt), so
 the latch's switching rose from 3.9 to 6.7 uW, above the 5 uW of its budget
 line. comparator_decisions and the start-up rows hold at every corner.
 
-These before and after figures predate the bias trim of section 2.12. With
-it, the offset sigma over 32 seeds is 1.52 mV at tt, 1.61 mV at ss_cold and
-1.57 mV at ff_hot, with 95 % bounds of 1.22 to 2.02, 1.29 to 2.14 and 1.26
-to 2.09 mV (offset_comparator at each corner, schematic). The noise is
-0.149, 0.150 and 0.155 mV (noise), and the latch's switching 6.6 uW at tt
-(comparator, tt).
+These before and after figures predate the bias trim of section 2.12. On
+the merged comparator the PMOS pair was then lengthened to 4u/0.4u, which
+weakens it in the regeneration, and the offset at tt fell from 1.52 to
+1.45 mV on the same 32 seeds, with 0.4 uW more switching (offset_comparator
+and comparator, tt). A length of 0.8 um gave 1.47 mV. Doubling the latch
+input pair to 24u/1u as well gave 1.40 mV and 0.130 mV of noise, but took
+the latch's switching to 9.8 uW, and was not taken.
+
+The table below gives the final comparator over 32 seeds at each corner
+(offset_comparator, noise and comparator, schematic). Its latch switching is
+the comparator bench's clocked supply power less its idle power.
+
+| Corner | Offset sigma (mV) | 95 % bounds (mV) | Hysteresis (mV) | Noise (mV) | Latch switching (uW) |
+|---|---|---|---|---|---|
+| tt | 1.45 | 1.16 to 1.93 | 0 to 0.1 | 0.148 | 7.0 |
+| ss_cold | 1.56 | 1.25 to 2.07 | 0 to 0.1 | 0.149 | 5.6 |
+| ff_hot | 1.43 | 1.15 to 1.90 | 0 to 0.1 | 0.154 | 8.0 |
+
+The latch's part of the offset is still about 1 mV against the 0.7 mV that
+the budget of section 6 of the architecture allows, and the input pair of
+the preamplifier, outside the latch, is the largest single term.
 
 ## 3 Drawn CDAC
 
