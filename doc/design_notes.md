@@ -491,9 +491,11 @@ the comparator bench's clocked supply power less its idle power.
 | ss_cold | 1.56 | 1.25 to 2.07 | 0 to 0.1 | 0.149 | 5.6 |
 | ff_hot | 1.43 | 1.15 to 1.90 | 0 to 0.1 | 0.154 | 8.0 |
 
-The latch's part of the offset is still about 1 mV against the 0.7 mV that
-the budget of section 6 of the architecture allows, and the input pair of
-the preamplifier, outside the latch, is the largest single term.
+After the first change the latch's part of the offset lay between 0.63 mV
+(the whole less the input pair, in quadrature) and 1.0 mV (its group terms
+summed in quadrature), against the 0.7 mV that section 6 of the architecture
+allows, and 16 seeds do not settle which. The input pair of the
+preamplifier, outside the latch, is the largest single term.
 
 ## 3 Drawn CDAC
 
