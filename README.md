@@ -214,7 +214,7 @@ cores and ended in SIGNOFF OPEN, every failing item standing in
 | cdac_trim (`signoff/cdac.toml`) | 10 s |
 | controller | 11 s |
 | agreement | 104 s, in five test-port runs side by side with the block runs |
-| model | 175 s, 157 s of it in the offset runs, two at a time |
+| model | about 200 s, 190 s of it in the offset runs, two at a time |
 | flow | 108 s from start to end, on one core |
 | comparator, noise, cosim_order | 4.3 s, 1.9 s, 1.3 s |
 

@@ -662,15 +662,15 @@ and calibration_yield (model at tt, ss_cold and ff_hot, extracted CDAC).
 
 | Corner | Sigma (mV) | Upper bound (mV) | Outside at sigma | Outside at bound |
 |---|---|---|---|---|
-| tt | 1.357 | 1.805 | 0 | 0 |
-| ss_cold | 1.434 | 1.907 | 0 | 0 |
-| ff_hot | 1.413 | 1.879 | 0 | 0 |
+| tt | 1.352 | 1.797 | 0 | 0 |
+| ss_cold | 1.501 | 1.996 | 0 | 0 |
+| ff_hot | 1.312 | 1.745 | 0 | 0 |
 
 These seeds give a lower sigma than the offset_comparator row's seeds 1 to 32
-(1.52 to 1.61 mV), and each figure lies within the other's 95 % bounds. The
+(1.43 to 1.56 mV), and each figure lies within the other's 95 % bounds. The
 residue's sigma is 0.017 mV at tt, 0.280 mV at ss_cold and 0.051 mV at
-ff_hot. The offset part costs 157 s of CPU at tt, 163 s at ss_cold and 151 s
-at ff_hot, of which the sampling blocks take 31 to 36 s.
+ff_hot. The offset part costs 190 s of CPU at tt, 169 s at ss_cold and 168 s
+at ff_hot, of which the sampling blocks take 32 to 40 s.
 
 ### 4.2 Code 511 narrow in the worst draws
 
