@@ -2,7 +2,7 @@
 # bench.mk : recorded sweeps outside CI
 # ==============================================================================
 
-.PHONY: crossings boundary-ramp trim-leakage
+.PHONY: crossings boundary-ramp trim-leakage offset-terms
 
 # each block's shortest bench and calibrate at the four corner crossings
 crossings: cosim layout
@@ -15,3 +15,7 @@ boundary-ramp: cosim layout
 # drift of the floating trim plates near full scale, at ff_hot
 trim-leakage: cosim layout
 	signoff sim bench/crossings.toml trim_leakage --corner ff_hot --samples 0 --out build/trim_leakage
+
+# lone comparator offset with one device group mismatched at a time, at tt
+offset-terms:
+	$(PYTHON) bench/offset_terms.py
