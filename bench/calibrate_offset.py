@@ -18,8 +18,9 @@ from model import cdac_measure as cm
 from model import measure
 
 # Offset sigma at the top plates, comparator and top-plate switch injection
-# together, from the model bench's runs at tt (the larger of its corners).
-SIGMA_V = 2.0e-3
+# together, the largest of the model bench's three corners (1.50 mV at
+# ss_cold, 32 draws).
+SIGMA_V = 1.5e-3
 CASES = {"m3": -3, "m2": -2, "p2": 2, "p3": 3}
 WORKERS = 2
 
