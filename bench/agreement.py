@@ -7,7 +7,8 @@ from functools import partial
 from pathlib import Path
 
 from bench import model_params as params
-from bench.decks import TRIM_PINS, TRIM_VECTORS, command, deck, pin, preload_lines, printed, run, trim_code_lines
+from bench.decks import (TRIM_BITS, TRIM_VECTORS, command, deck, pin, preload_lines, printed, run,
+                         test_port_adc_line, test_port_lines, test_port_reads, trim_code_lines)
 from bench.model_run import block_runs, nominal_side
 from model import cdac_measure as cm
 from model import cdac_model, measure
@@ -26,30 +27,19 @@ READS_S = (0.6e-6, 0.8e-6, 1.0e-6)
 STOP_S = 1.05e-6
 
 
-def edge(time_s, before, after):
-    return f"{time_s:.4e} {before} {time_s + 200e-12:.4e} {after}"
-
-
 def test_port_deck(code):
     stimulus = "\n".join([
         "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200",
         f".param tr={{{RELEASE_CYCLES}/fclk}}",
         *pin("rst_n", "pwl(0 0 {tr} 0 {tr+200p} {vdd})"),
         preload_lines(code),
-        *pin("ten", "{vdd}"),
-        *pin("ttop", f"pwl(0 0 {edge(TOP_ON_S, 0, '{vdd}')} {edge(TOP_OFF_S, '{vdd}', 0)})"),
-        *pin("td6", f"pwl(0 {{vdd}} {edge(MSB_FALL_S, '{vdd}', 0)})"),
-        *pin("tdl", f"pwl(0 0 {edge(LSB_RISE_S, 0, '{vdd}')})"),
-        "xadc vin_p vin_n vrefp vrefn clk rst_n tload ti5 ti4 ti3 ti2 ti1 ti0 ten ttop low low low low td6"
-        f" tdl tdl tdl tdl tdl tdl q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done {TRIM_PINS} vdd 0 tapir_adc",
+        *test_port_lines(TOP_ON_S, TOP_OFF_S, MSB_FALL_S, LSB_RISE_S),
+        test_port_adc_line("tload", [f"ti{bit}" for bit in range(TRIM_BITS - 1, -1, -1)]),
     ])
     control = "\n".join([
-        "save v(par_vdd) v(xadc.xcore.x_p) v(xadc.xcore.x_n) " +
-        TRIM_VECTORS,
+        f"save v(par_vdd) v(xadc.xcore.x_p) v(xadc.xcore.x_n) {TRIM_VECTORS}",
         f"tran 10n {STOP_S:.4e} uic",
-        "let xd = v(xadc.xcore.x_p) - v(xadc.xcore.x_n)",
-        *[f"meas tran read_{name} find xd at={time_s:.4e}" for name, time_s in zip(("a", "msb", "b"), READS_S)],
-        "print read_a read_msb read_b",
+        *test_port_reads(READS_S),
         *trim_code_lines(READS_S[-1]),
     ])
     return deck(f"agreement: test-port reading at trim code {code}", stimulus, control)

@@ -13,7 +13,8 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bench.decks import (TRIM_PINS, command, includes, pin, printed, project_text, run, trim_code_lines)
+from bench.decks import (TRIM_BITS, TRIM_VECTORS, command, includes, pin, printed, project_text, run,
+                         test_port_adc_line, test_port_lines, test_port_reads, trim_code_lines)
 from model import cdac_measure as cm
 from model import measure
 
@@ -42,29 +43,18 @@ def core_with_offset(offset_v):
     return comparator.sub(f"vos x_p x_os dc {offset_v:.6e}\nxcmp x_os x_n ", text)
 
 
-def edge(time_s, before, after):
-    return f"{time_s:.4e} {before} {time_s + 200e-12:.4e} {after}"
-
-
 def case_deck(offset_v):
     stimulus = [
         "vin in_src 0 0.6", "rinp in_src vin_p 200", "rinn in_src vin_n 200",
         f".param tr={{{RELEASE_CYCLES}/fclk}}",
         *pin("rst_n", "pwl(0 0 {tr} 0 {tr+200p} {vdd})"),
-        *pin("ten", f"pwl(0 0 {edge(TEST_ON_S, 0, '{vdd}')})"),
-        *pin("ttop", f"pwl(0 0 {edge(TEST_ON_S, 0, '{vdd}')} {edge(TOP_OFF_S, '{vdd}', 0)})"),
-        *pin("td6", f"pwl(0 {{vdd}} {edge(MSB_FALL_S, '{vdd}', 0)})"),
-        *pin("tdl", f"pwl(0 0 {edge(LSB_RISE_S, 0, '{vdd}')})"),
-        "xadc vin_p vin_n vrefp vrefn clk rst_n low low low low low low low ten ttop low low low low td6"
-        f" tdl tdl tdl tdl tdl tdl q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done {TRIM_PINS} vdd 0 tapir_adc",
+        *test_port_lines(TEST_ON_S, TOP_OFF_S, MSB_FALL_S, LSB_RISE_S, test_on_s=TEST_ON_S),
+        test_port_adc_line("low", ["low"] * TRIM_BITS),
     ]
     control = [
-        "save v(par_vdd) v(par_fclk) v(rst_n) v(cal_done) v(xadc.xcore.x_p) v(xadc.xcore.x_n) " +
-        " ".join(f"v(xadc.xcore.trim{bit})" for bit in range(5, -1, -1)),
+        f"save v(par_vdd) v(par_fclk) v(rst_n) v(cal_done) v(xadc.xcore.x_p) v(xadc.xcore.x_n) {TRIM_VECTORS}",
         f"tran 10n {STOP_S:.4e} uic",
-        "let xd = v(xadc.xcore.x_p) - v(xadc.xcore.x_n)",
-        *[f"meas tran read_{name} find xd at={time_s:.4e}" for name, time_s in zip(("a", "msb", "b"), READS_S)],
-        "print read_a read_msb read_b",
+        *test_port_reads(READS_S),
         *trim_code_lines(TEST_ON_S - 10e-9),
         "meas tran cal_time trig v(rst_n) val=$&half rise=1 targ v(cal_done) val=$&half rise=1",
         "let cal_cycles = ceil(cal_time * v(par_fclk)[0])",

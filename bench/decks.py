@@ -82,6 +82,41 @@ def preload_lines(trim_code):
     return "\n".join(lines)
 
 
+def edge(time_s, before, after):
+    """pwl points of a 200 ps step at time_s."""
+    return f"{time_s:.4e} {before} {time_s + 200e-12:.4e} {after}"
+
+
+def test_port_lines(top_on_s, top_off_s, msb_fall_s, lsb_rise_s, test_on_s=None):
+    """Test-port pins: top plates reset in state A, bit 5 falls, then the LSB array and e rise.
+
+    test_en is high from test_on_s, or from time zero without it.
+    """
+    enable = "{vdd}" if test_on_s is None else f"pwl(0 0 {edge(test_on_s, 0, '{vdd}')})"
+    return [
+        *pin("ten", enable),
+        *pin("ttop", f"pwl(0 0 {edge(top_on_s, 0, '{vdd}')} {edge(top_off_s, '{vdd}', 0)})"),
+        *pin("td6", f"pwl(0 {{vdd}} {edge(msb_fall_s, '{vdd}', 0)})"),
+        *pin("tdl", f"pwl(0 0 {edge(lsb_rise_s, 0, '{vdd}')})"),
+    ]
+
+
+def test_port_reads(reads_s):
+    """Control lines that print x_p - x_n in state A, after bit 5 falls and after the LSB side rises."""
+    return [
+        "let xd = v(xadc.xcore.x_p) - v(xadc.xcore.x_n)",
+        *[f"meas tran read_{name} find xd at={time_s:.4e}" for name, time_s in zip(("a", "msb", "b"), reads_s)],
+        "print read_a read_msb read_b",
+    ]
+
+
+def test_port_adc_line(trim_load, trim_bits):
+    """The converter with the test port on ten, ttop, td6 (bit 5) and tdl (bits 4 to 0 and e)."""
+    return ("xadc vin_p vin_n vrefp vrefn clk rst_n " + trim_load + " " + " ".join(trim_bits) +
+            " ten ttop low low low low td6 tdl tdl tdl tdl tdl tdl"
+            f" q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 valid cal_done {TRIM_PINS} vdd 0 tapir_adc")
+
+
 RESET = """.param tr={14.25/fclk}
 vrst rst_src 0 pwl(0 0 {tr} 0 {tr+200p} {vdd})
 rrst rst_src rst_n 50

@@ -114,18 +114,15 @@ def capacitance_run(folder):
             "c_yy": farads(printed(log, "i_y_y"))}
 
 
-def load_run(folder):
-    """Capacitance of tapir_sample and the comparator on x and y, and of the weight run's switches.
-
-    tapir_sample is held as it converts, track and top_rst low, with every
-    bottom plate on a reference. The model adds the difference to the cell,
-    because the weight run already holds the switches.
-    """
+def sample_plates():
+    """Bottom-plate pins of tapir_sample in port order."""
     plates = [f"b_{side}{bit}" for side in "pn" for bit in range(9, -1, -1)]
-    plates = [*plates[:10], "be_p", *plates[10:], "be_n"]
-    text = "\n".join([
-        "model_params: loads of tapir_sample and tapir_comparator on x and y",
-        includes(),
+    return [*plates[:10], "be_p", *plates[10:], "be_n"]
+
+
+def held_sample_lines(plates):
+    """Supply, references, a mid-scale input, every bottom plate on vrefn and track low."""
+    return [
         ".param vcm_level={(vrefp+vrefn)/2}",
         "vsup vdd 0 {vdd}",
         "vrp vrefp 0 {vrefp}",
@@ -135,6 +132,21 @@ def load_run(folder):
         "rinn in_src vin_n 200",
         *[f"v{plate} {plate} 0 {{vrefn}}" for plate in plates],
         "vtrack track 0 0",
+    ]
+
+
+def load_run(folder):
+    """Capacitance of tapir_sample and the comparator on x and y, and of the weight run's switches.
+
+    tapir_sample is held as it converts, track and top_rst low, with every
+    bottom plate on a reference. The model adds the difference to the cell,
+    because the weight run already holds the switches.
+    """
+    plates = sample_plates()
+    text = "\n".join([
+        "model_params: loads of tapir_sample and tapir_comparator on x and y",
+        includes(),
+        *held_sample_lines(plates),
         "vtop top_rst 0 0",
         "vclock clk 0 0",
         "venable cmp_en 0 {vdd}",
@@ -234,22 +246,13 @@ def injection_deck(seed):
     The bottom plates sit on vrefn with track low, so only the top-plate
     reset switches act. top_rst is high for one clock period from 10 ns.
     """
-    plates = [f"b_{side}{bit}" for side in "pn" for bit in range(9, -1, -1)]
-    plates = [*plates[:10], "be_p", *plates[10:], "be_n"]
+    plates = sample_plates()
     stop = 10e-9 + 2 / corner_value("fclk")
     lines = [
         "model_params: top-plate reset residue of tapir_sample",
         mismatch_header(seed),
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".param vcm_level={(vrefp+vrefn)/2}",
-        "vsup vdd 0 {vdd}",
-        "vrp vrefp 0 {vrefp}",
-        "vrn vrefn 0 {vrefn}",
-        "vin in_src 0 {vcm_level}",
-        "rinp in_src vin_p 200",
-        "rinn in_src vin_n 200",
-        *[f"v{plate} {plate} 0 {{vrefn}}" for plate in plates],
-        "vtrack track 0 0",
+        *held_sample_lines(plates),
         "vtop top_src 0 pwl(0 0 10n 0 10.2n {vdd} {10n+1/fclk} {vdd} {10.2n+1/fclk} 0)",
         "rtop top_src top_rst 50",
     ]

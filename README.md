@@ -6,8 +6,11 @@ SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). Each input
 is sampled on the bottom plates of a split CDAC whose 5-bit MSB array is coupled
 to a 5-bit LSB array through a bridge capacitor. After reset the converter
 compares one MSB unit against the whole LSB array plus one LSB, in two binary
-searches with a majority of three decisions per trial, and sets a 5-bit
-cap_cmim trim array on the LSB side before it converts any pixel. Full scale is
+searches of opposite polarity with a majority of three decisions per trial,
+averages the two results in E from a table of the drawn cell's trim steps,
+and sets a 6-bit cap_cmim trim array on the LSB side before it converts any
+pixel. The trim code leaves on six pins, so the sensor can store it and
+load it back through trim_load. Full scale is
 1.6 Vpp differential between the references of 0.2 V and 1.0 V, so one LSB is
 1.5625 mV. The clock is 14 MHz and a conversion takes 14 cycles.
 
@@ -24,7 +27,7 @@ bench.
                                         |        |
  vin_p -> tapir_sample -------------b_p-+        +-b_n------------ tapir_sample <- vin_n
           (bootstrap, top reset, vcm)   |        |
-                                 tapir_cdac (P) tapir_cdac (N) <- trim[4:0]
+                                 tapir_cdac (P) tapir_cdac (N) <- trim[5:0]
                                    x_p  y_p        x_n  y_n
                                     |               |
                                     +--> tapir_comparator --> comp --> tapir_ctrl (SystemVerilog)
@@ -35,10 +38,10 @@ draws tapir_cdac. The table below lists them.
 
 | Cell | Contents |
 |---|---|
-| tapir_sample | two bootstrap gate generators, 22 main switches, four top-plate reset switches, the vcm generator |
-| tapir_cdac | MSB array 16 8 4 2 1 Cu on x, bridge, LSB array 16 8 4 2 1 Cu and the extra unit on y, trim array 16 8 4 2 1 Ct with its plate switches |
+| tapir_sample | three bootstrap gate generators charged from a local 1 V boost rail, 22 main switches, four top-plate reset switches, the vcm generator |
+| tapir_cdac | MSB array 16 8 4 2 1 Cu on x, bridge, LSB array 16 8 4 2 1 Cu and the extra unit on y, trim array 32 16 8 4 2 1 Ct with its plate switches |
 | tapir_driver | 11 stacked tri-state inverters between vrefp and vrefn, fed with the complement code |
-| tapir_comparator | rsil-loaded NMOS preamplifier, beta-multiplier bias with start-up, StrongARM latch, SR latch |
+| tapir_comparator | rsil-loaded NMOS preamplifier whose tail pre_en switches, beta-multiplier bias with start-up, StrongARM latch, SR latch |
 | tapir_core | top level of the cells, with kit buffers for the controller's outputs, and tapir_adc with the controller in d_cosim |
 
 The controller `rtl/tapir_ctrl.sv` runs in ngspice through d_cosim and a
@@ -111,15 +114,18 @@ the extracted CDAC beside schematic blocks.
 conversion_tt is held at the typical corner only. The convert bench makes
 three runs, calibration with 10 conversions from reset, then two runs of 11
 conversions of the same sine with the trim code preloaded, and fits one sine
-to the 32 codes. The figure `doc/convert_tt.png`, written by
+to the 32 codes. A transient holds no device noise, so these codes are
+noiseless, and with quantization alone an ideal 10-bit converter gives
+61.5 dB at -0.5 dBFS. conversion_tt therefore shows that the loop converts
+right, to about 1 dB, and nothing finer. The dynamic range with mismatch,
+kT/C and comparator noise is held by the model rows. The figure `doc/convert_tt.png`, written by
 `bench/plot_convert.py` from the convert run at tt, shows the codes against
 the fitted sine. calibrate_bridge draws both bridges 4.7 fF large (the case
 `tests/cases/bridge_plus_4p7f.spice`), and calibrate_33 and calibrate_34 add
 coupling across both bridges so that calibration ends on codes 33 and 34. The
 figures of their rows and of calibrate_bridge come from `signoff sim
 signoff/tapir.toml BENCH --corner tt` on the six-bit trim, not from the whole
-run. Their code rows print the trim code 4 ns before the fitted code is set,
-one code low (design notes, section 1.7). The
+run. The
 model takes the worst of 100 seeded mismatch draws, each calibrated by the
 controller's own sequence. The flow rows come from the stock
 OpenROAD-flow-scripts run of `flow/run_flow.py`, timed at the slow and fast

@@ -6,8 +6,10 @@ built on IHP SG13G2 with sg13_lv devices at 1.2 V. Each input is sampled on the
 bottom plates of a split CDAC, in which a 5-bit MSB array is coupled to a 5-bit
 LSB array through a bridge capacitor. The weight of the LSB array rests on the
 bridge and on the parasitic of the LSB side's top plate, so after reset the
-converter compares one MSB unit against the whole LSB array plus one LSB and
-sets a 5-bit cap_cmim trim array on the LSB side before it converts any pixel.
+converter compares one MSB unit against the whole LSB array plus one LSB in
+two searches of opposite polarity, averages them in E from a table of the
+drawn cell's trim steps, and sets a 6-bit cap_cmim trim array on the LSB side
+before it converts any pixel.
 
 The positive-side CDAC is drawn in Magic from the kit's generators, and its
 extracted netlist stands for the CDAC of both sides in all whole-circuit runs.
@@ -33,7 +35,7 @@ dac_n and the N-side driver dac_p, because each driver stage inverts.
                                         |        |
  vin_p -> tapir_sample -------------b_p-+        +-b_n------------ tapir_sample <- vin_n
           (bootstrap, top reset, vcm)   |        |
-                                 tapir_cdac (P) tapir_cdac (N) <- trim[4:0]
+                                 tapir_cdac (P) tapir_cdac (N) <- trim[5:0]
                                    x_p  y_p        x_n  y_n
                                     |               |
                                     +--> tapir_comparator --> comp --> tapir_ctrl (SystemVerilog)
@@ -43,11 +45,11 @@ Table 1.1 lists the cells.
 
 | Cell             | Contents                                                                                                                                                   |
 |------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| tapir_sample     | two bootstrap gate generators, 22 main switches, four top-plate reset switches, the vcm generator                                                          |
-| tapir_cdac       | MSB array 16 8 4 2 1 Cu on x, bridge from x to y, LSB array 16 8 4 2 1 Cu and the extra unit e on y, trim array 16 8 4 2 1 Ct on y with its plate switches |
+| tapir_sample     | three bootstrap gate generators on a local 1 V boost rail, 22 main switches, four top-plate reset switches, the vcm generator                               |
+| tapir_cdac       | MSB array 16 8 4 2 1 Cu on x, bridge from x to y, LSB array 16 8 4 2 1 Cu and the extra unit e on y, trim array 32 16 8 4 2 1 Ct on y with its plate switches |
 | tapir_driver     | 11 stacked tri-state inverters between vrefp and vrefn, off while track is high                                                                            |
-| tapir_comparator | rsil-loaded NMOS preamplifier, beta-multiplier bias with start-up, StrongARM latch, SR latch                                                               |
-| tapir_ctrl       | successive approximation, calibration search and DAC test access                                                                                           |
+| tapir_comparator | rsil-loaded NMOS preamplifier with its tail switched by pre_en, beta-multiplier bias with start-up, StrongARM latch, SR latch                              |
+| tapir_ctrl       | successive approximation, calibration searches, fit in E over the trim table, DAC test access                                                              |
 | tapir_core       | the analog cells of both sides, with kit cells that stand for the controller's output drivers                                                              |
 | tapir_adc        | tapir_core with tapir_ctrl in d_cosim                                                                                                                      |
 
@@ -73,7 +75,7 @@ converter.
 | Output             | offset binary, rising with vin_p - vin_n            |
 | Supply             | 1.08 V to 1.32 V, 1.2 V nominal                     |
 | Temperature        | -20 C to 85 C                                       |
-| Calibration        | 51 clock cycles from reset release (section 3.2)    |
+| Calibration        | 69 clock cycles from reset release (section 3.2)    |
 | Drawn CDAC, a side | 50.4 um by 222 um, within a column group 52 um wide |
 
 ## 2 Pins
@@ -86,30 +88,30 @@ Table 2.1 gives the pins of tapir_adc, the converter with its controller.
 | vrefp, vrefn | in        | references, 1.0 V and 0.2 V                                                                |
 | clk          | in        | 14 MHz clock, buffered by a kit sg13g2_buf_2 that drives the comparator and the controller |
 | rst_n        | in        | reset, asserted low, asynchronous, released synchronously to clk                           |
-| trim_load    | in        | at the first rising edge after reset release, loads ti4 to ti0 and skips calibration       |
-| ti4 to ti0   | in        | trim code to load (trim_in)                                                                |
+| trim_load    | in        | at the first rising edge after reset release, loads ti5 to ti0 and skips calibration       |
+| ti5 to ti0   | in        | trim code to load (trim_in)                                                                |
 | test_en      | in        | DAC test access: drivers on, track low, comparator off                                     |
 | test_top     | in        | top_rst while test_en is high                                                              |
 | td10 to td0  | in        | P-side bottom-plate code while test_en is high, bits 9 to 0 on td10 to td1 and e on td0    |
 | q9 to q0     | out       | result (data), offset binary                                                               |
 | valid        | out       | high for one cycle when q9 to q0 take a new result                                         |
 | cal_done     | out       | high from the end of calibration, or from a trim load, until the next reset                |
+| to5 to to0   | out       | trim code in use, for the sensor to store and load back with trim_load                     |
 | vdd, vss     | supply    | 1.2 V supply and ground                                                                    |
 
-The trim code in use is not a pin of tapir_adc. It is carried on the nets
-trim4 to trim0 inside tapir_core, where the benches read it. Table 2.2 gives the
-ports of the controller tapir_ctrl.
+Table 2.2 gives the ports of the controller tapir_ctrl.
 
 | Port                        | Direction | Width    | Function                                                 | In reset |
 |-----------------------------|-----------|----------|----------------------------------------------------------|----------|
 | clk                         | in        | 1        | clock, from the buffered pin                             |          |
 | rst_n                       | in        | 1        | asynchronous reset, asserted low                         |          |
 | comp                        | in        | 1        | comparator decision, 1 when x_p is above x_n             |          |
-| trim_load, trim_in          | in        | 1, 5     | load a stored trim code and skip calibration             |          |
+| trim_load, trim_in          | in        | 1, 6     | load a stored trim code and skip calibration             |          |
 | test_en, test_top, test_dac | in        | 1, 1, 11 | DAC test access, a multiplexer after the registers       |          |
 | dac_p, dac_n                | out       | 11, 11   | bottom-plate code (bits 9 to 0 and e) and its complement | 0, all 1 |
 | track, top_rst, cmp_en      | out       | 1, 1, 1  | sampling, top-plate reset and comparator enable          | 0, 0, 0  |
-| trim                        | out       | 5        | trim code to both CDACs                                  | 16       |
+| pre_en                      | out       | 1        | preamplifier tail enable                                 | 0        |
+| trim                        | out       | 6        | trim code to both CDACs and to the pins to5 to to0       | 32       |
 | data, valid, cal_done       | out       | 10, 1, 1 | result, its strobe, end of calibration                   | 0, 0, 0  |
 
 Test access works while rst_n is low, so the raw boundary error can be read at
@@ -129,7 +131,8 @@ stand for its output drivers.
 | dp10_b to dp0_b     | in        | complement of dac_p, bit 9 first and e last          |
 | dn10_b to dn0_b     | in        | complement of dac_n, bit 9 first and e last          |
 | trk_b, trs_b, cen_b | in        | complement of track, top_rst and cmp_en              |
-| tr4_b to tr0_b      | in        | complement of trim                                   |
+| pen_b               | in        | complement of pre_en                                 |
+| tr5_b to tr0_b      | in        | complement of trim                                   |
 
 ## 3 Timing
 
@@ -142,12 +145,17 @@ in one half period (35.7 ns) and the latch resolves in the other. A decision
 of 1 means that the trial level lies above the input, and the bit is cleared.
 Table 3.1 gives the 14 cycles of a conversion.
 
-| Cycle    | track | top_rst | cmp_en | Action                                                                                    |
-|----------|-------|---------|--------|-------------------------------------------------------------------------------------------|
-| 13, 0, 1 | 1     | 1       | 0      | bottom plates track the inputs (214 ns), top plates held at vcm, drivers off              |
-| 2        | 0     | 0       | 1      | top plates open, then the main switches, then the drivers apply 1000000000, bit 9 decided |
-| 3 to 11  | 0     | 0       | 1      | bits 8 to 0 decided, one a cycle                                                          |
-| 12       | 0     | 0       | 0      | result registered on q9 to q0 at the start of the cycle, valid high                       |
+| Cycle    | track | top_rst | cmp_en | pre_en | Action                                                                                    |
+|----------|-------|---------|--------|--------|-------------------------------------------------------------------------------------------|
+| 13, 0    | 1     | 1       | 0      | 0      | bottom plates track the inputs, top plates held at vcm, drivers off                       |
+| 1        | 1     | 1       | 0      | 1      | as cycle 0, with the preamplifier's tail on while the top plates are still held           |
+| 2        | 0     | 0       | 1      | 1      | top plates open, then the main switches, then the drivers apply 1000000000, bit 9 decided |
+| 3 to 11  | 0     | 0       | 1      | 1      | bits 8 to 0 decided, one a cycle                                                          |
+| 12       | 0     | 0       | 0      | 0      | result registered on q9 to q0 at the start of the cycle, valid high                       |
+
+The preamplifier's tail is switched at its mirror's drain, with bias_n held
+by its own decoupling capacitor, so it runs in 11 of the 14 cycles and its
+current is settled when the top plates open. cmp_en still clocks the latch.
 
 The sample is taken when the top plates open. The main switches open and the
 drivers turn on a few gate delays later, set inside tapir_sample and
@@ -158,9 +166,10 @@ taken.
 
 Calibration starts at the first rising edge after reset release, unless
 trim_load is high there. It runs two binary searches over the trim code, each
-of five trials from bit 4 down, both starting from code 16. Each trial compares
+of six trials from bit 5 down, both starting from code 32. Each trial compares
 one MSB unit against the LSB array plus e by stepping the drivers between two
-states, while the bottom plates are driven and track stays low.
+states, while the bottom plates are driven and track stays low. pre_en is high
+through the whole calibration.
 
 - State A: on the P side bit 5 at vrefp, bits 9 to 6, bits 4 to 0 and e at
   vrefn.
@@ -180,18 +189,27 @@ of a trial.
 The first search keeps a trial bit when two of the three decisions are 1,
 which means the LSB side is still heavier than the MSB unit at that code. The
 second search steps the other way and keeps the bit when two of the three are
-0. A comparator offset moves the two results t1 and t2 in opposite directions,
-so the trim code is their rounded mean, (t1 + t2 + 1) / 2. The majority of three
-decisions on the same held state lowers the chance that comparator noise sets a
-trial bit wrongly.
+0. Each search ends on the code t below its crossing, so it stands for the
+middle of its last step, (E(t) + E(t+1)) / 2. A comparator offset moves the
+two crossings in opposite directions by the same amount of E, so the mean of
+the two midpoints is the part's zero whatever the offset, even where the steps
+are uneven. The controller holds E(code) of the drawn cell at tt in 1/64 LSB
+(generated from the extracted cell by `model/trim_table.py`), adds the two
+midpoints in the two cycles after the last vote, and then finds in six cycles,
+by a binary search over the same table, the code whose E is nearest their
+mean. A shift of E common to every code, which is what mismatch and the
+corner mostly give, does not move the result, because the steps of the drawn
+cell change by under 0.01 LSB between corners. The majority of three
+decisions on the same held state lowers the chance that comparator noise sets
+a trial bit wrongly.
 
-One edge to start and ten trials of five cycles make 51 cycles, so cal_done is
-asserted at the 51st rising edge after reset release and the first conversion
-starts with its cycle 13. Its result is registered at the 64th rising edge.
-With trim_load high, the code on ti4 to ti0 is loaded at the first rising edge,
-cal_done is asserted at once, and the first result is registered at the 14th
-edge. rst_n must be released away from a rising edge, and the benches release
-it a quarter period ahead of one.
+One edge to start, twelve trials of five cycles and eight cycles of the fit
+make 69 cycles, so cal_done is asserted at the 69th rising edge after reset
+release and the first conversion starts with its cycle 13. With trim_load
+high, the code on ti5 to ti0 is loaded at the first rising edge, cal_done is
+asserted at once, and the first result is registered at the 14th edge. rst_n
+must be released away from a rising edge, and the benches release it a
+quarter period ahead of one.
 
 ### 3.3 Boundary step error
 
@@ -200,8 +218,9 @@ unit, in LSB. The test port reads it from x_p - x_n in state A (V_A), after bit
 5 falls (V_M) and after bits 4 to 0 and e rise (V_B), as
 E = 32 (V_A - V_B) / (V_A - V_M). A positive E means that the LSB side is light.
 A larger trim code adds capacitance on y, which lowers the LSB side's weight and
-raises E. On the extracted cell E runs from -5.77 LSB at code 0 to +3.07 LSB at
-code 31 at tt (Table 7.1), and one trim step moves it by 0.17 to 0.45 LSB.
+raises E. On the extracted cell E runs from -10.11 LSB at code 0 through
++0.18 LSB at code 32 to +6.01 LSB at code 63 at tt (cdac_trim, extracted), and
+one trim step moves it by 0.11 to 0.48 LSB.
 
 ## 4 Performance
 
