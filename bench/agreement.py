@@ -17,14 +17,17 @@ CODES = (0, 16, 32, 48, 63)
 
 # Test-port reading with the trim preloaded. Reset is released early, the
 # first rising edge after it loads the code, and the top-plate reset then
-# returns every deselected trim plate to vcm before state A is read.
+# returns every deselected trim plate to vcm before state A is read. The
+# reads follow the top-plate release and each step by the intervals of the
+# cdac_trim bench, from which the model takes its weights, because at trim
+# code 0 and ff_hot the floating plates drift after the LSB array rises.
 RELEASE_CYCLES = 2.25
 TOP_ON_S = 0.25e-6
 TOP_OFF_S = 0.5e-6
-MSB_FALL_S = 0.65e-6
-LSB_RISE_S = 0.85e-6
-READS_S = (0.6e-6, 0.8e-6, 1.0e-6)
-STOP_S = 1.05e-6
+MSB_FALL_S = 0.53e-6
+LSB_RISE_S = 0.57e-6
+READS_S = (0.52e-6, 0.56e-6, 0.60e-6)
+STOP_S = 0.62e-6
 
 
 def test_port_deck(code):

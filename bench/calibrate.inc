@@ -16,16 +16,17 @@ rinn  in_src vin_n 200
 
 * Test port reading at the reset trim code, then calibration from reset
 * release at 14.25 clock periods, which ends near 5.89 us, then the same
-* reading at the found code.
+* reading at the found code. The reads follow the top-plate release and each
+* step by the intervals of the cdac_trim bench.
 * State A is bit 5 alone (td6), state B bits 4 to 0 and e (td5 to td0).
-* test_top starts low for 0.1 us, so the top-plate switch's bootstrap
-* capacitor charges before the first top-plate reset.
+* test_top starts low for 0.6 us, so the boost rail and the top-plate
+* switch's bootstrap capacitor charge before the first top-plate reset.
 .param tr={14.25/fclk}
 vrst  rst_src  0 pwl(0 0 {tr} 0 {tr+200p} {vdd})
-vten  ten_src  0 pwl(0 {vdd} 1.0u {vdd} 1.0002u 0 5.9u 0 5.9002u {vdd})
-vttop ttop_src 0 pwl(0 0 0.1u 0 0.1002u {vdd} 0.4u {vdd} 0.4002u 0 5.9u 0 5.9002u {vdd} 6.2u {vdd} 6.2002u 0)
-vtd6  td6_src  0 pwl(0 {vdd} 0.55u {vdd} 0.5502u 0 5.9u 0 5.9002u {vdd} 6.35u {vdd} 6.3502u 0)
-vtdl  tdl_src  0 pwl(0 0 0.75u 0 0.7502u {vdd} 1.0u {vdd} 1.0002u 0 6.5u 0 6.5002u {vdd})
+vten  ten_src  0 pwl(0 {vdd} 0.95u {vdd} 0.9502u 0 5.9u 0 5.9002u {vdd})
+vttop ttop_src 0 pwl(0 0 0.6u 0 0.6002u {vdd} 0.8u {vdd} 0.8002u 0 5.9u 0 5.9002u {vdd} 6.1u {vdd} 6.1002u 0)
+vtd6  td6_src  0 pwl(0 {vdd} 0.83u {vdd} 0.8302u 0 5.9u 0 5.9002u {vdd} 6.13u {vdd} 6.1302u 0)
+vtdl  tdl_src  0 pwl(0 0 0.87u 0 0.8702u {vdd} 0.95u {vdd} 0.9502u 0 6.17u 0 6.1702u {vdd})
 rrst  rst_src  rst_n 50
 xpin_rst_n rst_n 0 cparasitic c=1p
 rten  ten_src  ten   50
@@ -53,18 +54,18 @@ save v(par_fclk) v(par_vdd) v(xadc.xcore.x_p) v(xadc.xcore.x_n) v(rst_n) v(cal_d
 + v(xadc.xcore.xcdac_p.t2) v(xadc.xcore.xcdac_p.t1) v(xadc.xcore.xcdac_p.t0)
 + v(xadc.xcore.xcdac_n.t5) v(xadc.xcore.xcdac_n.t4) v(xadc.xcore.xcdac_n.t3)
 + v(xadc.xcore.xcdac_n.t2) v(xadc.xcore.xcdac_n.t1) v(xadc.xcore.xcdac_n.t0)
-tran 10n 6.8u uic
+tran 10n 6.22u uic
 let fclk = v(par_fclk)[0]
 let half = v(par_vdd)[0] / 2
 
 * boundary step, state A, bit 5 off, LSB side on
 let xd = v(xadc.xcore.x_p) - v(xadc.xcore.x_n)
-meas tran raw_a   find xd at=0.5u
-meas tran raw_msb find xd at=0.7u
-meas tran raw_b   find xd at=0.9u
-meas tran cal_a   find xd at=6.3u
-meas tran cal_msb find xd at=6.45u
-meas tran cal_b   find xd at=6.75u
+meas tran raw_a   find xd at=0.82u
+meas tran raw_msb find xd at=0.86u
+meas tran raw_b   find xd at=0.90u
+meas tran cal_a   find xd at=6.12u
+meas tran cal_msb find xd at=6.16u
+meas tran cal_b   find xd at=6.20u
 let raw_error_lsb  = 32 * ((raw_a - raw_msb) - (raw_b - raw_msb)) / (raw_a - raw_msb)
 let step_error_lsb = 32 * ((cal_a - cal_msb) - (cal_b - cal_msb)) / (cal_a - cal_msb)
 print raw_error_lsb step_error_lsb
@@ -72,12 +73,12 @@ print raw_error_lsb step_error_lsb
 * calibration length and result
 meas tran cal_time trig v(rst_n) val=$&half rise=1 targ v(cal_done) val=$&half rise=1
 let cal_cycles = ceil(cal_time * fclk)
-meas tran trim_b5 find v(xadc.xcore.trim5) at=6.0u
-meas tran trim_b4 find v(xadc.xcore.trim4) at=6.0u
-meas tran trim_b3 find v(xadc.xcore.trim3) at=6.0u
-meas tran trim_b2 find v(xadc.xcore.trim2) at=6.0u
-meas tran trim_b1 find v(xadc.xcore.trim1) at=6.0u
-meas tran trim_b0 find v(xadc.xcore.trim0) at=6.0u
+meas tran trim_b5 find v(xadc.xcore.trim5) at=5.95u
+meas tran trim_b4 find v(xadc.xcore.trim4) at=5.95u
+meas tran trim_b3 find v(xadc.xcore.trim3) at=5.95u
+meas tran trim_b2 find v(xadc.xcore.trim2) at=5.95u
+meas tran trim_b1 find v(xadc.xcore.trim1) at=5.95u
+meas tran trim_b0 find v(xadc.xcore.trim0) at=5.95u
 let trim_code = 32 * (trim_b5 gt half) + 16 * (trim_b4 gt half) + 8 * (trim_b3 gt half)
 + + 4 * (trim_b2 gt half) + 2 * (trim_b1 gt half) + (trim_b0 gt half)
 print cal_cycles trim_code

@@ -25,13 +25,13 @@ SIGMA_V = 1.5e-3
 CASES = {"m3": -3, "m2": -2, "p2": 2, "p3": 3}
 WORKERS = 2
 
-RELEASE_CYCLES = 3.25
-TEST_ON_S = 5.3e-6
-TOP_OFF_S = 5.5e-6
-MSB_FALL_S = 5.65e-6
-LSB_RISE_S = 5.8e-6
-READS_S = (5.6e-6, 5.75e-6, 6.0e-6)
-STOP_S = 6.05e-6
+RELEASE_CYCLES = 14.25
+TEST_ON_S = 5.9e-6
+TOP_OFF_S = 6.1e-6
+MSB_FALL_S = 6.13e-6
+LSB_RISE_S = 6.17e-6
+READS_S = (6.12e-6, 6.16e-6, 6.20e-6)
+STOP_S = 6.22e-6
 
 
 def core_with_offset(offset_v):

@@ -11,7 +11,7 @@ from model import measure
 from bench.decks import BITS, SAMPLE_BEFORE_VALID_CYCLES, command
 
 COLUMNS = ["valid", *BITS, "vin_p", "vin_n", "x_p", "x_n"]
-RAMP_DELAY_S = 1e-6
+RAMP_DELAY_S = 0.0
 RESET_CYCLES = 14.25
 
 

@@ -105,11 +105,13 @@ xreset_oninv  reset_on_b          reset_on          vdd  vss  tapir_sample_inv w
 * sit about 1 V apart at every supply and the edges that couple in stay inside
 * the 1.32 V rating. vrefp also carries the DAC, so the recharge at the start
 * of a conversion comes from the reservoir, and vrefp refills it through
-* xrail_fill as a smooth current under 1 uA. xrail_fill must also charge the
-* reservoir before the first top_rst after power-up, so it is not weaker.
+* xrail_fill as a smooth current of a few uA. xrail_fill must also charge
+* the empty reservoir within the 1 us of reset after power-up at ss_cold,
+* where a 0.3/1 device left it short and the first trials and conversions
+* read a top plate that had not been reset.
 xrail_inv   top_rst    rail_load_b vdd  vss  tapir_sample_inv wn=0.5u wp=1u
 xrail_load  boost_rail rail_load_b vrefp vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u ; tops up the reservoir while top_rst is high
-xrail_fill  boost_rail vss         vrefp vdd sg13_lv_pmos w=0.3u l=1u    ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; about 0.3 us on the reservoir
+xrail_fill  boost_rail vss         vrefp vdd sg13_lv_pmos w=1u   l=0.3u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; fills 3 pF within 1 us at ss_cold
 xrail_cap   boost_rail vss         cap_cmim w=45u l=45u ; 3 pF, about 30 mV of sag a conversion
 
 * gate generators

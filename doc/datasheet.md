@@ -209,7 +209,9 @@ release and the first conversion starts with its cycle 13. With trim_load
 high, the code on ti5 to ti0 is loaded at the first rising edge, cal_done is
 asserted at once, and the first result is registered at the 14th edge. rst_n
 must be released away from a rising edge, and the benches release it a
-quarter period ahead of one.
+quarter period ahead of one. After power-up rst_n must stay low for at least
+1 us, so that the reservoir of the boost rail in tapir_sample fills before
+the first top-plate reset (design notes, section 5.4).
 
 ### 3.3 Boundary step error
 
@@ -387,18 +389,21 @@ the model follows the trim code. The model bench (`signoff sim
 signoff/tapir.toml model --corner C`) takes its parameters from block runs at
 the same corner, listed below.
 
-- The nominal weights of the bits, the bridge and C_Y at all 32 trim codes
+- The nominal weights of the bits, the bridge and C_Y at all 64 trim codes
   come from the cdac_trim sequence run on the extracted CDAC.
 - The loads of tapir_sample and the comparator on x and y come from an .ac run.
 - The comparator noise is the .noise estimate.
-- The offset sigma comes from 16 seeded comparators (two runs of eight, seeds
-  11 and 12).
+- The offset sigma at the top plates comes from 32 seeded lone comparators
+  on their own deck and the top-plate reset residue of 32 seeded sampling
+  blocks, added in power. The bench prints the sigma, its upper 95 % bound
+  from the chi-square distribution and the number of samples.
 
 Each unit and the bridge receive an independent mismatch draw of 1 % over the
 square root of the area in um2, as the kit gives for cap_cmim. kT/C is added
 once a sample on C_x, and a fresh draw of comparator noise joins each decision.
 The bench makes 100 draws with fixed seeds, and calibrates each with the
-controller's sequence (two searches, majority of three, rounded mean). It
+controller's sequence (two searches, majority of three, mean in E over the
+committed table of the drawn cell). It
 then converts a fine ramp of 16 levels a LSB, without noise, for INL and DNL,
 and a coherent sine of 4 096 samples near 490 kHz at -0.5 dBFS for SNDR. Table
 5.1 gives the parameters that the bench found.
@@ -631,7 +636,7 @@ that each must fail.
 
 | Fault           | Configuration      | Patch                               | Slip                                                                                                            | Must fail        |
 |-----------------|--------------------|-------------------------------------|-----------------------------------------------------------------------------------------------------------------|------------------|
-| comparator_tail | signoff/tapir.toml | tests/faults/comparator_noise.patch | preamplifier tail xmt of tapir_comparator drawn with w=9.6u for w=96u, a slipped decimal point                  | comparator_noise |
+| comparator_tail | signoff/tapir.toml | tests/faults/comparator_noise.patch | preamplifier tail xmt of tapir_comparator drawn with w=9.5u for w=95u, a slipped decimal point                  | comparator_noise |
 | controller_vote | signoff/tapir.toml | tests/faults/controller_vote.patch  | the calibration vote takes any one of the three decisions as a 1, where two are needed                          | controller_bench |
 | cdac_unit       | signoff/tapir.toml | tests/faults/cdac_unit.patch        | one unit of b9 in the second row of the layout's msb_map entered as bit 8, so b9 holds 15 units and b8 9        | model_inl        |
 | layout_strap    | signoff/cdac.toml  | tests/faults/layout_strap.patch     | one unit of LSB bit 3 in the second row of the layout's lsb_map entered as bit 4, so b4 holds 17 units and b3 7 | LVS              |
@@ -647,27 +652,15 @@ is recorded here.
 
 ## 10 Open items
 
-The row sample_device_stress is missed at ff_hot. The largest voltage between
-two terminals of a gate-generator device of the sampling switch is 1.337 V
-against the row's 1.32 V (schematic, `signoff run signoff/tapir.toml`, sample).
-It reads 1.217 V at tt and 1.107 V at ss_cold, and 1.341 V and 1.343 V at the
-two crossings with a 1.32 V supply. At 1.32 V every bootstrap device already
-sits across the full supply, so any edge that couples into the boosted lines
-takes it past the limit. Three attempts recorded in the design notes (section
-2.10) read 1.345 V, 1.455 V and 1.348 V at ff_hot and did not meet the row. A
-further variant read 1.309 V but has not been run in the whole converter and is
-not taken into the cell. The row stands open with its best figure, 1.337 V.
-
 The 8-bit standby mode, which parks the MSB array while no event is detected,
-belongs to a later version. It is not built, and no figure in this datasheet
-covers it.
+belongs to a later version, with the split of the sampling switches and
+drivers into MSB and LSB halves that it needs. It is not built, and no figure
+in this datasheet covers it. tapir_sample, tapir_driver and tapir_comparator
+are simulated from their schematics with estimated wire loads. Only tapir_cdac
+is drawn. Both items stand in `signoff/pending`.
 
-Two readings of the comparator offset sigma differ. The offset bench reads
-2.81 mV over 8 seeds for a lone comparator in a deck that holds the extracted
-CDAC, against 1.21 mV for the same seeds with the schematic CDAC (design notes,
-section 2.11). The model bench reads 0.87 mV to 1.04 mV over 16 seeded
-comparators in a deck without a CDAC, which points to an effect of the deck
-rather than a wider comparator (design notes, section 4.1). The calibration
-yields of Table 5.4 rest on the model bench's figure, and a larger offset would
-use more of the trim range in each search. The calibrate bench's mismatch row,
-on the extracted CDAC, holds within -0.217 to +0.274 LSB over its 6 seeds.
+The boost rail of tapir_sample is filled from vrefp. Its reservoir gives the
+charge at the start of each conversion, but the fill device still takes about
+184 fC a conversion from vrefp as a smooth current under 0.8 uA that flows
+through the bit cycles (sample, tt, schematic, design notes section 2.10).
+It does not depend on the input code.

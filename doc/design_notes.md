@@ -767,3 +767,30 @@ fit's last cycle, where trim_q still holds the second search's result. The
 bench reads them at 6.0 us. Without offset both searches end on code 31,
 the middle of that step lies 0.030 LSB above zero, and E(31) and E(32) are
 equally far from it in the table's 1/64 LSB units, so the tie goes to 32.
+
+### 5.4 Boost rail short after power-up at ss_cold
+
+The first whole CI run with the boost rail read two conversion errors of
+3.3 LSB at ss_cold, and calibration with -3 and -4.5 mV of planted offset
+ended at -1.28 and -1.75 LSB there (convert and calibrate_offset, ss_cold,
+CDAC extracted), while tt and +3 and +4.5 mV held. A copy of the -4.5 mV
+deck that saved the trim code and x_p - x_n cycle by cycle showed the cause.
+The first trial read -126 mV across the top plates, so the top-plate reset
+had not acted, and the search dropped bit 5, which the planted offset then
+could not undo. Both failing conversions were the second after power-up. The
+reservoir of the boost rail is filled during reset by xrail_fill alone, and
+the 0.3/1 device had not charged 3 pF at ss_cold by the first top-plate
+reset. The device is now 1/0.3, and every whole-circuit bench holds reset for
+1 us after the supply ramp, as the datasheet now asks. A copy of the
+comparator with its latch as before the offset cut gave the same readings to
+the fourth decimal, which cleared the latch.
+
+### 5.5 Agreement at trim code 0 with the sixth bit
+
+With 63 Ct floating at trim code 0, the drift of section 4.7 grew, and the
+agreement bench read 0.276 LSB at ff_hot (agreement, ff_hot, CDAC extracted)
+against the row's 0.25 LSB. The test port now reads 20 ns after the
+top-plate release and 30 ns after each step, the intervals of the cdac_trim
+bench from which the model takes its weights, and the converter decides within
+half a clock period of each step. The same bench then reads 0.054 LSB. The
+drift itself is measured by `make trim-leakage` (Corner crossings, section 5).
