@@ -155,10 +155,10 @@ section 3.
 
 The positive-side tapir_cdac is drawn by `layout/tapir_cdac.tcl` in Magic from
 the kit's generators (sg13g2::cap_cmim for every capacitor, the kit's fet
-generator for the trim switches). The cell is a strip 50.4 um wide and 222 um
-tall (11 191 um2). From the top it holds the MSB array on a 5 by 7 grid, the
-bridge, the LSB array on a 4 by 8 grid, the trim array on the MSB array's map
-at 5.1 um pitch, and the row of five trim switches. Each array is closed by a
+generator for the trim switches). The cell is a strip 50.4 um wide and 233.7 um
+tall (11 776 um2). From the top it holds the MSB array on a 5 by 7 grid, the
+bridge, the LSB array on a 4 by 8 grid, the trim array on a 7 by 9 grid
+at 5.1 um pitch with the 32 units of bit 5 on the outer columns, and the row of six trim switches. Each array is closed by a
 ring of dummy units tied to vss, and every bit is spread about its array's
 centre. Top plates are joined on TopMetal2, bit lines leave on Metal3 and
 Metal4 on the side away from the other array, and the ports x and y sit on
@@ -175,24 +175,20 @@ tapir_sample on x and y) and of `make rules` (the project's own measurement).
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DRC, kit's KLayout deck | 0 errors | | |
-| LVS | 135 devices and 22 ports match | | |
-| C_xy, x to y less the bridge (limit 1 fF) | 0.704 fF | 0.704 fF | 0.704 fF |
-| E at trim codes 0, 8, 16, 24, 31 (LSB) | -5.77, -2.70, -0.20, +1.71, +3.07 | -5.98, -2.88, -0.36, +1.59, +2.99 | -5.51, -2.48, -0.02, +1.85, +3.17 |
-| smallest and largest trim step (LSB) | 0.170, 0.447 | 0.175, 0.448 | 0.164, 0.445 |
-| cdac_untrimmed, E at code 16 (LSB) | -0.203 | -0.360 | -0.020 |
-| cdac_trimmed, E at the bench's best code (LSB) | +0.047 (17) | -0.104 (17) | -0.020 (16) |
-| weight of bit 9, bit 4, bit 0 (MSB units) | 15.985, 0.5030, 0.03149 | 15.986, 0.5054, 0.03164 | 15.984, 0.5001, 0.03131 |
+| LVS | 175 devices and 23 ports match |  |  |
+| C_xy, x to y less the bridge (limit 1 fF) | 0.756 fF | 0.756 fF | 0.756 fF |
+| E at trim codes 0, 16, 32, 48, 63 (LSB) | -10.11, -4.03, +0.18, +3.65, +6.01 | -10.42, -4.26, +0.02, +3.53, +5.94 | -9.74, -3.75, +0.37, +3.79, +6.11 |
+| smallest and largest trim step (LSB) | 0.118, 0.484 | 0.122, 0.487 | 0.114, 0.480 |
+| cdac_untrimmed, E at code 32 (LSB) | +0.180 | +0.020 | +0.369 |
+| cdac_trimmed, E at the bench's best code (LSB) | -0.119 (31) | +0.020 (32) | +0.074 (31) |
+| weight of bit 9, bit 4, bit 0 (MSB units) | 15.985, 0.4970, 0.03111 | 15.986, 0.4995, 0.03127 | 15.984, 0.4940, 0.03093 |
 | LU.b, farthest N+ from a substrate tie (limit 20 um) | 6.53 um | | |
 | wide-metal spacing on Metal1 to Metal5 and TopMetal2 | 0 violations | | |
 
-The raw boundary error of the converter at the reset code 16 moved as the
-CDAC was drawn. With the schematic cell and its estimated wire loads the
-calibrate bench read -0.085 LSB at tt (-0.108 LSB at ss_cold, -0.045 LSB at
-ff_hot). The first drawn cell, with the schematic's 5.7 um bridge, read
-+0.593 LSB at tt (calibrate, tt, extracted), and the drawn cell as committed,
-with the trim wiring redrawn and a 5.75 um bridge, reads the figures of
-boundary_raw in section 2. The design notes (section 3) give the reasons for
-each change.
+With the sixth trim bit the floating 32 Ct plate moved E at the reset code
+to +4.20 LSB with the former 5.75 um bridge, and the bridge is now 6.16 um,
+which puts E = 0 between codes 31 and 32 (cdac_trim, tt, extracted). The
+design notes (section 3) give the reasons for each change.
 
 ## 4 Run time
 

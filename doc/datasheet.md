@@ -76,7 +76,7 @@ converter.
 | Supply             | 1.08 V to 1.32 V, 1.2 V nominal                     |
 | Temperature        | -20 C to 85 C                                       |
 | Calibration        | 69 clock cycles from reset release (section 3.2)    |
-| Drawn CDAC, a side | 50.4 um by 222 um, within a column group 52 um wide |
+| Drawn CDAC, a side | 50.4 um by 233.7 um, within a column group 52 um wide |
 
 ## 2 Pins
 
@@ -548,7 +548,7 @@ so no total is given.
 
 | Part                                                    | Area                                 | Kind                               | Run                                   |
 |---------------------------------------------------------|--------------------------------------|------------------------------------|---------------------------------------|
-| tapir_cdac, one side                                    | 11 191 um2 (50.4 um by 222 um)       | drawn                              | `make layout` (README section 3)      |
+| tapir_cdac, one side                                    | 11 776 um2 (50.4 um by 233.7 um)       | drawn                              | `make layout` (README section 3)      |
 | tapir_cdac, both sides                                  | 22 382 um2                           | two copies of the drawn cell       | `make layout`                         |
 | tapir_ctrl                                              | 7 477 um2 of cells, 42 % utilization | routed                             | `make flow`, clock tree step's log    |
 | rsil of tapir_comparator                                | about 2 410 um2 (6 639 squares)      | estimate from the kit's rsil rules | `make rsil` (design review, F4)       |
@@ -560,10 +560,10 @@ tapir_comparator is the only cell with rsil.
 
 The positive-side tapir_cdac is drawn by layout/tapir_cdac.tcl in Magic from the
 kit's generators, sg13g2::cap_cmim for all capacitors and the kit's fet
-generator for the trim switches. The cell is a strip 50.4 um wide and 222 um
+generator for the trim switches. The cell is a strip 50.4 um wide and 233.7 um
 tall. From the top it holds the MSB array on a 5 by 7 grid, the bridge, the LSB
-array on a 4 by 8 grid, the trim array on the MSB array's map at 5.1 um pitch,
-and the row of five trim switches. Each array is closed by a ring of dummy units
+array on a 4 by 8 grid, the trim array on a 7 by 9 grid at 5.1 um pitch with
+the 32 units of bit 5 on the outer columns, and the row of six trim switches. Each array is closed by a ring of dummy units
 tied to vss, and each bit is spread about its array's centre. Top plates are
 joined on TopMetal2, bit lines leave on Metal3 and Metal4 on the side away from
 the other array, and the ports x and y sit on the edge that faces tapir_sample.
@@ -581,21 +581,23 @@ project's measurement script for two kit rules.
 | Figure                                               | tt                                | ss_cold                           | ff_hot                            |
 |------------------------------------------------------|-----------------------------------|-----------------------------------|-----------------------------------|
 | DRC, kit's KLayout deck                              | 0 errors                          |                                   |                                   |
-| LVS                                                  | 135 devices and 22 ports match    |                                   |                                   |
-| C_xy, x to y less the bridge (limit 1 fF)            | 0.704 fF                          | 0.704 fF                          | 0.704 fF                          |
-| E at trim codes 0, 8, 16, 24, 31 (LSB)               | -5.77, -2.70, -0.20, +1.71, +3.07 | -5.98, -2.88, -0.36, +1.59, +2.99 | -5.51, -2.48, -0.02, +1.85, +3.17 |
-| smallest and largest trim step (LSB)                 | 0.170, 0.447                      | 0.175, 0.448                      | 0.164, 0.445                      |
-| cdac_untrimmed, E at code 16 (LSB)                   | -0.203                            | -0.360                            | -0.020                            |
-| cdac_trimmed, E at the bench's best code (LSB)       | +0.047 (17)                       | -0.104 (17)                       | -0.020 (16)                       |
-| weight of bit 9, bit 4, bit 0 (MSB units)            | 15.985, 0.5030, 0.03149           | 15.986, 0.5054, 0.03164           | 15.984, 0.5001, 0.03131           |
+| LVS                                                  | 175 devices and 23 ports match    |                                   |                                   |
+| C_xy, x to y less the bridge (limit 1 fF)            | 0.756 fF                          | 0.756 fF                          | 0.756 fF                          |
+| E at trim codes 0, 16, 32, 48, 63 (LSB)              | -10.11, -4.03, +0.18, +3.65, +6.01 | -10.42, -4.26, +0.02, +3.53, +5.94 | -9.74, -3.75, +0.37, +3.79, +6.11 |
+| smallest and largest trim step (LSB)                 | 0.118, 0.484                      | 0.122, 0.487                      | 0.114, 0.480                      |
+| cdac_untrimmed, E at code 32 (LSB)                   | +0.180                            | +0.020                            | +0.369                            |
+| cdac_trimmed, E at the bench's best code (LSB)       | -0.119 (31)                       | +0.020 (32)                       | +0.074 (31)                       |
+| weight of bit 9, bit 4, bit 0 (MSB units)            | 15.985, 0.4970, 0.03111           | 15.986, 0.4995, 0.03127           | 15.984, 0.4940, 0.03093           |
 | LU.b, farthest N+ from a substrate tie (limit 20 um) | 6.53 um                           |                                   |                                   |
 | wide-metal spacing, Metal1 to Metal5 and TopMetal2   | 0 violations                      |                                   |                                   |
 
-The bridge is 5.75 um in the schematic and the layout, which puts E(16) at
--0.203 LSB and E(17) at +0.047 LSB at tt, either side of zero. The
-cdac_trimmed row picks the code of smallest |E|, while the controller keeps the
-last code whose E is below zero, so the two can differ by one code. The design
-notes (section 3) give the reasons for each change to the drawn cell.
+The bridge is 6.16 um in the schematic and the layout, which puts E(31) at
+-0.119 LSB and E(32) at +0.180 LSB at tt, either side of zero, so the middle
+of the 64 codes holds the zero and each search has about 6 to 10 LSB of range
+on either side. The cdac_trimmed row picks the code of smallest |E|, while
+the controller takes the code nearest the mean of its two searches in E, so
+the two can differ by one code. The design notes (section 3) give the reasons
+for each change to the drawn cell.
 
 ## 8 Corner crossings
 
