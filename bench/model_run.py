@@ -11,6 +11,7 @@ import numpy as np
 from bench import model_params as params
 from bench.decks import command
 from model import analysis, cdac_model
+from model import cdac_measure as cm
 
 
 def block_runs(folder, runs):
@@ -78,7 +79,7 @@ def main():
     print(f"offset_reset_sigma_mv = {np.std(found['offset']['residue'], ddof=1) * 1e3:.3f}")
     print(f"noise_mv = {noise * 1e3:.4f}")
     print(f"bridge_ff = {float(nominal.bridge[0]) * 1e15:.3f}")
-    print(f"raw_error_lsb = {float(cdac_model.boundary_error(nominal, nominal, 16)[0]):.4f}")
+    print(f"raw_error_lsb = {float(cdac_model.boundary_error(nominal, nominal, cm.RESET_CODE)[0]):.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, case in yields.items():

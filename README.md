@@ -66,43 +66,53 @@ project's own rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| boundary_calibrated | within 0.5 LSB | -0.205 LSB | -0.106 LSB | -0.014 LSB | extracted | calibrate |
-| boundary_calibrated_mismatch | within 0.5 LSB | -0.217 to +0.274 LSB, 6 seeds | | | extracted | calibrate |
-| boundary_raw | reported | -0.205 LSB | -0.361 LSB | -0.014 LSB | extracted | calibrate |
-| calibration_cycles | 80 cycles | 51 | 51 | 51 | extracted | calibrate |
+| boundary_calibrated | within 0.5 LSB | +0.183 LSB | +0.027 LSB | +0.080 LSB | extracted | calibrate |
+| boundary_calibrated_mismatch | within 0.5 LSB | -0.123 to +0.143 LSB, 6 seeds | | | extracted | calibrate |
+| boundary_calibrated_mismatch_corners | within 0.5 LSB | | -0.124 to +0.139 LSB over both corners, 6 seeds each | | extracted | calibrate |
+| boundary_raw | reported | +0.183 LSB | +0.023 LSB | +0.375 LSB | extracted | calibrate |
+| calibration_cycles | 80 cycles | 69 | 69 | 69 | extracted | calibrate |
 | dc_levels | 2 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | dc_levels |
-| midscale_offset | reported | 1.73 LSB sigma, 8 seeds | | | extracted | offset |
-| conversion_tt | 56 dB | 61.4 dB | | | extracted | convert |
-| conversion_corners | 2 LSB | 0.64 LSB | 0.65 LSB | 0.46 LSB | extracted | convert |
-| comparator_noise | 0.4 mV | 0.170 mV | 0.169 mV | 0.180 mV | schematic | noise |
-| comparator_noise_stretch | 0.25 mV | 0.170 mV | 0.169 mV | 0.180 mV | schematic | noise |
-| power | 120 uW | 65.9 uW | | | extracted | power |
+| midscale_offset | reported | 1.04 LSB sigma, 8 seeds | | | extracted | offset |
+| conversion_tt | 56 dB | 63.7 dB | | | extracted | convert |
+| conversion_corners | 2 LSB | 0.57 LSB | 0.69 LSB | 0.57 LSB | extracted | convert |
+| comparator_noise | 0.4 mV | 0.148 mV | 0.149 mV | 0.154 mV | schematic | noise |
+| comparator_noise_stretch | 0.25 mV | 0.148 mV | 0.149 mV | 0.154 mV | schematic | noise |
+| power | 120 uW | 52.0 uW | | | extracted | power |
 | bias_startup | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | schematic | startup |
-| controller_bench | 0 failures | 0 of 459 891 checks | | | logic | controller |
-| trim_plates_calibrate | above -0.1 V | +4.1 mV | +3.8 mV | +4.5 mV | extracted | calibrate |
-| trim_plates_convert | above -0.1 V | +4.1 mV | +3.8 mV | +4.5 mV | extracted | convert |
-| calibrate_case33_code, _step | 33, within 0.5 LSB | 32 (missed), +0.135 LSB | | | extracted | calibrate_33 |
-| calibrate_case34_code, _step | 34, within 0.5 LSB | 33 (missed), +0.141 LSB | | | extracted | calibrate_34 |
-| calibrate_bridge_step | within 0.5 LSB | +0.197 LSB | | | extracted | calibrate_bridge |
-| calibrate_bridge_raw | reported | -2.29 LSB | | | extracted | calibrate_bridge |
-| comparator_offset | reported | 1.45 mV sigma, 32 seeds | 1.56 mV sigma, 32 seeds | 1.43 mV sigma, 32 seeds | schematic | offset_comparator |
-| comparator_hysteresis | reported | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | schematic | offset_comparator |
-| bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | schematic | startup |
-| comparator_decisions | 0 wrong | 0 | 0 | 0 | schematic | comparator |
-| sample_tracking | 0.2 mV | 0.008 mV | 0.006 mV | 0.023 mV | schematic | sample |
-| sample_top_reset | 0.2 mV | 0.024 mV | 0.021 mV | 0.029 mV | schematic | sample |
-| sample_order | 0.2 ns | 0.92 ns | 1.25 ns | 0.78 ns | schematic | sample |
-| sample_gate_drive | 1.32 V | 1.106 V | 0.997 V | 1.211 V | schematic | sample |
-| sample_device_stress | 1.32 V | 1.217 V | 1.107 V | 1.337 V (missed) | schematic | sample |
-| cosim_order | 0 words | 0 | | | logic | cosim_order |
-| model_sndr | 56 dB (stretch 58 dB) | 59.06 dB | 59.07 dB | 58.97 dB | model, extracted CDAC | model |
-| model_inl | 1 LSB | 0.516 LSB | 0.563 LSB | 0.625 LSB | model, extracted CDAC | model |
-| model_agreement | 0.25 LSB | 0.014 LSB | 0.009 LSB | 0.221 LSB | model against extracted | agreement |
+| model_sndr | 56 dB (stretch 58 dB) | 59.27 dB | 59.27 dB | 58.89 dB | model, extracted CDAC | model |
+| model_inl | 1 LSB | 0.563 LSB | 0.563 LSB | 0.605 LSB | model, extracted CDAC | model |
+| model_agreement | 0.25 LSB | 0.002 LSB | 0.005 LSB | 0.060 LSB | model against extracted | agreement |
+| controller_bench | 0 failures | 0 | | | logic | controller |
 | controller_reset | 0 outputs | 0 | | | logic | reset_test |
 | flow_violations | 0 | 0 | | | routed controller | flow |
-| flow_setup_slack | 0 ns | 3.411 ns | | | routed controller | flow |
-| flow_hold_slack | 0 ns | 0.184 ns | | | routed controller | flow |
-| controller_power | reported | 57.6 uW | | | routed controller | flow |
+| flow_setup_slack | 0 ns | 3.845 ns | | | routed controller | flow |
+| flow_hold_slack | 0 ns | 0.187 ns | | | routed controller | flow |
+| controller_power | reported | 105.6 uW | | | routed controller | flow |
+| calibration_yield | 0.1 % at the bound | 0 of 100 000 | 0 of 100 000 | 0 of 100 000 | model, extracted CDAC | model |
+| calibration_yield_sigma | reported | 0 of 100 000 | 0 of 100 000 | 0 of 100 000 | model, extracted CDAC | model |
+| calibrated_offset_m3, _m2, _p2, _p3 | within 0.5 LSB | -0.115 to +0.183 LSB | +0.027 LSB each | | extracted | calibrate_offset |
+| calibrated_offset_zero | within 0.5 LSB | +0.183 LSB | +0.027 LSB | | extracted | calibrate |
+| overrange_codes | 0 codes | | 0 | 0 | extracted | overrange |
+| overrange_recovery | 2 LSB | | 0 LSB | 0 LSB | extracted | overrange |
+| reset_recovery | 2 LSB | | 1 LSB | 1 LSB | extracted | overrange |
+| midscale_code | within 1 LSB | 0 LSB | 0 LSB | 0 LSB | extracted | dc_levels |
+| comparator_first_decision | 0 wrong | 0 | 0 | 0 | schematic | first_decision |
+| comparator_decisions | 0 wrong | 0 | 0 | 0 | schematic | comparator |
+| bias_startup_level | 0.8 to 1.2 | 1.00 | 1.00 | 1.00 | schematic | startup |
+| trim_plates_calibrate | above -0.1 V | +3.6 mV | +3.3 mV | +4.0 mV | extracted | calibrate |
+| trim_plates_convert | above -0.1 V | +3.6 mV | +3.3 mV | +4.0 mV | extracted | convert |
+| calibrate_case33_code, _step | 33, within 0.5 LSB | 33, +0.140 LSB | | | extracted | calibrate_33 |
+| calibrate_case34_code, _step | 34, within 0.5 LSB | 34, +0.146 LSB | | | extracted | calibrate_34 |
+| calibrate_bridge_step | within 0.5 LSB | +0.202 LSB | | | extracted | calibrate_bridge |
+| calibrate_bridge_raw | reported | -2.29 LSB | | | extracted | calibrate_bridge |
+| comparator_offset | reported | 1.45 mV sigma, 32 seeds | | | schematic | offset_comparator |
+| comparator_hysteresis | reported | 0 to 0.1 mV, 32 seeds | | | schematic | offset_comparator |
+| sample_tracking | 0.2 mV | 0.008 mV | 0.005 mV | 0.023 mV | schematic | sample |
+| sample_top_reset | 0.2 mV | 0.053 mV | 0.041 mV | 0.057 mV | schematic | sample |
+| sample_order | 0.2 ns | 0.78 ns | 1.14 ns | 0.64 ns | schematic | sample |
+| sample_gate_drive | 1.32 V | 0.925 V | 0.943 V | 0.919 V | schematic | sample |
+| sample_device_stress | 1.32 V | 1.090 V | 1.083 V | 1.064 V | schematic | sample |
+| cosim_order | 0 words | 0 | | | logic | cosim_order |
 
 The Source column names the CDAC that each bench simulated. For stretch
 rows signoff's notes say "measured on the schematic" whenever a bench holds
@@ -122,12 +132,15 @@ kT/C and comparator noise is held by the model rows. The figure `doc/convert_tt.
 `bench/plot_convert.py` from the convert run at tt, shows the codes against
 the fitted sine. calibrate_bridge draws both bridges 4.7 fF large (the case
 `tests/cases/bridge_plus_4p7f.spice`), and calibrate_33 and calibrate_34 add
-coupling across both bridges so that calibration ends on codes 33 and 34. The
-figures of their rows and of calibrate_bridge come from `signoff sim
-signoff/tapir.toml BENCH --corner tt` on the six-bit trim, not from the whole
-run. The
-model takes the worst of 100 seeded mismatch draws, each calibrated by the
-controller's own sequence. The flow rows come from the stock
+coupling across both bridges so that calibration ends on codes 33 and 34.
+calibrate_offset puts a source of plus or minus 2 and 3 times the largest
+offset sigma of the model bench (1.50 mV at ss_cold) in series with the
+comparator's positive input and calibrates from reset, and the case without
+a source is the calibrate bench. The model takes the worst of 100 seeded
+mismatch draws, each calibrated by the controller's own sequence, and the
+calibration yield counts 100 000 seeded calibrations at the measured offset
+sigma and at its upper 95 % bound (1.80, 2.00 and 1.75 mV at tt, ss_cold and
+ff_hot) at every corner, whose worst residuals are 0.45, 0.39 and 0.46 LSB. The flow rows come from the stock
 OpenROAD-flow-scripts run of `flow/run_flow.py`, timed at the slow and fast
 Liberty corners with a 5 % derate, so they are held at tt only, as are the
 Icarus reset test and the controller bench.
@@ -135,17 +148,17 @@ Icarus reset test and the controller bench.
 The comparator offset comes from one comparator on its own deck, the
 offset_comparator bench, with the step held under 20 ps through each decision
 and a ramp that rises and then falls, so the mean of the two trip points is
-the offset and their difference the hysteresis. Its figures above are from
-`signoff sim signoff/tapir.toml offset_comparator` at each corner after the
-latch change of the design notes, section 2.15, and were 1.81 mV at tt on the
-same seeds before it. The 2.81 mV that the offset bench once read, and the
+the offset and their difference the hysteresis, over 32 seeds at every
+corner. It read 1.81 mV at tt on the same seeds before the latch change of
+the design notes, section 2.15. The 2.81 mV that the offset bench once read, and the
 1.21 mV it read with the schematic CDAC, were 8-draw estimates of one
 distribution, because ngspice draws mismatch per instance in deck order. They
 were not an effect of the deck. The model bench's former 0.872 mV came from
 8 draws counted twice (design notes, section 4.1). The model now takes the
 offset at the top plates from its own 32 seeds at each corner and prints the
 sigma (offset_sigma_mv), its upper 95 % bound (offset_sigma_upper_mv) and the
-sample count (offset_samples). midscale_offset keeps its 8 seeds on the
+sample count (offset_samples): 1.35, 1.50 and 1.31 mV over 32 samples at
+tt, ss_cold and ff_hot (model). midscale_offset keeps its 8 seeds on the
 offset bench.
 
 `signoff run signoff/cdac.toml` ends in SIGNOFF PASS, with the figures of
@@ -256,14 +269,24 @@ every rsil resistor, cell by cell, from the kit's rsil rules.
 
     make rsil
 
-The two commands below run outside CI, and their results are recorded in
+The three commands below run outside CI, and their results are recorded in
 `doc/crossings.md`. The first runs the shortest bench of each block and
 calibrate at four crossings of process, supply, temperature and passives. The
 second converts a fine ramp across codes 31 to 33 at the typical corner and
-reads the boundary step from the code transitions beside the test port.
+reads the boundary step from the code transitions beside the test port. The
+third converts levels near plus and minus 0.95 of full scale at ff_hot with
+the trim preloaded at 0, 16, 31 and 32 and fits the drift of every floating
+trim plate.
 
     make crossings
     make boundary-ramp
+    make trim-leakage
+
+The command below runs the lone comparator at tt with one device group
+mismatched at a time, and its result is recorded in the design notes
+(section 2.15).
+
+    make offset-terms
 
 The first command below runs the model at the typical corner and writes
 `doc/model_inl.png` and `doc/model_spectrum.png` from it. The second runs the

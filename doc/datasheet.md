@@ -16,10 +16,10 @@ extracted netlist stands for the CDAC of both sides in all whole-circuit runs.
 The other analog cells are hand-written SPICE, simulated from their schematics.
 The controller is SystemVerilog and runs in ngspice through d_cosim.
 
-Every row of the specification is met in the runs named in section 4. One row
-of the project, the voltage across a gate-generator device of the sampling
-switch, is missed at ff_hot (section 10). The 8-bit standby mode named by the
-specification belongs to a later version and is not built.
+Every row of the specification and of the project is met in the whole CI run
+named in section 4, which ended in SIGNOFF PASS. The 8-bit standby mode named
+by the specification belongs to a later version and is not built, and the
+blocks other than the CDAC are not drawn yet (section 10).
 
 ## 1 Design
 
@@ -258,83 +258,89 @@ whole-circuit benches and of the model bench are therefore worded so, although
 their CDAC is the extracted one.
 
 Figures marked `signoff run` in the Run column are copied from the results
-table of the last whole CI run (`signoff run signoff/tapir.toml` in a clean
-clone, README section 2), which ended in SIGNOFF OPEN with every failing item
-on the pending list. The figures of the model, agreement, reset test and flow
-were first taken from single-bench runs of `signoff sim signoff/tapir.toml
-BENCH`, with `--corner C` for the corner of the column, and the whole CI run
-of the design as committed gave the same worst figures (model_sndr 58.97 dB
-and model_inl 0.625 LSB at ff_hot, model_agreement 0.2214 LSB, setup slack
-3.411 ns, hold slack 0.184 ns, 57.63 uW).
+of the whole CI run (`make test`, with `signoff run signoff/tapir.toml` in a
+clean clone and an empty HOME), which ended in SIGNOFF PASS. Every figure of
+sections 4 to 6 comes from that run unless a row says otherwise.
 
 ### 4.3 Rows of the specification
 
 Table 4.2 gives every row of the specification with its figure at each corner.
 A stretch row gates nothing.
 
-| Row                          | Specification limit          | tt                            | ss_cold    | ff_hot     | Source                          | Run                                                   |
-|------------------------------|------------------------------|-------------------------------|------------|------------|---------------------------------|-------------------------------------------------------|
-| boundary_calibrated          | within ±0.5 LSB              | -0.205 LSB                    | -0.106 LSB | -0.014 LSB | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate           |
-| boundary_calibrated_mismatch | within ±0.5 LSB              | -0.217 to +0.274 LSB, 6 seeds |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate           |
-| boundary_raw                 | reported                     | -0.205 LSB                    | -0.361 LSB | -0.014 LSB | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate           |
-| calibration_cycles           | at most 80 cycles            | 51                            | 51         | 51         | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate           |
-| dc_levels                    | within ±2 LSB                | 0 LSB                         | 0 LSB      | 0 LSB      | CDAC extracted                  | `signoff run signoff/tapir.toml`, dc_levels           |
-| midscale_offset, untrimmed   | reported                     | 1.73 LSB sigma, 8 seeds       |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, offset              |
-| comparator_noise             | at most 0.4 mV rms           | 0.170 mV                      | 0.169 mV   | 0.180 mV   | schematic, estimate from .noise | `signoff run signoff/tapir.toml`, noise               |
-| model_sndr, 490 kHz          | at least 56 dB               | 59.06 dB                      | 59.07 dB   | 58.97 dB   | model                           | `signoff sim signoff/tapir.toml model --corner C`     |
-| model_inl, after calibration | within ±1 LSB                | 0.516 LSB                     | 0.5625 LSB | 0.625 LSB  | model                           | `signoff sim signoff/tapir.toml model --corner C`     |
-| power                        | at most 120 uW, tt           | 65.9 uW                       |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, power               |
-| controller_power             | reported                     | 57.63 uW                      |            |            | routed                          | `signoff sim signoff/tapir.toml flow`                 |
-| model_agreement              | at most 0.25 LSB             | 0.014 LSB                     | 0.0087 LSB | 0.2214 LSB | model against CDAC extracted    | `signoff sim signoff/tapir.toml agreement --corner C` |
-| model_sndr_stretch           | at least 58 dB, stretch      | 59.06 dB                      | 59.07 dB   | 58.97 dB   | model                           | `signoff sim signoff/tapir.toml model --corner C`     |
-| comparator_noise_stretch     | at most 0.25 mV rms, stretch | 0.170 mV                      | 0.169 mV   | 0.180 mV   | schematic, estimate from .noise | `signoff run signoff/tapir.toml`, noise               |
-| controller_bench             | self-checking                | 0 failures of 459 891 checks  |            |            | logic (Verilator)               | `signoff run signoff/tapir.toml`, controller          |
+| Row                          | Specification limit          | tt                            | ss_cold    | ff_hot     | Source                          | Run                                         |
+|------------------------------|------------------------------|-------------------------------|------------|------------|---------------------------------|---------------------------------------------|
+| boundary_calibrated          | within ±0.5 LSB              | +0.183 LSB                    | +0.027 LSB | +0.080 LSB | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate |
+| boundary_calibrated_mismatch | within ±0.5 LSB              | -0.123 to +0.143 LSB, 6 seeds |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate |
+| boundary_calibrated_mismatch_corners | within ±0.5 LSB      |                               | -0.124 to +0.139 LSB over both corners, 6 seeds each |  | CDAC extracted | `signoff run signoff/tapir.toml`, calibrate |
+| boundary_raw                 | reported                     | +0.183 LSB                    | +0.023 LSB | +0.375 LSB | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate |
+| calibration_cycles           | at most 80 cycles            | 69                            | 69         | 69         | CDAC extracted                  | `signoff run signoff/tapir.toml`, calibrate |
+| dc_levels                    | within ±2 LSB                | 0 LSB                         | 0 LSB      | 0 LSB      | CDAC extracted                  | `signoff run signoff/tapir.toml`, dc_levels |
+| midscale_offset, untrimmed   | reported                     | 1.04 LSB sigma, 8 seeds       |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, offset    |
+| comparator_noise             | at most 0.4 mV rms           | 0.148 mV                      | 0.149 mV   | 0.154 mV   | schematic, estimate from .noise | `signoff run signoff/tapir.toml`, noise     |
+| model_sndr, 490 kHz          | at least 56 dB               | 59.27 dB                      | 59.27 dB   | 58.89 dB   | model                           | `signoff run signoff/tapir.toml`, model     |
+| model_inl, after calibration | within ±1 LSB                | 0.563 LSB                     | 0.563 LSB  | 0.605 LSB  | model                           | `signoff run signoff/tapir.toml`, model     |
+| power                        | at most 120 uW, tt           | 52.0 uW                       |            |            | CDAC extracted                  | `signoff run signoff/tapir.toml`, power     |
+| controller_power             | reported                     | 105.6 uW                      |            |            | routed                          | `signoff run signoff/tapir.toml`, flow      |
+| model_agreement              | at most 0.25 LSB             | 0.002 LSB                     | 0.005 LSB  | 0.060 LSB  | model against CDAC extracted    | `signoff run signoff/tapir.toml`, agreement |
+| model_sndr_stretch           | at least 58 dB, stretch      | 59.27 dB                      | 59.27 dB   | 58.89 dB   | model                           | `signoff run signoff/tapir.toml`, model     |
+| comparator_noise_stretch     | at most 0.25 mV rms, stretch | 0.148 mV                      | 0.149 mV   | 0.154 mV   | schematic, estimate from .noise | `signoff run signoff/tapir.toml`, noise     |
+| controller_bench             | self-checking                | 0 failures                    |            |            | logic (Verilator)               | `signoff run signoff/tapir.toml`, controller |
 
-The results table of the CI run gives the mismatch rows at the typical corner
-only. The worst corner of the model is ff_hot for both SNDR and INL. The power
+The worst corner of the model is ff_hot for both SNDR and INL. The power
 row covers vdd, vrefp and vrefn of the analog core, and the controller's power
 is reported beside it, as the specification asks (section 6).
 
 The specification asks for two more checks, which are unit tests run by
 `make unit` within `make test`. The model's calibration, seeded with known
 capacitor errors, must return the trim code computed by hand. The cases in
-tests/test_model.py are an ideal side crossing zero at code 16 (code 15 kept,
-because a search keeps the last code whose E is below zero), a bridge 1 fF large
-(code 18), an MSB unit 1 % heavy (code 14), and the same bridge with a 1 mV
-comparator offset of either sign (searches end at 20 and 15, mean 18). The
-measurement scripts are tested with known sine and ramp inputs in
-tests/test_measure.py and tests/test_ramp.py. All 227 unit tests passed in
-the whole CI run (`make unit` within `make test`).
+tests/test_model.py are an ideal side crossing zero at code 32 (searches end
+at 31 and 32, fit 32), a bridge 1 fF large (crossing at 34.08, fit 34 with
+1 mV of offset), an MSB unit 1 % heavy (crossing at 30.78, fit 31), and the
+same bridge with 0.5 to 4 mV of offset of either sign, which moves the two
+searches apart while the fit stays at 34. The measurement scripts are tested
+with known sine and ramp inputs in tests/test_measure.py and
+tests/test_ramp.py. All 309 unit tests passed in the whole CI run.
 
 ### 4.4 Rows of the project on transistors
 
 Table 4.3 gives the rows that the project adds for the main function, start-up,
-the sampling block and the cases of its design review. The figures come from
-the last whole CI run, `signoff run signoff/tapir.toml`, with the bench named,
-except the four rows of calibrate_33, calibrate_34 and calibrate_bridge, which
-come from `signoff sim signoff/tapir.toml BENCH --corner tt` on the six-bit
-trim.
+the sampling block, the calibration over the offset and the cases of its
+design reviews. The figures come from the whole CI run, `signoff run
+signoff/tapir.toml`, with the bench named.
 
-| Row                             | Limit               | tt                     | ss_cold  | ff_hot          | Source         | Bench            |
-|---------------------------------|---------------------|------------------------|----------|-----------------|----------------|------------------|
-| conversion_tt, SNDR             | at least 56 dB      | 61.4 dB                |          |                 | CDAC extracted | convert          |
-| conversion_corners, worst error | at most 2 LSB       | 0.64 LSB               | 0.65 LSB | 0.46 LSB        | CDAC extracted | convert          |
-| trim_plates_calibrate           | above -0.1 V        | +4.1 mV                | +3.8 mV  | +4.5 mV         | CDAC extracted | calibrate        |
-| trim_plates_convert             | above -0.1 V        | +4.1 mV                | +3.8 mV  | +4.5 mV         | CDAC extracted | convert          |
-| calibrate_case33_code, _step    | 33, within ±0.5 LSB | 32, missed, +0.135 LSB |          |                 | CDAC extracted | calibrate_33     |
-| calibrate_case34_code, _step    | 34, within ±0.5 LSB | 33, missed, +0.141 LSB |          |                 | CDAC extracted | calibrate_34     |
-| calibrate_bridge_step           | within ±0.5 LSB     | +0.197 LSB             |          |                 | CDAC extracted | calibrate_bridge |
-| calibrate_bridge_raw            | reported            | -2.29 LSB              |          |                 | CDAC extracted | calibrate_bridge |
-| comparator_offset               | reported            | 2.81 mV sigma, 8 seeds |          |                 | schematic      | offset           |
-| comparator_decisions            | 0 wrong             | 0                      | 0        | 0               | schematic      | comparator       |
-| bias_startup                    | 0.9 to 1.1          | 1.00                   | 1.00     | 1.00            | schematic      | startup          |
-| bias_startup_level              | 0.8 to 1.2          | 1.00                   | 1.00     | 1.00            | schematic      | startup          |
-| sample_tracking                 | at most 0.2 mV      | 0.008 mV               | 0.006 mV | 0.023 mV        | schematic      | sample           |
-| sample_top_reset                | at most 0.2 mV      | 0.024 mV               | 0.021 mV | 0.029 mV        | schematic      | sample           |
-| sample_order                    | at least 0.2 ns     | 0.92 ns                | 1.25 ns  | 0.78 ns         | schematic      | sample           |
-| sample_gate_drive               | at most 1.32 V      | 1.106 V                | 0.997 V  | 1.211 V         | schematic      | sample           |
-| sample_device_stress            | at most 1.32 V      | 1.217 V                | 1.107 V  | 1.337 V, missed | schematic      | sample           |
-| cosim_order                     | 0 words             | 0                      |          |                 | logic          | cosim_order      |
+| Row                                 | Limit               | tt                     | ss_cold    | ff_hot     | Source         | Bench             |
+|-------------------------------------|---------------------|------------------------|------------|------------|----------------|-------------------|
+| conversion_tt, SNDR                 | at least 56 dB      | 63.7 dB                |            |            | CDAC extracted | convert           |
+| conversion_corners, worst error     | at most 2 LSB       | 0.57 LSB               | 0.69 LSB   | 0.57 LSB   | CDAC extracted | convert           |
+| calibration_yield, at the bound     | at most 0.1 %       | 0 of 100 000           | 0          | 0          | model          | model             |
+| calibration_yield_sigma             | reported            | 0 of 100 000           | 0          | 0          | model          | model             |
+| calibrated_offset_m3, -3 sigma      | within ±0.5 LSB     | +0.183 LSB             | +0.027 LSB |            | CDAC extracted | calibrate_offset  |
+| calibrated_offset_m2, -2 sigma      | within ±0.5 LSB     | -0.115 LSB             | +0.027 LSB |            | CDAC extracted | calibrate_offset  |
+| calibrated_offset_zero              | within ±0.5 LSB     | +0.183 LSB             | +0.027 LSB |            | CDAC extracted | calibrate         |
+| calibrated_offset_p2, +2 sigma      | within ±0.5 LSB     | +0.183 LSB             | +0.027 LSB |            | CDAC extracted | calibrate_offset  |
+| calibrated_offset_p3, +3 sigma      | within ±0.5 LSB     | +0.183 LSB             | +0.027 LSB |            | CDAC extracted | calibrate_offset  |
+| overrange_codes                     | 0 codes             |                        | 0          | 0          | CDAC extracted | overrange         |
+| overrange_recovery                  | at most 2 LSB       |                        | 0 LSB      | 0 LSB      | CDAC extracted | overrange         |
+| reset_recovery                      | at most 2 LSB       |                        | 1 LSB      | 1 LSB      | CDAC extracted | overrange         |
+| midscale_code                       | within ±1 LSB       | 0 LSB                  | 0 LSB      | 0 LSB      | CDAC extracted | dc_levels         |
+| trim_plates_calibrate               | above -0.1 V        | +3.6 mV                | +3.3 mV    | +4.0 mV    | CDAC extracted | calibrate         |
+| trim_plates_convert                 | above -0.1 V        | +3.6 mV                | +3.3 mV    | +4.0 mV    | CDAC extracted | convert           |
+| calibrate_case33_code, _step        | 33, within ±0.5 LSB | 33, +0.140 LSB         |            |            | CDAC extracted | calibrate_33      |
+| calibrate_case34_code, _step        | 34, within ±0.5 LSB | 34, +0.146 LSB         |            |            | CDAC extracted | calibrate_34      |
+| calibrate_bridge_step               | within ±0.5 LSB     | +0.202 LSB             |            |            | CDAC extracted | calibrate_bridge  |
+| calibrate_bridge_raw                | reported            | -2.29 LSB              |            |            | CDAC extracted | calibrate_bridge  |
+| comparator_offset                   | reported            | 1.45 mV sigma, 32 seeds |           |            | schematic      | offset_comparator |
+| comparator_hysteresis               | reported            | 0 to 0.1 mV            |            |            | schematic      | offset_comparator |
+| comparator_decisions                | 0 wrong             | 0                      | 0          | 0          | schematic      | comparator        |
+| comparator_first_decision           | 0 wrong             | 0                      | 0          | 0          | schematic      | first_decision    |
+| bias_startup                        | 0.9 to 1.1          | 1.00                   | 1.00       | 1.00       | schematic      | startup           |
+| bias_startup_level                  | 0.8 to 1.2          | 1.00                   | 1.00       | 1.00       | schematic      | startup           |
+| sample_tracking                     | at most 0.2 mV      | 0.008 mV               | 0.005 mV   | 0.023 mV   | schematic      | sample            |
+| sample_top_reset                    | at most 0.2 mV      | 0.053 mV               | 0.041 mV   | 0.057 mV   | schematic      | sample            |
+| sample_order                        | at least 0.2 ns     | 0.78 ns                | 1.14 ns    | 0.64 ns    | schematic      | sample            |
+| sample_gate_drive                   | at most 1.32 V      | 0.925 V                | 0.943 V    | 0.919 V    | schematic      | sample            |
+| sample_device_stress                | at most 1.32 V      | 1.090 V                | 1.083 V    | 1.064 V    | schematic      | sample            |
+| cosim_order                         | 0 words             | 0                      |            |            | logic          | cosim_order       |
 
 conversion_tt is held at the typical corner only. The convert bench calibrates
 from reset and converts 32 samples of a 490 kHz sine at -0.5 dBFS in three runs,
@@ -347,13 +353,13 @@ run at tt) shows the codes against the fitted sine.
 
 calibrate_bridge draws both bridges 4.7 fF large, and calibrate_33 and
 calibrate_34 add 0.57 fF and 1.03 fF across both bridges so that calibration
-ends one and two codes above the nominal code 32. Their code rows read the
-trim pins 4 ns before the controller sets the fitted code, so they print the
-second search's result, one code low. A copy of each deck that read the pins
-after cal_done gave 33 and 34, and calibrate_bridge ended on code 42 (design
-notes, section 1.7). The comparator_offset figure comes from a lone comparator
-in the offset bench's deck, beside the converter with its extracted CDAC
-(section 10).
+ends one and two codes above the nominal code 32 (design notes, section 1.7).
+calibrate_offset puts a source in series with the comparator's positive
+input at plus and minus 2 and 3 times 1.50 mV, the largest top-plate offset
+sigma of the model bench, and calibrates from reset. The comparator_offset
+figure comes from a lone comparator on its own deck, started from its
+operating point, with the step held under 20 ps through each decision and a
+ramp that rises and then falls.
 
 ### 4.5 Controller
 
@@ -364,8 +370,8 @@ which Table 4.2 holds. None of them has a process corner.
 |------------------|---------------|---------------------------------------------|----------------|---------------------------------------------|
 | controller_reset | 0 outputs     | 0 unknown output bits over 180 clock cycles | logic (Icarus) | `signoff sim signoff/tapir.toml reset_test` |
 | flow_violations  | 0 violations  | 0                                           | routed         | `signoff sim signoff/tapir.toml flow`       |
-| flow_setup_slack | at least 0 ns | 3.411 ns slow, 4.649 ns fast                | routed         | `signoff sim signoff/tapir.toml flow`       |
-| flow_hold_slack  | at least 0 ns | 0.435 ns slow, 0.184 ns fast                | routed         | `signoff sim signoff/tapir.toml flow`       |
+| flow_setup_slack | at least 0 ns | 3.845 ns slow, 4.836 ns fast                | routed         | `signoff sim signoff/tapir.toml flow`       |
+| flow_hold_slack  | at least 0 ns | 0.270 ns slow, 0.187 ns fast                | routed         | `signoff sim signoff/tapir.toml flow`       |
 
 The reset test releases the reset once into calibration and once with a trim
 load, and counts each output bit that is unknown at any moment after the
@@ -376,7 +382,10 @@ Its violations count routing DRC, the platform's KLayout DRC deck without the
 density rules, antenna, slew, capacitance and fanout. Timing is taken at the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 Power is taken at the typical Liberty corner with comp toggling every other
-cycle. The flow took about 108 s of wall time.
+cycle. The flow took 309 s of wall time and 235 s of CPU in the CI run. The
+controller's power rose from 57.6 uW to 105.6 uW with the trim table and the
+fit, a vectorless estimate that spreads comp's activity through the table's
+logic.
 
 ## 5 Behavioural model
 
@@ -410,16 +419,18 @@ and a coherent sine of 4 096 samples near 490 kHz at -0.5 dBFS for SNDR. Table
 
 | Parameter                                                 | tt     | ss_cold | ff_hot |
 |-----------------------------------------------------------|--------|---------|--------|
-| attenuation k at the top plates                           | 0.892  | 0.908   | 0.874  |
-| C_x at the reset code (fF)                                | 1393.6 | 1501.5  | 1284.9 |
-| bridge (fF)                                               | 51.2   | 56.2    | 46.3   |
-| load on y of tapir_sample and the comparator (fF)         | 4.718  | 4.87    | 4.576  |
+| attenuation k at the top plates                           | 0.887  | 0.903   | 0.869  |
+| C_x at the reset code (fF)                                | 1400.7 | 1509.0  | 1291.9 |
+| bridge (fF)                                               | 58.7   | 64.3    | 53.0   |
+| load on y of tapir_sample and the comparator (fF)         | 4.718  | 4.870   | 4.576  |
 | load added on y beyond the trim bench's own switches (fF) | -0.003 | -0.003  | -0.004 |
-| load added on x (fF)                                      | 111.9  | 98.9    | 124.2  |
-| comparator noise, estimate from .noise (mV rms)           | 0.1695 | 0.1688  | 0.1799 |
-| comparator offset sigma, 16 samples (mV)                  | 0.872  | 0.867   | 1.037  |
-| raw boundary error E(16) (LSB)                            | -0.202 | -0.358  | -0.018 |
-| trim code of the converter without mismatch               | 16     | 17      | 16     |
+| load added on x (fF)                                      | 111.7  | 98.3    | 124.6  |
+| comparator noise, estimate from .noise (mV rms)           | 0.148  | 0.149   | 0.154  |
+| lone comparator offset sigma, 32 seeds (mV)               | 1.351  | 1.495   | 1.314  |
+| top-plate reset residue sigma, 32 blocks (mV)             | 0.017  | 0.280   | 0.051  |
+| offset sigma at the top plates (mV)                       | 1.352  | 1.501   | 1.312  |
+| its upper 95 % bound (mV)                                 | 1.797  | 1.996   | 1.745  |
+| trim code of the converter without mismatch               | 32     | 32      | 31     |
 
 The cdac_trim bench already holds the top-plate reset switches of tapir_sample
 on y, so almost nothing is added there.
@@ -429,12 +440,12 @@ on y, so almost nothing is added there.
 Table 5.2 gives the worst and median figures of the 100 draws (model,
 `signoff sim signoff/tapir.toml model --corner C`).
 
-| Figure                            | Limit                          | tt        | ss_cold    | ff_hot    |
-|-----------------------------------|--------------------------------|-----------|------------|-----------|
-| SNDR, worst draw                  | at least 56 dB (58 dB stretch) | 59.06 dB  | 59.07 dB   | 58.97 dB  |
-| SNDR, median draw                 |                                | 60.14 dB  | 60.21 dB   | 59.91 dB  |
-| INL after calibration, worst draw | within ±1 LSB                  | 0.516 LSB | 0.5625 LSB | 0.625 LSB |
-| DNL after calibration, worst draw | no limit                       | 1.0 LSB   | 1.0 LSB    | 1.0 LSB   |
+| Figure                            | Limit                          | tt        | ss_cold   | ff_hot    |
+|-----------------------------------|--------------------------------|-----------|-----------|-----------|
+| SNDR, worst draw                  | at least 56 dB (58 dB stretch) | 59.27 dB  | 59.27 dB  | 58.89 dB  |
+| SNDR, median draw                 |                                | 60.24 dB  | 60.36 dB  | 60.17 dB  |
+| INL after calibration, worst draw | within ±1 LSB                  | 0.563 LSB | 0.563 LSB | 0.605 LSB |
+| DNL after calibration, worst draw | no limit                       | 1.0 LSB   | 0.875 LSB | 1.0 LSB   |
 
 The DNL of 1.0 LSB is a missing code. The worst draws lose code 511, because
 the extracted bit 9 weighs 15.985 MSB units, which leaves code 511 about
@@ -462,86 +473,83 @@ bit weights.
 | Term                 | tt       | ss_cold  | ff_hot   |
 |----------------------|----------|----------|----------|
 | quantization         | 0.0830   | 0.0830   | 0.0830   |
-| nominal static error | 0.0072   | 0.0041   | 0.0046   |
-| capacitor mismatch   | 0.0358   | 0.0387   | 0.0370   |
-| comparator noise     | 0.0148   | 0.0142   | 0.0174   |
-| kT/C                 | 0.0031   | 0.0023   | 0.0041   |
-| total                | 0.1438   | 0.1422   | 0.1461   |
-| total as SNDR        | 59.10 dB | 59.15 dB | 59.03 dB |
+| nominal static error | 0.0063   | 0.0032   | 0.0047   |
+| capacitor mismatch   | 0.0306   | 0.0371   | 0.0456   |
+| comparator noise     | 0.0114   | 0.0112   | 0.0129   |
+| kT/C                 | 0.0031   | 0.0023   | 0.0042   |
+| total                | 0.1343   | 0.1368   | 0.1503   |
+| total as SNDR        | 59.39 dB | 59.31 dB | 58.91 dB |
 
-The sum of the terms falls within 0.1 dB of the simulated worst draw at every
-corner. `make model-noise` runs the same bench at ss_cold and ff_hot with the
-comparator noise forced to the row's limit of 0.4 mV. The worst draw then gives
-57.52 dB at ss_cold and 57.35 dB at ff_hot (model, extracted CDAC, design
-notes, section 4.6), so model_sndr would still hold at that noise while the
-stretch row of 58 dB would be missed.
+The sum of the terms falls within 0.15 dB of the simulated worst draw at
+every corner. `make model-noise` runs the same bench at ss_cold and ff_hot
+with the comparator noise forced to the row's limit of 0.4 mV. It gave
+57.52 dB at ss_cold and 57.35 dB at ff_hot before the offset changes of this
+version (model, extracted CDAC, design notes, section 4.6) and was not run
+again.
 
 ### 5.4 Calibration yield
 
-The model bench also runs 10 000 seeded calibrations at each corner and counts
-those that end outside ±0.5 LSB. It repeats the count with the bridge resized
-so that the raw error E(16) is -3 to +3 LSB. Table 5.4 gives the fraction
-outside (model, `signoff sim signoff/tapir.toml model --corner C`).
+The model bench runs 100 000 seeded calibrations at each corner with the
+offset sigma of Table 5.1 and 100 000 more at its upper 95 % bound, and
+counts those that end outside ±0.5 LSB. It repeats the count on 10 000 draws
+with the bridge resized so that the raw error E(32) is -3 to +3 LSB. Table
+5.4 gives the fraction outside and the worst residual (model, `signoff run
+signoff/tapir.toml`, model). The row calibration_yield holds the fraction at
+the bound to at most 0.1 %.
 
-| Raw error E(16)                        | tt     | ss_cold | ff_hot |
-|----------------------------------------|--------|---------|--------|
-| extracted (-0.202, -0.358, -0.018 LSB) | 0.0004 | 0       | 0.0013 |
-| -3 LSB                                 | 0.0069 | 0.0043  | 0.0356 |
-| -2 LSB                                 | 0      | 0       | 0      |
-| -1 LSB                                 | 0      | 0.0001  | 0.0001 |
-| +1 LSB                                 | 0.0002 | 0       | 0.0001 |
-| +2 LSB                                 | 0      | 0       | 0.0001 |
-| +3 LSB                                 | 0.0003 | 0.0003  | 0.0014 |
+| Case                                   | tt           | ss_cold      | ff_hot       |
+|----------------------------------------|--------------|--------------|--------------|
+| measured sigma, outside / worst        | 0 / 0.451 LSB | 0 / 0.413 LSB | 0 / 0.450 LSB |
+| upper bound of sigma, outside / worst  | 0 / 0.451 LSB | 0 / 0.387 LSB | 0 / 0.462 LSB |
+| raw error -3 to +3 LSB, outside        | 0            | 0            | 0            |
 
-At the extracted raw error the worst residual is 0.547 LSB at tt, 0.436 LSB at
-ss_cold and 0.559 LSB at ff_hot. At ff_hot with a raw error of -3 LSB the trim
-range runs short for some draws, and the worst residual is 1.09 LSB. There
-E(31) is +3.17 LSB, so a bridge 3 LSB off leaves about 0.2 LSB of range above
-the top code, a margin against a bridge error that the drawn cell does not have
-(design notes, section 4.5). These fractions are reported and carry no limit.
-They rest on the offset sigma of Table 5.1 (section 10).
+The worst residual comes from the fit's own quantization. Without offset
+both searches end on the code t below the part's crossing, the middle of
+that step lies half a step from either end, and the fit takes t + 1, so a
+part can end almost a whole step from zero, up to 0.48 LSB at the widest
+step. The range holds about 10 LSB below zero and 6 LSB above at tt, against
+three times the offset sigma of about 3.2 LSB at the top plates.
 
 ### 5.5 Agreement with the transistors
 
 The agreement bench compares the model's boundary step error with the test-port
 reading of the whole converter on the extracted CDAC, with the trim code
-preloaded at 0, 8, 16, 24 and 31. Table 5.5 gives both at tt and the difference,
-model less transistors, at every corner (model against CDAC extracted,
-`signoff sim signoff/tapir.toml agreement --corner C`).
+preloaded at 0, 16, 32, 48 and 63, read 20 ns after the top-plate release and
+30 ns after each step as cdac_trim reads. Table 5.5 gives both at tt and the
+difference, model less transistors, at every corner (model against CDAC
+extracted, `signoff run signoff/tapir.toml`, agreement).
 
 | Trim code | tt, model (LSB) | tt, transistors (LSB) | tt difference | ss_cold difference | ff_hot difference |
 |-----------|-----------------|-----------------------|---------------|--------------------|-------------------|
-| 0         | -5.7635         | -5.7495               | -0.0140       | -0.0075            | -0.2214           |
-| 8         | -2.6944         | -2.6947               | +0.0002       | -0.0012            | -0.0339           |
-| 16        | -0.2018         | -0.2054               | +0.0036       | +0.0031            | -0.0042           |
-| 24        | +1.7137         | +1.7082               | +0.0054       | +0.0064            | +0.0021           |
-| 31        | +3.0755         | +3.0689               | +0.0067       | +0.0087            | +0.0041           |
-| worst     |                 |                       | 0.0140        | 0.0087             | 0.2214            |
+| 0         | -10.1099        | -10.1095              | -0.0004       | +0.0020            | -0.0599           |
+| 16        | -4.0268         | -4.0254               | -0.0014       | -0.0045            | -0.0064           |
+| 32        | +0.1814         | +0.1833               | -0.0019       | -0.0054            | -0.0043           |
+| 48        | +3.6531         | +3.6552               | -0.0021       | -0.0054            | -0.0038           |
+| 63        | +6.0164         | +6.0185               | -0.0021       | -0.0037            | -0.0035           |
+| worst     |                 |                       | 0.0021        | 0.0054             | 0.0599            |
 
 The row model_agreement holds at all three corners against its limit of
-0.25 LSB. Note that the difference at ff_hot and code 0 is more than six times
-any other in the table. At code 0 every trim plate floats, and at ff_hot the
-test-port reading drifts by about 0.15 LSB per 100 ns after the LSB array
-rises, likely through the leakage of the off trim switches at 85 C. The test port reads
-150 ns after each step while cdac_trim, and with it the model, reads 30 ns
-after, which accounts for about 0.18 LSB of the difference (design notes,
-section 4.7). The converter decides within half a clock period of each step,
-as cdac_trim reads.
+0.25 LSB. The largest difference is at code 0 and ff_hot, where every trim
+plate floats and the off switches leak at 85 C (design notes, sections 4.7
+and 5.5, and Corner crossings, section 5).
 
 ## 6 Power and area
 
 Table 6.1 gives the power at the typical corner by part.
 
-| Part                                                                                         | Power    | Source         | Run                                     |
-|----------------------------------------------------------------------------------------------|----------|----------------|-----------------------------------------|
-| analog core from vdd, vrefp and vrefn, with the kit cells of the controller's output drivers | 65.9 uW  | CDAC extracted | `signoff run signoff/tapir.toml`, power |
-| controller, routed, typical Liberty, comp toggling every other cycle                         | 57.63 uW | routed         | `signoff sim signoff/tapir.toml flow`   |
+| Part                                                                                         | Power     | Source         | Run                                     |
+|----------------------------------------------------------------------------------------------|-----------|----------------|-----------------------------------------|
+| analog core from vdd, vrefp and vrefn, with the kit cells of the controller's output drivers | 52.0 uW   | CDAC extracted | `signoff run signoff/tapir.toml`, power |
+| controller, routed, typical Liberty, comp toggling every other cycle                         | 105.6 uW  | routed         | `signoff run signoff/tapir.toml`, flow  |
 
 The power bench converts a -0.5 dBFS sine at 490 kHz with the trim preloaded at
-16 and averages over four conversions at 1 MS/s. It prints the share of each of
-vdd, vrefp and vrefn, but the results table of the CI run records only the
-total. The limit of 120 uW covers the analog core. With the controller added,
-the two come to 123.5 uW.
+32 and averages over four conversions at 1 MS/s. The limit of 120 uW covers
+the analog core. The preamplifier's tail now runs only from cycle 1 to the
+last decision, and the beta multiplier's branches were cut from 2.9 and
+5.8 uA to 0.92 and 1.70 uA, which took the core from 65.9 uW to 52.0 uW
+against the plan's target of about 45 uW. The rest is the tail current,
+which sets the comparator noise. The controller's figure is a vectorless
+estimate (section 4.5).
 
 Table 6.2 gives the area of each part. The converter's layout is not assembled,
 so no total is given.
@@ -611,23 +619,29 @@ are in [Corner crossings](crossings.md). Table 8.1 gives the main figures.
 
 | Crossing     | MOS, vdd, temperature, passives | comparator_noise | sample_device_stress | boundary_raw | boundary_calibrated |
 |--------------|---------------------------------|------------------|----------------------|--------------|---------------------|
-| ss_cold_1v32 | ss, 1.32 V, -20 C, wcs          | 0.154 mV         | 1.341 V, missed      | -0.366 LSB   | -0.111 LSB          |
-| ff_hot_1v08  | ff, 1.08 V, 85 C, bcs           | 0.191 mV         | 1.096 V              | +0.508 LSB   | +0.023 LSB          |
-| ss_cold_bcs  | ss, 1.08 V, -20 C, bcs          | 0.183 mV         | 1.104 V              | -0.008 LSB   | -0.008 LSB          |
-| ff_hot_wcs   | ff, 1.32 V, 85 C, wcs           | 0.167 mV         | 1.343 V, missed      | -0.365 LSB   | -0.110 LSB          |
+| ss_cold_1v32 | ss, 1.32 V, -20 C, wcs          | 0.157 mV         | 1.151 V              | +0.013 LSB   | +0.013 LSB          |
+| ff_hot_1v08  | ff, 1.08 V, 85 C, bcs           | 0.192 mV         | 1.068 V              | +0.471 LSB   | +0.255 LSB          |
+| ss_cold_bcs  | ss, 1.08 V, -20 C, bcs          | 0.186 mV         | 1.070 V              | +0.388 LSB   | +0.087 LSB          |
+| ff_hot_wcs   | ff, 1.32 V, 85 C, wcs           | 0.167 mV         | 1.082 V              | +0.007 LSB   | +0.008 LSB          |
 
 The noise and sample figures are schematic runs. The calibrate figures come
-from the whole converter with the CDAC extracted from its drawn layout as it
-stood before the cell was committed. All blocks work at the four crossings, and
-calibration takes 51 cycles at each. All rows are met except
-sample_device_stress at the two crossings with a 1.32 V supply, whose cause is
-the one at ff_hot (section 10).
+from the whole converter with the CDAC extracted from its drawn layout. These
+runs were made with the six-bit trim, the boost rail and the trimmed
+comparator bias, before the latch offset cut, the stronger fill device of the
+boost rail and the calibrate bench's later read times, and were not made
+again. All rows are met at the four crossings, and calibration takes 69
+cycles at each. sample_device_stress, which the former bootstrap missed at
+the two crossings with a 1.32 V supply (1.341 V and 1.343 V), is met there.
 
 The same document records the boundary ramp (`make boundary-ramp`, tt, CDAC
 extracted), which reads the boundary step from the converter's code
 transitions across codes 31 to 33, independently of the test port. It read
 -0.188 LSB against -0.205 LSB from the test port in the same run, a difference
-inside the ramp's resolution of about 0.1 LSB.
+inside the ramp's resolution of about 0.1 LSB. That run was made on the
+five-bit trim and was not made again. The same document also records the
+drift of the floating trim plates near full scale at ff_hot (`make
+trim-leakage`), at most 0.083 LSB at trim code 0 and under 0.01 LSB at the
+codes that calibration reaches.
 
 ## 9 Planted faults
 
@@ -645,12 +659,13 @@ that each must fail.
 
 Without comparator noise the three decisions of a trial agree, so only the
 vote cases of the controller bench, which flip decisions on purpose, see
-controller_vote. The trim map of the layout is derived from the MSB map, so
-cdac_unit also moves one unit of trim bit 4 to trim bit 3. With cdac_unit
-applied, the model bench at tt (`signoff sim signoff/tapir.toml model --corner
-tt` on the patched copy, model from its extracted CDAC) gave an INL of 32.7 LSB,
-a DNL of 32.4 LSB and an SNDR of 25.7 dB. No figure of the other patched runs
-is recorded here.
+controller_vote. The trim map of the layout is now its own map, so cdac_unit
+moves a unit of the MSB array alone. With the five-bit trim, cdac_unit gave
+an INL of 32.7 LSB, a DNL of 32.4 LSB and an SNDR of 25.7 dB in the model
+bench at tt. In the whole CI run signoff applied each of the four patches to
+a copy and each failed its row. The comparator_tail patch read 0.486 mV at tt
+(noise, schematic, the patched copy). No other figure of the patched runs is
+recorded here.
 
 ## 10 Open items
 
