@@ -105,8 +105,8 @@ project's own rows.
 | calibrate_case34_code, _step | 34, within 0.5 LSB | 34, +0.146 LSB | | | extracted | calibrate_34 |
 | calibrate_bridge_step | within 0.5 LSB | +0.202 LSB | | | extracted | calibrate_bridge |
 | calibrate_bridge_raw | reported | -2.29 LSB | | | extracted | calibrate_bridge |
-| comparator_offset | reported | 1.45 mV sigma, 32 seeds | | | schematic | offset_comparator |
-| comparator_hysteresis | reported | 0 to 0.1 mV, 32 seeds | | | schematic | offset_comparator |
+| comparator_offset | reported | 1.45 mV sigma, 32 seeds | 1.56 mV sigma, 32 seeds | 1.43 mV sigma, 32 seeds | schematic | offset_comparator |
+| comparator_hysteresis | reported | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | 0 to 0.1 mV, 32 seeds | schematic | offset_comparator |
 | sample_tracking | 0.2 mV | 0.008 mV | 0.005 mV | 0.023 mV | schematic | sample |
 | sample_top_reset | 0.2 mV | 0.053 mV | 0.041 mV | 0.057 mV | schematic | sample |
 | sample_order | 0.2 ns | 0.78 ns | 1.14 ns | 0.64 ns | schematic | sample |
@@ -205,33 +205,35 @@ design notes (section 3) give the reasons for each change.
 
 ## 4 Run time
 
-The table below gives the CPU time of each bench at the typical corner on
-the extracted CDAC, on one core, from `signoff sim signoff/tapir.toml BENCH
---corner tt --samples 0` with up to eight other runs sharing the machine, as
-in CI.
-No single ngspice run took more than 465 s. The convert bench runs its two
-preloaded runs side by side, so it takes about 830 s from start to end. A
-whole run of `.ci/run` in a fresh clone with an empty HOME took 18 min 4 s on 8
-cores and ended in SIGNOFF OPEN, every failing item standing in
-`signoff/pending`, with all four planted faults caught.
+The last whole run of `.ci/run` in a fresh clone with an empty HOME took
+32 min 52 s on 8 cores and 220 min of user CPU, and ended in SIGNOFF PASS for
+both configurations with all four planted faults caught. That is over the
+aim of 30 minutes and the budget of about 180 CPU-minutes. The rows added in
+this version (the offset cases, the over-range bench, 96 lone-comparator
+seeds and 12 mismatch samples at the outer corners) were partly paid for by
+shorter offset, calibrate and agreement decks, but the three convert runs
+and the 21 calibrate runs still take half of the time.
 
-| Bench | CPU time |
-|---|---|
-| convert | 1193 s, in runs of 465 s, 360 s and 368 s |
-| offset | 244 s per seed, 8 seeds |
-| offset_comparator | 7.4 s per seed, 32 seeds at each corner, 712 s for the 96 runs |
-| dc_levels | 373 s, in two runs |
-| calibrate_33, calibrate_34, calibrate_bridge | 130 s, 132 s, 144 s |
-| calibrate | 126 s, with one other run beside it |
-| power | 155 s |
-| startup | 66 s |
-| sample | 40 s |
-| cdac_trim (`signoff/cdac.toml`) | 10 s |
-| controller | 11 s |
-| agreement | 104 s, in five test-port runs side by side with the block runs |
-| model | about 200 s, 190 s of it in the offset runs, two at a time |
-| flow | 108 s from start to end, on one core |
-| comparator, noise, cosim_order | 4.3 s, 1.9 s, 1.3 s |
+The table below gives the time of each bench in that run, summed over its
+corners and samples, from the file times of its run folders. Every ngspice
+run is one thread, so this is close to its CPU time on a loaded machine.
+
+| Bench | Runs | Time |
+|---|---|---|
+| convert | 3 corners, 3 runs each | 3526 s |
+| calibrate | 3 corners and 18 mismatch samples | 2762 s |
+| offset | 8 seeds | 1695 s |
+| dc_levels | 3 corners, 2 runs each | 1234 s |
+| calibrate_offset | 2 corners, 4 runs each | 1084 s |
+| offset_comparator | 32 seeds at 3 corners | 1075 s |
+| overrange | 2 corners, 2 runs each | 739 s |
+| model | 3 corners | 455 s |
+| flow | 1 | 307 s |
+| agreement | 3 corners | 305 s |
+| calibrate_bridge, calibrate_33, calibrate_34 | 1 each | 153 s, 140 s, 138 s |
+| power | 1 | 134 s |
+| startup, sample | 3 corners each | 125 s, 95 s |
+| first_decision, comparator, controller, noise, cosim_order, reset_test | | under 20 s each |
 
 ## 5 Use
 

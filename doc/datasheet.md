@@ -329,8 +329,8 @@ signoff/tapir.toml`, with the bench named.
 | calibrate_case34_code, _step        | 34, within ±0.5 LSB | 34, +0.146 LSB         |            |            | CDAC extracted | calibrate_34      |
 | calibrate_bridge_step               | within ±0.5 LSB     | +0.202 LSB             |            |            | CDAC extracted | calibrate_bridge  |
 | calibrate_bridge_raw                | reported            | -2.29 LSB              |            |            | CDAC extracted | calibrate_bridge  |
-| comparator_offset                   | reported            | 1.45 mV sigma, 32 seeds |           |            | schematic      | offset_comparator |
-| comparator_hysteresis               | reported            | 0 to 0.1 mV            |            |            | schematic      | offset_comparator |
+| comparator_offset                   | reported            | 1.45 mV sigma, 32 seeds | 1.56 mV  | 1.43 mV    | schematic      | offset_comparator |
+| comparator_hysteresis               | reported            | 0 to 0.1 mV            | 0 to 0.1 mV | 0 to 0.1 mV | schematic     | offset_comparator |
 | comparator_decisions                | 0 wrong             | 0                      | 0          | 0          | schematic      | comparator        |
 | comparator_first_decision           | 0 wrong             | 0                      | 0          | 0          | schematic      | first_decision    |
 | bias_startup                        | 0.9 to 1.1          | 1.00                   | 1.00       | 1.00       | schematic      | startup           |
