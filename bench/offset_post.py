@@ -11,7 +11,6 @@ from model import measure
 from bench.decks import BITS, SAMPLE_BEFORE_VALID_CYCLES, command
 
 COLUMNS = ["valid", *BITS, "vin_p", "vin_n", "x_p", "x_n"]
-RAMP_DELAY_S = 0.0
 RESET_CYCLES = 14.25
 
 
@@ -22,7 +21,7 @@ def midscale_offset(table, period):
     """
     codes, stamps = measure.codes_at_strobes(table, BITS)
     sampled = stamps - SAMPLE_BEFORE_VALID_CYCLES * period
-    on_ramp = sampled > RESET_CYCLES * period + RAMP_DELAY_S
+    on_ramp = sampled > RESET_CYCLES * period
     if on_ramp.sum() < 8:
         raise measure.MeasureError(f"{on_ramp.sum()} conversions on the ramp, 8 needed")
     vdiff = np.interp(sampled, table["time"], table["vin_p"] - table["vin_n"])

@@ -16,8 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.decks import (CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, SAMPLE_BEFORE_VALID_CYCLES, TRIM_BITS, command,
-                         deck, pin, preload_lines, preloaded_adc_line, printed, run)
+from bench.decks import (BITS, CODE_VECTORS, PRELOADED_FIRST_SAMPLE_S, SAMPLE_BEFORE_VALID_CYCLES, TRIM_BITS,
+                         command, deck, pin, preload_lines, preloaded_adc_line, printed, run)
 from model import measure
 
 CODES = (0, 16, 31, 32)
@@ -83,10 +83,10 @@ def run_code(folder, code, period):
         f"wrdata leakage.data {CODE_VECTORS} " + " ".join(nodes)])
     log = run(run_folder, "leakage", deck(f"trim_leakage: trim code {code} near full scale", stimulus, control))
 
-    names = ["valid", "cal_done", *[f"q{bit}" for bit in range(9, -1, -1)], "y_p", "y_n",
+    names = ["valid", "cal_done", *BITS, "y_p", "y_n",
              *[f"{side}{bit}" for side in "pn" for bit in range(TRIM_BITS)]]
     table = measure.read_wrdata(run_folder / "leakage.data", names)
-    codes, stamps = measure.codes_at_strobes(table, [f"q{bit}" for bit in range(9, -1, -1)])
+    codes, stamps = measure.codes_at_strobes(table, BITS)
     rows = []
     for index, level_fs in enumerate(LEVELS_FS):
         start = LEVEL_START_S + index * HOLD_S
