@@ -482,13 +482,16 @@ let cal_gate_max_v = worst
 * Device stress
 * ------------------------------------------------------------------------------
 
-* Largest voltage across a device of the gate generators, the boosted nodes
-* and pass_gate against every node that they face. Gates driven at logic
-* levels see at most the supply and are not listed. The charging, pull-up
-* and cascode devices sit on the half's boost_rail, so the boosted nodes are
-* measured against it rather than against the supply. The nodes inside the
-* generators are spelled out for each side because signoff renames nested
-* nodes of an extracted half only where the name is written in full.
+* Largest voltage between the boosted nodes of the gate generators and the
+* nodes that the pairs below name, and only those pairs. An edge can kick a
+* terminal of a logic-driven device past a rail (boost_bottom, pass_gate and
+* hold below ground, c4 above the supply), so the top-plate generators' kick
+* and pull-up devices, the hold inverters and the gates around c4 lie outside
+* this figure (datasheet, section 10). The charging, pull-up and cascode
+* devices sit on the half's boost_rail, so the boosted nodes are measured
+* against it rather than against the supply. The nodes inside the generators
+* are spelled out for each side because signoff renames nested nodes of an
+* extracted half only where the name is written in full.
 let rail_highp = v(xsmp.boost_rail)
 let top_highp = v(xsmp.xboost98.boost_top)
 let bottom_highp = v(xsmp.bottom98)

@@ -152,8 +152,10 @@ let track_error_mv = 1e3*worst
 * Device stress
 * ------------------------------------------------------------------------------
 
-* The boosted nodes of both generators against every node that their
-* devices face, and the floating reset gates against their neighbours.
+* The boosted nodes of both generators against each other and the rails,
+* the gate lines against their on lines, and the floating reset gates against
+* their neighbours. Only these pairs are read, so the logic-driven devices
+* lie outside this figure (datasheet, section 10).
 let rail_main = v(xdut.boost_rail)
 let top_main = v(xdut.xboost.boost_top)
 let bottom_main = v(xdut.bottom)

@@ -154,8 +154,10 @@ let track_error_mv = 1e3*worst
 * Device stress
 * ------------------------------------------------------------------------------
 
-* The boosted nodes of the three generators against every node that their
-* devices face, and the floating reset gates against their neighbours.
+* The boosted nodes of the three generators against each other and the rails,
+* the gate lines against their on lines, and the floating reset gates against
+* their neighbours. Only these pairs are read, so the logic-driven devices
+* lie outside this figure (datasheet, section 10).
 let rail_upper = v(xdut.boost_rail)
 let top_upper = v(xdut.xboost98.boost_top)
 let bottom_upper = v(xdut.bottom98)

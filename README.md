@@ -128,7 +128,7 @@ samples gives the sigma or the range of its seeds.
 | sample_top_reset | at most 0.2 mV | 0.0492 mV | 0.146 mV | 0.120 mV | extracted halves | sample |
 | sample_order | at least 0.2 ns | 0.57 ns | 0.98 ns | 0.40 ns | extracted halves | sample |
 | sample_gate_drive | at most 1.32 V | 0.955 V | 0.955 V | 0.921 V | extracted halves | sample |
-| sample_device_stress | at most 1.32 V | 1.170 V | 1.231 V | 1.107 V | extracted halves | sample |
+| sample_device_stress (boosted nodes of the gate generators) | at most 1.32 V | 1.170 V | 1.231 V | 1.107 V | extracted halves | sample |
 | standby_park_current | at most 10 nA | 0.0307 nA | 7.30e-06 nA | 7.20 nA | extracted halves | sample |
 | standby_park_plates | at most 0.1 mV | 0.0509 mV | 0.0578 mV | 0.0566 mV | extracted halves | sample |
 | top_plate_switch_stress | at most 1.32 V | 1.135 V | 1.120 V | 1.147 V | extracted halves | sample |
@@ -306,9 +306,9 @@ bits 7 to 5, and one each top-plate reset.
 |---|---|---|---|
 | DRC, LVS, both halves | 0 errors, match | | |
 | sample_lsb_tracking, 0.8 V step either way (limit 0.2 mV) | 0.00005 mV | 0.00004 mV | 0.0024 mV |
-| sample_lsb_device_stress (limit 1.32 V) | 1.142 V | 1.208 V | 1.114 V |
+| sample_lsb_device_stress, boosted nodes of the gate generators (limit 1.32 V) | 1.142 V | 1.208 V | 1.114 V |
 | sample_msb_tracking (limit 0.2 mV) | 0.00009 mV | 0.00006 mV | 0.0050 mV |
-| sample_msb_device_stress (limit 1.32 V) | 1.157 V | 1.222 V | 1.124 V |
+| sample_msb_device_stress, boosted nodes of the gate generators (limit 1.32 V) | 1.157 V | 1.222 V | 1.124 V |
 
 ![tapir_sample_msb](doc/tapir_sample_msb.png)
 

@@ -135,12 +135,12 @@ Table 2.2 gives the exit status of each run and the CPU time of its signoff proc
 ## 3 Cases outside the rows
 
 Every block works at every crossing, and every row is met. The largest
-voltage across a gate-generator device of the sampling switches read
-1.341 V at ss_cold_1v32 and 1.343 V at ff_hot_wcs while the boost capacitors
-charged to the supply, against the limit of 1.32 V. They now charge from a
-reservoir on vrefp (the design notes, section 2.10), and the same row reads
-1.151 V and 1.082 V there, with 1.068 V and 1.070 V at the two crossings with
-a 1.08 V supply.
+voltage across the boosted nodes of the sampling switches' gate generators
+(sample_device_stress) read 1.341 V at ss_cold_1v32 and 1.343 V at
+ff_hot_wcs while the boost capacitors charged to the supply, against the
+limit of 1.32 V. They now charge from a reservoir on vrefp (the design
+notes, section 2.10), and the same row reads 1.151 V and 1.082 V there, with
+1.068 V and 1.070 V at the two crossings with a 1.08 V supply.
 
 An earlier run of the sampling cell read a top-plate settling error of
 0.0037 mV at ss_cold_1v32, which signoff took for a figure printed in the

@@ -23,10 +23,11 @@ comparator stand for both sides in all whole-circuit runs (section 7). The contr
 SystemVerilog and runs in ngspice through d_cosim.
 
 Every row of the specification is met in the whole CI run named in section
-4. The column's assembly, the stress of the CDAC's trim switches, the
-standby power ratio and the full mode's power against the 40 uW that the
-design aims at, and one planted calibration case stand in `signoff/pending`
-(section 10), so the run ends in SIGNOFF OPEN.
+4. The column's assembly, the stress of the CDAC's trim switches and of
+logic devices in the sampling halves, the standby power ratio and the full
+mode's power against the 40 uW that the design aims at, and one planted
+calibration case stand in `signoff/pending` (section 10), so the run ends in
+SIGNOFF OPEN.
 
 ## 1 Design
 
@@ -411,7 +412,7 @@ signoff/tapir.toml`, with the bench named.
 | sample_top_reset | at most 0.2 mV | 0.0492 mV | 0.146 mV | 0.120 mV | extracted halves | `signoff run signoff/tapir.toml`, sample |
 | sample_order | at least 0.2 ns | 0.57 ns | 0.98 ns | 0.40 ns | extracted halves | `signoff run signoff/tapir.toml`, sample |
 | sample_gate_drive | at most 1.32 V | 0.955 V | 0.955 V | 0.921 V | extracted halves | `signoff run signoff/tapir.toml`, sample |
-| sample_device_stress | at most 1.32 V | 1.170 V | 1.231 V | 1.107 V | extracted halves | `signoff run signoff/tapir.toml`, sample |
+| sample_device_stress (boosted nodes of the gate generators) | at most 1.32 V | 1.170 V | 1.231 V | 1.107 V | extracted halves | `signoff run signoff/tapir.toml`, sample |
 | standby_park_current | at most 10 nA | 0.0307 nA | 7.30e-06 nA | 7.20 nA | extracted halves | `signoff run signoff/tapir.toml`, sample |
 | standby_park_plates | at most 0.1 mV | 0.0509 mV | 0.0578 mV | 0.0566 mV | extracted halves | `signoff run signoff/tapir.toml`, sample |
 | top_plate_switch_stress | at most 1.32 V | 1.135 V | 1.120 V | 1.147 V | extracted halves | `signoff run signoff/tapir.toml`, sample |
@@ -824,9 +825,9 @@ bits 7 to 5, and one each top-plate reset.
 |---|---|---|---|
 | DRC, LVS, both halves | 0 errors, match | | |
 | sample_lsb_tracking, 0.8 V step either way (limit 0.2 mV) | 0.00005 mV | 0.00004 mV | 0.0024 mV |
-| sample_lsb_device_stress (limit 1.32 V) | 1.142 V | 1.208 V | 1.114 V |
+| sample_lsb_device_stress, boosted nodes of the gate generators (limit 1.32 V) | 1.142 V | 1.208 V | 1.114 V |
 | sample_msb_tracking (limit 0.2 mV) | 0.00009 mV | 0.00006 mV | 0.0050 mV |
-| sample_msb_device_stress (limit 1.32 V) | 1.157 V | 1.222 V | 1.124 V |
+| sample_msb_device_stress, boosted nodes of the gate generators (limit 1.32 V) | 1.157 V | 1.222 V | 1.124 V |
 
 ![tapir_sample_msb](tapir_sample_msb.png)
 
@@ -872,12 +873,12 @@ ranges and set the passives against the transistors, outside CI, by
 --samples 0`). The full tables, with all rows and the CPU time of each run,
 are in [Corner crossings](crossings.md). Table 8.1 gives the main figures.
 
-| Crossing     | MOS, vdd, temperature, passives | comparator_noise | sample_device_stress | boundary_raw | boundary_calibrated |
-|--------------|---------------------------------|------------------|----------------------|--------------|---------------------|
-| ss_cold_1v32 | ss, 1.32 V, -20 C, wcs          | 0.157 mV         | 1.151 V              | +0.013 LSB   | +0.013 LSB          |
-| ff_hot_1v08  | ff, 1.08 V, 85 C, bcs           | 0.192 mV         | 1.068 V              | +0.471 LSB   | +0.255 LSB          |
-| ss_cold_bcs  | ss, 1.08 V, -20 C, bcs          | 0.186 mV         | 1.070 V              | +0.388 LSB   | +0.087 LSB          |
-| ff_hot_wcs   | ff, 1.32 V, 85 C, wcs           | 0.167 mV         | 1.082 V              | +0.007 LSB   | +0.008 LSB          |
+| Crossing     | MOS, vdd, temperature, passives | comparator_noise | sample_device_stress, boosted nodes | boundary_raw | boundary_calibrated |
+|--------------|---------------------------------|------------------|-------------------------------------|--------------|---------------------|
+| ss_cold_1v32 | ss, 1.32 V, -20 C, wcs          | 0.157 mV         | 1.151 V                             | +0.013 LSB   | +0.013 LSB          |
+| ff_hot_1v08  | ff, 1.08 V, 85 C, bcs           | 0.192 mV         | 1.068 V                             | +0.471 LSB   | +0.255 LSB          |
+| ss_cold_bcs  | ss, 1.08 V, -20 C, bcs          | 0.186 mV         | 1.070 V                             | +0.388 LSB   | +0.087 LSB          |
+| ff_hot_wcs   | ff, 1.32 V, 85 C, wcs           | 0.167 mV         | 1.082 V                             | +0.007 LSB   | +0.008 LSB          |
 
 The noise and sample figures are schematic runs. The calibrate figures come
 from the whole converter with the CDAC extracted from its drawn layout. These
@@ -947,6 +948,14 @@ ff_hot against the 1.32 V rating (dc_levels, every analog block
 extracted, `signoff run`). The miss at ff_hot stands in
 `signoff/pending` as trim_switch_stress; floating gates like those of the
 top-plate reset switches are the planned fix, not yet tried.
+
+In full-scale conversions the sampling halves fail the 1.32 V rating too, in
+the kick NMOS and pull-up PMOS of each top-plate generator (xkick, xpullup),
+the PMOS of each half's hold inverter (xhold), and the inverters and clamp
+NOR around the track-delay node c4, all of them at ff_hot and all but the
+hold inverter at tt as well. No row holds them, because sample_device_stress
+reads only the boosted nodes of the gate generators, and they stand in
+`signoff/pending` as sample_logic_stress.
 
 The blocks are not yet placed into the column, so the wiring between them
 is in no simulated netlist. This stands in `signoff/pending` as
