@@ -66,17 +66,17 @@ Verilator library that `make cosim` builds with `ngspice vlnggen`.
 
 The datasheet `doc/datasheet.md` gathers every row of the specification with
 its source, the model's plots, power, area and the planted faults. The
-figures below come from the whole CI run of section 4, `signoff run
-signoff/tapir.toml` in a clean clone, at the design as committed. Every
-whole-circuit bench simulates the CDAC, the sampling and driver halves of
-both sides and the comparator from the netlists extracted from their drawn
-layouts, and the kit's logic cells from their schematics. Such a row is
-marked extracted in the Source column. signoff words it as met on the
-schematic, because not every cell is extracted, and its notes list the cells
-that were simulated from their schematics. The sample bench holds the
-extracted halves and drivers with a lumped CDAC, and the comparator's block
-benches (noise, comparator, first_decision) hold the extracted comparator
-alone. The model rows come from the behavioural model in
+figures below come from the whole CI run of 64 min 10 s in section 4,
+`signoff run signoff/tapir.toml` in a clean clone, at the design as
+committed. Every whole-circuit bench simulates the CDAC, the sampling and
+driver halves of both sides and the comparator from the netlists extracted
+from their drawn layouts, and the kit's logic cells from their schematics.
+Such a row is marked extracted in the Source column. signoff words it as met
+on the schematic, because not every cell is extracted, and its notes list
+the cells that were simulated from their schematics. The sample bench holds
+the extracted halves and drivers with a lumped CDAC, and the comparator's
+block benches (noise, comparator, first_decision) hold the extracted
+comparator alone. The model rows come from the behavioural model in
 `model/`, whose nominal CDAC is the extracted cell at the same corner with
 the loads of the sampling halves and the comparator on x and y, read from
 the charge of a small step after a top-plate release. Rows under a limit of
@@ -195,9 +195,9 @@ kit's device generators, and each has a configuration of kind analog in
 `signoff/` with DRC, LVS, extraction and its rows on the block alone. The
 converter's benches in `signoff/tapir.toml` simulate every one of them from
 its extracted netlist; the blocks are not yet placed into one column
-(section 3.5). The figures of this section come from the
-whole CI run of section 4, block by block, with the layout rules of
-`make rules`.
+(section 3.5). The figures of this section come from the whole CI run of 64
+min 10 s in section 4, block by block, with the layout rules of `make
+rules`.
 
 ### 3.1 CDAC
 
@@ -370,25 +370,27 @@ extract the column as one, is not written yet; it stands in
 ## 4 Run time
 
 The last whole run of `.ci/run` in a fresh clone with an empty HOME, on the
-design as committed, took 64 min 10 s on 8 cores and 411.9 CPU-minutes
-(409.8 user and 2.1 system, from `time`), and ended in SIGNOFF OPEN. It is
-the second with every analog block simulated from its extraction; the first,
+design as committed, took 75 min 25 s on 8 cores and 490.0 CPU-minutes
+(487.5 user and 2.5 system, from `time`), and ended in SIGNOFF OPEN. The run
+before it, on the same circuits and limits, took 64 min 10 s and 411.9
+CPU-minutes, so the same work took about a fifth more CPU time in the later
+run. The first run with every analog block simulated from its extraction,
 which had comparator_first_decision at ss_cold outside the pending list,
 took 70 min 21 s and 459.9 CPU-minutes, and the last before the comparator's
 extraction 57 min 44 s and 382.7 CPU-minutes. The extraction made the
 whole-converter runs about a tenth slower and the comparator's offset ramps
 three times slower than on its schematic. That is more than twice the aim of
 30 minutes and more than twice the budget of 180 CPU-minutes, which a 2-core
-machine needs to finish inside CI's 120 minutes. Every row of every
-configuration was met or stood in `signoff/pending`, and all six planted
-faults were caught.
+machine needs to finish inside CI's 120 minutes. In both of the last two
+runs every row of every configuration was met or stood in `signoff/pending`,
+and all six planted faults were caught.
 
-The table below gives the time of each bench in that run, summed over its
-corners and samples, from the file times of its run folders. signoff runs up
-to eight benches at once, and the command benches run their own ngspice
-runs side by side, so the machine was loaded past its cores and these wall
-times are above the CPU time of the same runs on an idle core; the command
-benches print the CPU time of their ngspice runs (last column).
+The table below gives the time of each bench in the run of 64 min 10 s,
+summed over its corners and samples, from the file times of its run folders.
+signoff runs up to eight benches at once, and the command benches run their
+own ngspice runs side by side, so the machine was loaded past its cores and
+these wall times are above the CPU time of the same runs on an idle core;
+the command benches print the CPU time of their ngspice runs (last column).
 
 | Configuration, bench | Runs | Time | ngspice CPU |
 |---|---|---|---|
