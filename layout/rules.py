@@ -140,10 +140,14 @@ def spacing(layout, metal, wider_um, run_um, space_um):
         return None, 0
 
     # A run counts only above its bound, so the shortest run checked is one
-    # database unit longer.
+    # database unit longer. Shielding is off: a line that is wide itself has
+    # an edge in both inputs, and with shielding on that edge hides the pair
+    # it makes with a wide line beside it. Without shielding a pair may also
+    # span a line between the two, which only Metal1's 0.6 um rule leaves
+    # room for, and that middle line then stands within the space itself.
     def pairs(limit):
         return metal.separation_check(wide, round(limit / dbu), False, db.Region.Euclidian, None,
-                                      round(run_um / dbu) + 1, None)
+                                      round(run_um / dbu) + 1, None, False)
 
     near = pairs(2 * space_um)
     if near.is_empty():

@@ -751,7 +751,9 @@ dict set msb_rows n1 {
 # Capacitors in both halves, bottom to top. The rail reservoir cannot stand
 # beside the vcm decoupling in 52 um, so it sits diagonally above it, their
 # vss plates joined at the corner on Metal5. Top plates of different nets keep the 1.64 um TopMetal1
-# space, so neighbouring MIMs stand 1.24 um apart or more.
+# space, so neighbouring MIMs stand 1.24 um apart or more. A bottom plate
+# over 10 um wide keeps 0.6 um on Metal5 from a plate that it faces over more
+# than 10 um (M5.f), so the MIMs beside the rail reservoir stand 1.8 um from it.
 foreach side {28 23 22 13 12 9 1.4 2.2} {
     dict set caps $side [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
 }
@@ -760,7 +762,7 @@ dict set caps {7.4 8.3} [magic::gencell_makecell sg13g2::cap_cmim w 7.4 l 8.3]
 set lsb_ports {vin b4 b3 b2 b1 b0 be y vcm track top_rst vrefp vrefn vdd vss}
 set lsb_west  {vin n2.sd vcm n2.sd track n1.g top_rst n1.g vrefp p2.sd vrefn - vdd p1.sd vss n1.sd}
 set lsb_fixed {slow_b 6.0 y {3.5 8.5} gate_top 4.3 rp_gate 7.8 top_bottom 9.2 top_top 10.45
-    vcm 11.3 boost_top 12.15 vss 13.3 bottom 26.5 boost_rail 33.0}
+    vcm 11.3 boost_top 11.95 vss 13.3 bottom 26.5 boost_rail 33.0}
 set lsb_first {gate pass_gate gate_top top_pass hold}
 set state [draw_rows tapir_sample_lsb $lsb_rows {b4 b3 b2 b1 b0 be} $lsb_ports $lsb_fixed $lsb_first \
     $lsb_west 52.6]
@@ -769,7 +771,7 @@ set landings {}
 lappend landings {*}[mim 28  14.6  14.6  vss n 13.3 vcm n 11.3]
 lappend landings {*}[mim 22  40.2  40.9  - - 0 boost_rail s 33.0]
 rect metal5 28.6 28.9 29.6 29.6
-lappend landings {*}[mim 13  21.1  37.6  bottom s 26.5 boost_top w 36.0]
+lappend landings {*}[mim 13  20.9  37.6  bottom s 26.5 boost_top w 36.0]
 lappend landings {*}[mim {7.4 8.3} 4.3 36.65 top_bottom e 34.0 top_top e 38.0]
 lappend landings {*}[mim 1.4 3.5   45.0  gate_top s 4.3 y n 3.5]
 lappend landings {*}[mim 2.2 8.5   45.0  rp_gate s 7.8 y n 8.5]
@@ -785,7 +787,7 @@ set msb_ports {vin b9 b8 b7 b6 b5 x vcm track top_rst park vrefp vrefn vdd vss}
 set msb_west  {vin n2.sd vcm n2.sd track n1.g top_rst n1.g park n1.g vrefp p2.sd vrefn p2.sd
     vdd p1.sd vss n1.sd}
 set msb_fixed {slow_b 6.0 x {3.5 8.5} gate_top 4.3 rp_gate 7.8 top_bottom 9.2 top_top 10.45
-    vcm 11.3 top98 12.15 vss 13.3 bottom98 23.0 bottom765 24.8 top765 26.05 boost_rail 33.0}
+    vcm 11.3 top98 11.95 vss 13.3 bottom98 23.0 bottom765 24.8 top765 26.05 boost_rail 33.0}
 
 set msb_first {gate98 gate765 pass98 pass765 gate_top top_pass hold}
 set state [draw_rows tapir_sample_msb $msb_rows {b9 b8 b7 b6 b5} $msb_ports $msb_fixed $msb_first \
@@ -795,7 +797,7 @@ set landings {}
 lappend landings {*}[mim 28  14.6  14.6  vss n 13.3 vcm n 11.3]
 lappend landings {*}[mim 23  39.7  41.5  - - 0 boost_rail s 33.0]
 rect metal5 27.6 28.9 29.6 29.8
-lappend landings {*}[mim 12  20.6  37.1  bottom98 s 23.0 top98 w 41.0]
+lappend landings {*}[mim 12  20.4  37.1  bottom98 s 23.0 top98 w 41.0]
 lappend landings {*}[mim 9   19.1  50.4  bottom765 e 47.0 top765 e 52.0]
 lappend landings {*}[mim {7.4 8.3} 4.3 36.65 top_bottom e 34.0 top_top e 38.0]
 lappend landings {*}[mim 1.4 3.5   45.0  gate_top s 4.3 x n 3.5]

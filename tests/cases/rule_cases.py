@@ -94,6 +94,14 @@ def spacing(layer, width, gap, run):
     return drawing
 
 
+def facing(layer, width, gap, run):
+    """Two lines of width face each other at gap over a run, so both are wide."""
+    drawing = Drawing()
+    drawing.box(LAYERS[layer], 0.0, 0.0, run, width)
+    drawing.box(LAYERS[layer], 0.0, width + gap, run, 2 * width + gap)
+    return drawing
+
+
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
@@ -127,6 +135,9 @@ CASES = {
     "m2_wide_gap_0p59": (lambda: spacing("Metal2", 10.5, 0.59, 11.0), "M2.f",   1, 0.59),
     "m1_wide_run_10p0": (lambda: spacing("Metal1", 10.5, 0.50, 10.0), "M1.f",   0, None),
     "m1_wide_run_10p1": (lambda: spacing("Metal1", 10.5, 0.50, 10.1), "M1.f",   1, 0.50),
+    "m5_facing_0p60":   (lambda: facing("Metal5", 10.5, 0.60, 11.0),  "M5.f",   0, 0.60),
+    "m5_facing_0p40":   (lambda: facing("Metal5", 10.5, 0.40, 11.0),  "M5.f",   1, 0.40),
+    "m3_facing_0p23":   (lambda: facing("Metal3", 0.5, 0.23, 2.0),    "M3.e",   1, 0.23),
     "tm2_gap_5p0":      (lambda: spacing("TopMetal2", 5.5, 5.0, 60.0), "TM2.bR", 0, 5.0),
     "tm2_gap_4p9":      (lambda: spacing("TopMetal2", 5.5, 4.9, 60.0), "TM2.bR", 1, 4.9),
     "tm2_run_50":       (lambda: spacing("TopMetal2", 5.5, 4.9, 50.0), "TM2.bR", 0, None),

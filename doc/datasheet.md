@@ -824,6 +824,8 @@ bits 7 to 5, and one each top-plate reset.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | DRC, LVS, both halves | 0 errors, match | | |
+| LU.b, farthest N+ from a substrate tie (limit 20 um), LSB and MSB half (`make rules`) | 11.74 um, 8.07 um | | |
+| wide-metal spacing on Metal1 to Metal5 and TopMetal2, both halves (`make rules`) | 0 violations, closest 0.600 um (M5.f, limit 0.6 um) | | |
 | sample_lsb_tracking, 0.8 V step either way (limit 0.2 mV) | 0.00005 mV | 0.00004 mV | 0.0024 mV |
 | sample_lsb_device_stress, boosted nodes of the gate generators (limit 1.32 V) | 1.142 V | 1.208 V | 1.114 V |
 | sample_msb_tracking (limit 0.2 mV) | 0.00009 mV | 0.00006 mV | 0.0050 mV |

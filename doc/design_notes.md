@@ -1682,3 +1682,22 @@ begun to grow. The breakpoints now run on to 2.3 ns after each edge, and
 all 32 seeds at ss_cold run through: 1.036 mV of offset sigma and no short
 pulse (`signoff sim` of comparator_offset, ss_cold, 19.7 CPU-minutes for 33
 runs). Seed 5 alone reads 1.65 mV.
+
+### 6.12 Metal5 space beside the rail reservoir
+
+In both sampling halves the bottom plate of the rail reservoir (22 um and
+23 um MIMs, plates 23.2 um and 24.2 um wide) faced the bottom plate of a
+gate bootstrap capacitor at 0.4 um: that of bits 4 to 0 and e in the LSB
+half (13 um MIM, plate 14.2 um wide, 14.2 um of run) and that of bits 9 and
+8 in the MSB half (12 um MIM, plate 13.2 um, 13.2 um of run). M5.f asks
+0.6 um where a line is wider than 10 um and the run is longer than 10 um.
+Neither the kit's KLayout deck, which signoff runs, nor layout/rules.py
+reported it: both measure the space from every metal edge to the edges of
+the wide lines with shielding on, and a line that is wide itself has its
+edge in both inputs, which shields the pair. rules.py now measures with
+shielding off, and its cases include two wide lines facing each other
+(m5_facing_0p40, m5_facing_0p60 and m3_facing_0p23), which the shielded
+measure passes. The bootstrap capacitor moved 0.2 um west in each half,
+with its TopMetal1 lead and the Metal4 riser that it lands on (boost_top
+and top98, now at 11.95 um), so the plates stand 0.600 um apart (`make
+rules`). Both halves keep their 51.8 um width.
