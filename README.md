@@ -372,20 +372,23 @@ extract the column as one, is not written yet; it stands in
 ## 4 Run time
 
 The last whole run of `.ci/run` in a fresh clone with an empty HOME, on the
-design as committed, took 75 min 25 s on 8 cores and 490.0 CPU-minutes
-(487.5 user and 2.5 system, from `time`), and ended in SIGNOFF OPEN. The run
-before it, on the same circuits and limits, took 64 min 10 s and 411.9
-CPU-minutes, so the same work took about a fifth more CPU time in the later
-run. The first run with every analog block simulated from its extraction,
-which had comparator_first_decision at ss_cold outside the pending list,
-took 70 min 21 s and 459.9 CPU-minutes, and the last before the comparator's
-extraction 57 min 44 s and 382.7 CPU-minutes. The extraction made the
-whole-converter runs about a tenth slower and the comparator's offset ramps
-three times slower than on its schematic. That is more than twice the aim of
-30 minutes and more than twice the budget of 180 CPU-minutes, which a 2-core
-machine needs to finish inside CI's 120 minutes. In both of the last two
-runs every row of every configuration was met or stood in `signoff/pending`,
-and all six planted faults were caught.
+design as committed, took 137 min 33 s on 8 cores and 875.4 CPU-minutes (871.3
+user and 4.1 system, from `time`), and ended in SIGNOFF OPEN. The run before
+it took 75 min 25 s and 490.0 CPU-minutes, and the one before that, on the
+same circuits and limits, 64 min 10 s and 411.9 CPU-minutes. Each bench of the
+last run took about twice as long as in the run of 64 min 10 s, whose times
+the table below gives, the comparator's own configuration as well (8 225 s
+against 3 657 s summed over its runs), though nothing that it simulates has
+changed since, so the machine was slower. The first run with every analog
+block simulated from its extraction, which had comparator_first_decision at
+ss_cold outside the pending list, took 70 min 21 s and 459.9 CPU-minutes, and
+the last before the comparator's extraction 57 min 44 s and 382.7 CPU-minutes.
+The extraction made the whole-converter runs about a tenth slower and the
+comparator's offset ramps three times slower than on its schematic. That is
+more than twice the aim of 30 minutes and more than twice the budget of 180
+CPU-minutes, which a 2-core machine needs to finish inside CI's 120 minutes.
+In each of the last three runs every row of every configuration was met or
+stood in `signoff/pending`, and all six planted faults were caught.
 
 The table below gives the time of each bench in the run of 64 min 10 s,
 summed over its corners and samples, from the file times of its run folders.
