@@ -1696,8 +1696,8 @@ reported it: both measure the space from every metal edge to the edges of
 the wide lines with shielding on, and a line that is wide itself has its
 edge in both inputs, which shields the pair. rules.py now measures with
 shielding off, and its cases include two wide lines facing each other
-(m5_facing_0p40, m5_facing_0p60 and m3_facing_0p23), which the shielded
-measure passes. The bootstrap capacitor moved 0.2 um west in each half,
+(m5_facing_0p40, m5_facing_0p60 and m3_facing_0p23), in which the shielded
+measure finds no pair at all. The bootstrap capacitor moved 0.2 um west in each half,
 with its TopMetal1 lead and the Metal4 riser that it lands on (boost_top
 and top98, now at 11.95 um), so the plates stand 0.600 um apart (`make
 rules`). Both halves keep their 51.8 um width.
