@@ -40,12 +40,25 @@ rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout_sample/tapir_sample_msb.gds
 	$(PYTHON_EXE) layout/rules.py build/layout_comparator/tapir_comparator.gds
 
+# The configurations run side by side, the converter's first since it takes
+# longest, each into a log of its own; the logs are printed in turn once all
+# have ended, and any configuration that fails fails the target.
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: all
-	@for config in $(CONFIGS); do \
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in signoff/tapir.toml $(filter-out signoff/tapir.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@cat signoff/pending
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
+	cat signoff/pending; \
+	exit $$status
 
 test: all unit rsil rules signoff
 

@@ -7,11 +7,14 @@ import hashlib
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from model import measure
+from model.cdac_measure import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -319,3 +322,126 @@ def shared_run(folder, name, make_deck, read):
         result = read(folder, run(folder, name, text))
         stored.write_text(json.dumps({"key": key, "result": result}))
         return result, True
+
+
+# ------------------------------------------------------------------------------
+# Runs stored for later signoff runs of the same tree
+# ------------------------------------------------------------------------------
+
+# A block run that depends on a few cells only, such as a lone comparator's
+# offset ramp, gives the same log whatever else the netlist holds. Such runs
+# are stored here under a key of all that they read, so that a later run of
+# the same deck on the same cells, in a planted fault's copy of the tree for
+# one, takes the stored log and files in place of simulating again.
+STORE = ROOT / "build" / "stored_runs"
+USED_FILE = re.compile(r"^\s*\.(?:lib|include)\s+[\"']?([^\s\"']+)", re.I | re.M)
+
+
+def subcircuits(text):
+    """Each .subckt block of a netlist under its lower-case name, as logical lines, and the lines outside them."""
+    blocks, outside, current = {}, [], None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise measure.MeasureError(f"a .subckt line inside {current} or without a name: {line!r}")
+            current = words[1]
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if words[0] == ".ends":
+                current = None
+        else:
+            outside.append(line)
+    if current is not None:
+        raise measure.MeasureError(f".subckt {current} has no .ends")
+    return blocks, outside
+
+
+def instantiated(lines):
+    """Lower-case names of the subcircuits that X lines call, outside .control blocks."""
+    names, control = [], False
+    for line in lines:
+        word = line.split()[0].lower()
+        control = (control or word == ".control") and word != ".endc"
+        if not control and word[0] == "x":
+            plain = [part for part in line.split()[1:] if "=" not in part]
+            if len(plain) < 2:
+                raise measure.MeasureError(f"instance line without a subcircuit: {line!r}")
+            names.append(plain[-1].lower())
+    return names
+
+
+def cells_for(netlist_text, deck_text):
+    """The netlist cut to the subcircuits that a deck calls, those that they call in turn, and its other lines."""
+    blocks, outside = subcircuits(netlist_text)
+    wanted, queue = set(), instantiated(logical_lines(deck_text))
+    while queue:
+        name = queue.pop()
+        if name in blocks and name not in wanted:
+            wanted.add(name)
+            queue += instantiated(blocks[name][1:])
+    kept = [line for name, block in blocks.items() if name in wanted for line in block]
+    return "\n".join(outside + kept) + "\n"
+
+
+def file_stamp(path):
+    """A file's path, size and modification time, which stand for a tool or model file that a key covers."""
+    found = os.stat(path)
+    return f"{Path(path).resolve()} {found.st_size} {found.st_mtime_ns}"
+
+
+def run_key(text, cells):
+    """The key of a deck that includes cells.spice from its folder.
+
+    It covers the deck, the cells, ngspice's start-up file less its source
+    path (the tree's own place), the ngspice binary and every model file,
+    start-up library and .osdi that the deck or the start-up file names.
+    """
+    start = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    start_lines = [line for line in start.read_text().splitlines() if "sourcepath" not in line]
+    named = [name for name in USED_FILE.findall(text) if name != "cells.spice"]
+    named += [line.split(None, 1)[1].strip("'\"") for line in start_lines if line.startswith("osdi ")]
+    for name in named:
+        if not Path(name).is_absolute():
+            raise measure.MeasureError(f"a stored run reads {name} by a relative path, which its key cannot cover")
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise measure.MeasureError("no ngspice on the PATH")
+    key = hashlib.sha256()
+    for part in [text, cells, *start_lines, file_stamp(binary), *map(file_stamp, named)]:
+        key.update(hashlib.sha256(part.encode()).digest())
+    return key.hexdigest()
+
+
+def stored_run(folder, name, text, outputs):
+    """run() on a deck that reads cells.spice from its folder, or the stored log and outputs of the same run.
+
+    The deck names cells.spice by that bare name; it is written from the
+    corner's netlist, cut to the cells that the deck calls. outputs are the
+    files that the run writes and its reader needs. Returns the log and
+    whether it was stored before. A failed run stores nothing.
+    """
+    cells = cells_for(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), text)
+    (folder / "cells.spice").write_text(cells)
+    key = run_key(text, cells)
+    place = STORE / key
+    if (place / f"{name}.log").exists() and all((place / output).exists() for output in outputs):
+        (folder / f"{name}.sp").write_text(text)
+        for file_name in [f"{name}.log", *outputs]:
+            (folder / file_name).write_bytes((place / file_name).read_bytes())
+        return (folder / f"{name}.log").read_text(), True
+    log = run(folder, name, text)
+    for output in outputs:
+        if not (folder / output).exists():
+            raise measure.MeasureError(f"{name} wrote no {output}")
+    STORE.mkdir(parents=True, exist_ok=True)
+    temporary = STORE / f".{key}.{os.getpid()}.{threading.get_ident()}"
+    temporary.mkdir()
+    for file_name in [f"{name}.log", *outputs]:
+        (temporary / file_name).write_bytes((folder / file_name).read_bytes())
+    try:
+        temporary.rename(place)
+    except OSError:
+        shutil.rmtree(temporary)
+    return log, False

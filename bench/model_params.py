@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import cdac_trim, comparator_noise, comparator_offset_post
-from bench.decks import ROOT, TRIM_BITS, includes, printed, run
+from bench.decks import ROOT, STORE, TRIM_BITS, includes, printed, run, stored_run
 from model import cdac_measure as cm
 from model import cdac_model, measure
 
@@ -285,10 +285,10 @@ def comparator_offset_run(folder, seed):
     if body.count("let passes = 3") != 1:
         raise measure.MeasureError("the lone comparator deck sets no pass count")
     body = body.replace("let passes = 3", "let passes = 2")
-    text = "\n".join([title, mismatch_header(seed), f".include {os.environ['SIGNOFF_NETLIST']}", body])
-    run(folder, "offset", text)
+    text = "\n".join([title, mismatch_header(seed), ".include cells.spice", body])
+    _, stored = stored_run(folder, "offset", text, ["offset_comparator.data"])
     table = measure.read_wrdata(folder / "offset_comparator.data", comparator_offset_post.COLUMNS)
-    return comparator_offset_post.offset_hysteresis_band(table, OFFSET_BAND_LIMIT_V)[0]
+    return comparator_offset_post.offset_hysteresis_band(table, OFFSET_BAND_LIMIT_V)[0], stored
 
 
 def injection_deck(seed):
@@ -306,7 +306,7 @@ def injection_deck(seed):
     lines = [
         "model_params: top-plate reset residue of the MSB sampling halves",
         mismatch_header(seed),
-        f".include {os.environ['SIGNOFF_NETLIST']}",
+        ".include cells.spice",
         *held_sample_lines(plates),
         "vtop top_src 0 pwl(0 0 10n 0 10.2n {vdd} {10n+1/fclk} {vdd} {10.2n+1/fclk} 0)",
         "rtop top_src top_rst 50",
@@ -334,8 +334,8 @@ def injection_deck(seed):
 
 def injection_run(folder):
     """Differential residue in volts on x of every sampling block after its top-plate reset."""
-    log = run(folder, "injection", injection_deck(INJECTION_SEED))
-    return np.array([printed(log, f"residue{index}") for index in range(INJECTION_BLOCKS)])
+    log, stored = stored_run(folder, "injection", injection_deck(INJECTION_SEED), [])
+    return np.array([printed(log, f"residue{index}") for index in range(INJECTION_BLOCKS)]), stored
 
 
 def sigma_bounds(samples):
@@ -358,7 +358,7 @@ def sigma_bounds(samples):
 
 def offset_run(folder):
     """Offsets in volts at the top plates, each a comparator draw plus a reset-switch draw."""
-    residues = injection_run(folder)
+    residues, injection_stored = injection_run(folder)
 
     def one(seed):
         place = folder / f"seed{seed}"
@@ -366,7 +366,12 @@ def offset_run(folder):
         return comparator_offset_run(place, seed)
 
     with ThreadPoolExecutor(OFFSET_JOBS) as pool:
-        comparators = np.array(list(pool.map(one, OFFSET_SEEDS)))
+        found = list(pool.map(one, OFFSET_SEEDS))
+    comparators = np.array([offset for offset, _ in found])
+    stored = [seed for seed, (_, was_stored) in zip(OFFSET_SEEDS, found) if was_stored]
+    print(f"offset: {len(stored)} of {len(OFFSET_SEEDS)} comparator ramps and "
+          f"{'the' if injection_stored else 'no'} top-plate reset run taken from {STORE}, "
+          "stored by an earlier run of the same decks on the same cells")
     return {"comparator": comparators, "residue": residues[:len(comparators)],
             "offsets": comparators + residues[:len(comparators)]}
 
