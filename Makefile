@@ -40,16 +40,18 @@ rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout_sample/tapir_sample_msb.gds
 	$(PYTHON_EXE) layout/rules.py build/layout_comparator/tapir_comparator.gds
 
-# The configurations run side by side, the converter's first since it takes
-# longest, each into a log of its own; the logs are printed in turn once all
-# have ended, and any configuration that fails fails the target.
+# The configurations run side by side, each into a log of its own; the logs
+# are printed in turn once all have ended, and any configuration that fails
+# fails the target. The converter's takes longest and gets every core; the
+# others, whose runs are short, take four each.
 SIGNOFF_LOGS := build/signoff_logs
 
 signoff: all
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
-	@for config in signoff/tapir.toml $(filter-out signoff/tapir.toml,$(CONFIGS)); do \
+	@{ signoff run signoff/tapir.toml > $(SIGNOFF_LOGS)/tapir.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/tapir.rc; } & \
+	for config in $(filter-out signoff/tapir.toml,$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc; } & \
+	  { signoff run -j 4 $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.rc; } & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -23,7 +23,8 @@ from model import measure
 # ss_cold, 32 draws).
 SIGMA_V = 1.5e-3
 CASES = {"m3": -3, "m2": -2, "p2": 2, "p3": 3}
-WORKERS = 2
+# all four cases at once, so that the bench is one calibration long
+WORKERS = 4
 
 RELEASE_CYCLES = 14.25
 TEST_ON_S = 5.9e-6

@@ -30,7 +30,8 @@ GATE_OFF_V = cdac_trim.GATE_OFF
 # the differential residue that the top-plate reset switches leave on x, from
 # one deck of INJECTION_BLOCKS sampling blocks. Draws are paired in order.
 OFFSET_SEEDS = tuple(range(101, 133))
-OFFSET_JOBS = 2
+# four ramps at a time, so that the 32 ramps of a corner are eight long
+OFFSET_JOBS = 4
 # The drawn comparator can decide alternately for one step about its trip
 # point, so each leg's trip point is the middle of its band of changing
 # decisions, and the band may span two steps of the second pass (0.5 mV a

@@ -32,6 +32,12 @@ rinn   common inn 1k
 xtopp  inp 0 cap_cmim w=31.6u l=31.6u
 xtopn  inn 0 cap_cmim w=31.6u l=31.6u
 
+* step guard: a breakpoint every 36 ps over the first 100 ns of each run
+* (1389 pulses of 72 ps), which holds the step under 20 ps while the supply
+* ramps and the SR latch resolves, and leaves the rest of each run free
+vguard guard 0 pulse(0 1m 0 36p 36p 0 72p 1389)
+rguard guard 0 1k
+
 * ------------------------------------------------------------------------------
 * Comparator and load
 * ------------------------------------------------------------------------------
@@ -64,13 +70,14 @@ reset
 tran 10n 1u
 meas tran work_i find i(vsup) at=1u
 
-* 10 ns ramp, steps of at most 20 ps: the SR latch regenerates with a time
-* constant near 20 ps, and at longer steps the Gear integrator damps that
-* growth, so the latch sat at its metastable point with its crowbar current
+* 10 ns ramp, steps under 20 ps through the ramp and 90 ns after it (the
+* step guard): the SR latch regenerates with a time constant near 20 ps, and
+* at longer steps the Gear integrator damps that growth, so the latch sat at
+* its metastable point with its crowbar current
 alterparam settled = 0
 alterparam ramp = 10n
 reset
-tran 10n 2.01u 0 20p uic
+tran 10n 2.01u uic
 meas tran fast_i find i(vsup) at=2.01u
 
 * 100 us ramp

@@ -450,8 +450,11 @@ both modes convert and nothing finer.
 The command below is the test that CI runs. It builds the controller library,
 the controller testbench and every drawn block from source, runs the unit tests,
 prints the rsil table, measures LU.b and the wide-metal spacing on every
-drawn block, then runs `signoff run` whole on each configuration in `signoff/` and
-prints `signoff/pending`.
+drawn block, then runs `signoff run` whole on each configuration in `signoff/`,
+all side by side, prints their logs in turn (under `build/signoff_logs/`) and
+prints `signoff/pending`. Block runs that a planted fault cannot change, the
+model's comparator ramps and top-plate reset run, are kept under
+`build/stored_runs/` for the fault's copy of the tree.
 
     make test
 
