@@ -372,58 +372,60 @@ extract the column as one, is not written yet; it stands in
 ## 4 Run time
 
 The last whole run of `.ci/run` in a fresh clone with an empty HOME, on the
-design as committed, took 137 min 33 s on 8 cores and 875.4 CPU-minutes (871.3
-user and 4.1 system, from `time`), and ended in SIGNOFF OPEN. The run before
-it took 75 min 25 s and 490.0 CPU-minutes, and the one before that, on the
-same circuits and limits, 64 min 10 s and 411.9 CPU-minutes. Each bench of the
-last run took about twice as long as in the run of 64 min 10 s, whose times
-the table below gives, the comparator's own configuration as well (8 225 s
-against 3 657 s summed over its runs), though nothing that it simulates has
-changed since, so the machine was slower. The first run with every analog
-block simulated from its extraction, which had comparator_first_decision at
-ss_cold outside the pending list, took 70 min 21 s and 459.9 CPU-minutes, and
-the last before the comparator's extraction 57 min 44 s and 382.7 CPU-minutes.
-The extraction made the whole-converter runs about a tenth slower and the
-comparator's offset ramps three times slower than on its schematic. That is
-more than twice the aim of 30 minutes and more than twice the budget of 180
-CPU-minutes, which a 2-core machine needs to finish inside CI's 120 minutes.
-In each of the last three runs every row of every configuration was met or
-stood in `signoff/pending`, and all six planted faults were caught.
+design as committed, took 98 min 20 s on 8 cores and 763.5 CPU-minutes (760.0
+user and 3.5 system, from `time`), and ended in SIGNOFF OPEN: every block
+configuration gave SIGNOFF PASS, the converter's met 50 of its 54 rows with
+the other four in `signoff/pending`, and all six planted faults were caught.
+The run before it, on the same circuits with the configurations one after
+another, took 137 min 33 s and 875.4 CPU-minutes, 31 minutes of it the
+planted faults, past the 120 minutes in which a run lands; runs of the same
+benches had taken 64 min 10 s and 411.9 CPU-minutes on a faster machine
+(design notes, section 7.3). Since then the model's comparator ramps and
+top-plate reset runs are stored for the planted faults' copy of the tree
+(the faults took 167 s in place of 1 862 s), the configurations run side by
+side, and the startup deck holds its short steps only over the first 100 ns
+of a run. The machine ran 7.8 cores on average to the end, so the run is
+bound by its CPU time, which is more than four times the budget of 180
+CPU-minutes and more than three times the aim of 30 minutes on 8 cores.
 
-The table below gives the time of each bench in the run of 64 min 10 s,
-summed over its corners and samples, from the file times of its run folders.
-signoff runs up to eight benches at once, and the command benches run their
-own ngspice runs side by side, so the machine was loaded past its cores and
-these wall times are above the CPU time of the same runs on an idle core;
-the command benches print the CPU time of their ngspice runs (last column).
+The table below gives the summed time of the runs of each bench in that run,
+from the file times of their folders. Two configurations ran side by side
+and the command benches run their own ngspice runs side by side, so about
+16 processes shared the 8 cores and these sums are about twice the CPU time
+of the same runs; the command benches print the CPU time of their ngspice
+runs (last column).
 
 | Configuration, bench | Runs | Time | ngspice CPU |
 |---|---|---|---|
-| tapir, calibrate | 3 corners and 18 mismatch samples | 4201 s | |
-| tapir, dc_levels | 3 corners, 2 runs each | 3774 s | 3038 s |
-| tapir, convert | 3 corners, 2 runs each | 2456 s | 2774 s |
-| tapir, model | 3 corners, with 32 seeded comparator ramps each | 2080 s | |
-| tapir, the reset runs that dc_levels and convert share | 3 corners | 1066 s | 824 s |
-| tapir, offset | 8 seeds | 1005 s | |
-| tapir, calibrate_offset | 2 corners, 4 runs each | 788 s | |
-| tapir, startup | 3 corners | 695 s | |
-| tapir, power | 1 | 628 s | |
-| tapir, agreement | 3 corners | 351 s | |
-| tapir, calibrate_33, calibrate_34, calibrate_bridge | 1 each | 273 s, 255 s, 224 s | |
-| tapir, flow | 1 | 357 s | |
-| tapir, noise, first_decision, comparator, sample, controller, cosim_order, reset_test | | under 140 s each | |
-| tapir, planted faults | 4 | 836 s | |
-| comparator, comparator_offset and comparator_noise on the extracted cell | 32 seeds at 3 corners | 3657 s | |
-| cdac, driver, sample_lsb, sample_msb | 3 corners each | under 30 s each | |
+| tapir, calibrate | 3 corners and 18 mismatch samples | 15 099 s | |
+| comparator, comparator_offset on the extracted cell | 32 seeds and the nominal at 3 corners | 14 375 s | |
+| tapir, dc_levels | 3 corners, 2 runs each | 11 984 s | 5 337 s |
+| tapir, convert | 3 corners, 2 runs each | 10 958 s | 4 886 s |
+| tapir, model | 3 corners, with 32 seeded comparator ramps each | 10 729 s | |
+| tapir, calibrate_offset | 2 corners, 4 runs each | 4 145 s | |
+| tapir, offset | 8 seeds | 2 610 s | |
+| tapir, the reset runs that dc_levels and convert share | 3 corners | 2 264 s | 1 542 s |
+| tapir, agreement | 3 corners | 1 520 s | |
+| tapir, power | 1 | 1 333 s | |
+| tapir, calibrate_33, calibrate_34, calibrate_bridge | 1 each | 734 s, 738 s, 740 s | |
+| tapir, planted faults cdac_unit, standby_park, comparator_tail | 1 each | 453 s, 247 s, 185 s | |
+| tapir, noise, sample, first_decision, comparator, startup, cosim_order | | under 400 s each | |
+| cdac, driver, sample_lsb, sample_msb, and comparator_noise | | under 500 s each | |
 
-The whole-converter runs take most of it. A calibrate run of 6.22 us takes
-about 160 s of CPU on an idle core, nearly all of it the PSP evaluation of
+The whole-converter runs take most of it: about 440 us of simulated time,
+at about 160 s of CPU a calibrate run of 6.22 us on an idle core of the
+faster machine and 521 s on this one, nearly all of it the PSP evaluation of
 about 760 transistors at each of some 46 000 iterations (design notes,
-section 7.2), and every calibrate run, mismatch seed and case calibrates from
-reset. convert and dc_levels share one calibration a corner, and the offset
-ramps of the lone comparator rise only in their first two passes. The
-budget is not met, and no row was dropped or eased to approach it; the miss
-stands in `signoff/pending` as ci_run_time.
+section 7.2). Every calibrate run, mismatch seed and case calibrates from
+reset. A clock cycle of calibration takes about 118 time points, and one
+held in reset about 68, 60 of them in the 2.5 ns after its two edges (the
+calibrate deck at tt, its first microsecond). The lone comparator's ramps,
+about 360 time points a clock cycle under their forced steps, take nearly a
+third of the summed time above. A looser truncation tolerance (xtrtol=7) took 30 % fewer
+iterations but stopped 16 runs of a whole run on 'timestep too small', so it
+was not kept (design notes, section 7.3). The
+budget is not met, and no row, sample, corner or conversion was dropped or
+eased to approach it; the miss stands in `signoff/pending` as ci_run_time.
 
 ## 5 Use
 

@@ -1607,6 +1607,25 @@ the deck's option. The noise deck and the model's noise run now read a copy
 of the corner's header with klu replaced by sparse (bench/decks.py,
 sparse_header); .ac runs under KLU.
 
+### 6.13 Metal5 space beside the rail reservoir
+
+In both sampling halves the bottom plate of the rail reservoir (22 um and
+23 um MIMs, plates 23.2 um and 24.2 um wide) faced the bottom plate of a
+gate bootstrap capacitor at 0.4 um: that of bits 4 to 0 and e in the LSB
+half (13 um MIM, plate 14.2 um wide, 14.2 um of run) and that of bits 9 and
+8 in the MSB half (12 um MIM, plate 13.2 um, 13.2 um of run). M5.f asks
+0.6 um where a line is wider than 10 um and the run is longer than 10 um.
+Neither the kit's KLayout deck, which signoff runs, nor layout/rules.py
+reported it: both measure the space from every metal edge to the edges of
+the wide lines with shielding on, and a line that is wide itself has its
+edge in both inputs, which shields the pair. rules.py now measures with
+shielding off, and its cases include two wide lines facing each other
+(m5_facing_0p40, m5_facing_0p60 and m3_facing_0p23), in which the shielded
+measure finds no pair at all. The bootstrap capacitor moved 0.2 um west in each half,
+with its TopMetal1 lead and the Metal4 riser that it lands on (boost_top
+and top98, now at 11.95 um), so the plates stand 0.600 um apart (`make
+rules`). Both halves keep their 51.8 um width.
+
 ## 7 Run time of CI
 
 ### 7.1 CPU time over the budget
@@ -1683,21 +1702,78 @@ all 32 seeds at ss_cold run through: 1.036 mV of offset sigma and no short
 pulse (`signoff sim` of comparator_offset, ss_cold, 19.7 CPU-minutes for 33
 runs). Seed 5 alone reads 1.65 mV.
 
-### 6.12 Metal5 space beside the rail reservoir
+### 7.3 A whole run past the 120 minutes
 
-In both sampling halves the bottom plate of the rail reservoir (22 um and
-23 um MIMs, plates 23.2 um and 24.2 um wide) faced the bottom plate of a
-gate bootstrap capacitor at 0.4 um: that of bits 4 to 0 and e in the LSB
-half (13 um MIM, plate 14.2 um wide, 14.2 um of run) and that of bits 9 and
-8 in the MSB half (12 um MIM, plate 13.2 um, 13.2 um of run). M5.f asks
-0.6 um where a line is wider than 10 um and the run is longer than 10 um.
-Neither the kit's KLayout deck, which signoff runs, nor layout/rules.py
-reported it: both measure the space from every metal edge to the edges of
-the wide lines with shielding on, and a line that is wide itself has its
-edge in both inputs, which shields the pair. rules.py now measures with
-shielding off, and its cases include two wide lines facing each other
-(m5_facing_0p40, m5_facing_0p60 and m3_facing_0p23), in which the shielded
-measure finds no pair at all. The bootstrap capacitor moved 0.2 um west in each half,
-with its TopMetal1 lead and the Metal4 riser that it lands on (boost_top
-and top98, now at 11.95 um), so the plates stand 0.600 um apart (`make
-rules`). Both halves keep their 51.8 um width.
+The whole run of `.ci/run` on the design of section 6.13 took 137 min 33 s
+and 875.4 CPU-minutes, past the 120 minutes in which a run lands: 18 minutes
+for the comparator's configuration, 86 for the converter's rows and 31 for
+its planted faults, one after the other. A calibrate run at tt alone on an
+idle machine took 521 s of CPU the same day (`signoff sim`, 6.22 us), where
+section 7.2 gives 159 s, so the machine was slower as well.
+
+These changes shorten the run; no row, sample, corner or conversion was
+dropped.
+
+- The planted cdac_unit fault runs the model bench again at every corner,
+  and 4 900 of the 5 200 s summed over its runs went to the 96 comparator
+  ramps and the top-plate reset runs, which the fault does not touch. Those
+  block runs are now stored under `build/stored_runs` (bench/decks.py,
+  stored_run), under a key of the deck, of the cells that it calls cut from
+  the corner's netlist, of ngspice's start-up file less its source path, and
+  of the ngspice binary and every model and .osdi file by path, size and
+  time. A later run of the same deck on the same cells, in the fault's copy
+  of the tree for one, takes the stored log and data; a failed run stores
+  nothing, and the model bench prints how many of its runs it took from the
+  store. In the whole run below the four planted faults took 167 s in
+  place of 1 862 s, and the model bench of cdac_unit took all 32 ramps and
+  the reset run of each corner from the store.
+- The six configurations run side by side, each into a log that the
+  Makefile prints in turn once all have ended; any that fails fails the
+  target. The converter's takes every core and the others four each. The
+  calibrate, power and bridge-case decks may take 60 minutes a run, since a
+  run shares its core with the other configurations.
+- The model's 32 ramps of a corner go four at a time and calibrate_offset's
+  four cases at once, since both benches had ended last.
+- The startup deck held the step under 20 ps for the whole 2.01 us of its
+  fast-ramp run, about 100 000 time points, so that the SR latch resolves
+  (section 2.6). A pulse source now puts a breakpoint every 36 ps over the
+  first 100 ns of each run, which holds the step under 20 ps through the
+  10 ns ramp and 90 ns after it, and the rest of the run is free. Each
+  corner's run took 11 s in place of about 470 s, with bias_ratio 1.0000,
+  1.0000 and 1.0000 and bias_level 1.000005, 1.000009 and 1.000006 at tt,
+  ss_cold and ff_hot, as before (`signoff sim` of startup).
+
+xtrtol was tried and is not among them. ngspice replaces trtol by xtrtol
+in a deck that holds code models (the controller's d_cosim and its
+bridges), and 7 is SPICE's own trtol. On the first 2.5 us of the calibrate
+deck at tt (extracted blocks), xtrtol 2, 3, 4, 6 and 7 took 16 783,
+15 121, 13 958, 12 104 and 11 687 iterations, with 4 002 against 2 753
+accepted and 1 022 against 539 rejected points from 2 to 7; itl4=20,
+trtol=12, maxord=2 and bypass=1 changed nothing, and reltol=2e-3 took
+13 668. Calibrate at each corner ended on the same trim codes with xtrtol=7
+(31, 31 and 29) and step errors within 0.003 LSB. A whole run with
+xtrtol=7 then stopped on 'timestep too small' in 16 runs: 15 in the supply
+ramp, 20 to 34 ns from zero, and calibrate at ff_hot on sample 1 at
+1.215 us, in calibration. In the two logs read, power at tt and that
+calibrate run, the stop followed warnings that a voltage across the
+comparator's rsil resistors (the bias resistor and the preamplifier loads)
+passed the model's vmax. A breakpoint every 0.5 ns over the first 70 ns
+took the power deck at tt through the ramp to 200 ns, where that copy stopped as planned, and so did a 100 ns
+ramp, but neither bears on the stop in calibration. Where its runs went
+through, the figures moved little: the agreement bench's worst read-out at
+ff_hot was 0.129 LSB against 0.126 LSB with xtrtol=2. As 3 had
+stopped four of about sixty runs on earlier circuits (section 1.8), the
+whole-converter decks keep xtrtol=2. On the lone-comparator decks, which
+hold no code model and keep trtol at 7 with their own forced steps, a ramp
+took 78 s either way.
+
+The whole run of `.ci/run` with these changes (fresh clone, empty HOME,
+8 cores) took 98 min 20 s and 763.5 CPU-minutes: every block configuration
+SIGNOFF PASS, 50 of the 54 converter rows met and the same four in the
+pending list at the same figures, all six planted faults caught. The
+figures read against the README's tables came out the same (conversion_tt
+62.42 dB, power 41.12 uW, model_agreement +0.078, +0.085 and +0.126 LSB,
+dc_levels 0 LSB at each corner). The machine ran 7.8 cores on average to
+the end, so the run is bound by its CPU time, and the budget of 180
+CPU-minutes is missed by more than four times; ci_run_time stays in the
+pending list.
