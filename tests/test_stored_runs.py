@@ -128,16 +128,9 @@ def test_what_the_run_reads_is_in_the_key(corner, change):
     assert len(corner["calls"]) == (1 if change == "source path only" else 2)
 
 
-def test_a_failed_run_stores_nothing(corner):
-    deck = DECK.replace("title", "fails")
-    for name in ("first", "second"):
-        with pytest.raises(measure.MeasureError):
-            decks.stored_run(folder(corner, name), "offset", deck, ["out.data"])
-    assert len(corner["calls"]) == 2
-
-
-def test_a_run_without_its_output_fails_and_stores_nothing(corner):
-    deck = DECK.replace("title", "writes nothing")
+@pytest.mark.parametrize("title", ["fails", "writes nothing"])
+def test_a_failed_run_or_one_without_its_output_stores_nothing(corner, title):
+    deck = DECK.replace("title", title)
     for name in ("first", "second"):
         with pytest.raises(measure.MeasureError):
             decks.stored_run(folder(corner, name), "offset", deck, ["out.data"])
