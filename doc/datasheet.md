@@ -381,7 +381,8 @@ at 31 and 32, fit 32), a bridge 1 fF large (crossing at 34.08, fit 34 with
 same bridge with 0.5 to 4 mV of offset of either sign, which moves the two
 searches apart while the fit stays at 34. The measurement scripts are tested
 with known sine and ramp inputs in tests/test_measure.py and
-tests/test_ramp.py. All 431 unit tests passed in the whole CI run.
+tests/test_ramp.py. All 464 unit tests passed in the whole CI run of 98 min
+20 s (README, section 4).
 
 ### 4.4 Rows of the project on transistors
 
