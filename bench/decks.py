@@ -14,7 +14,7 @@ import threading
 from pathlib import Path
 
 from model import measure
-from model.cdac_measure import logical_lines
+from model.cdac_measure import instance_parts, logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -290,6 +290,14 @@ def without_comments(netlist):
     return b"\n".join(line for line in netlist.split(b"\n") if not line.lstrip().startswith(b"*"))
 
 
+def key_of(parts):
+    """The hash of a run's inputs, each given as bytes and hashed on its own."""
+    key = hashlib.sha256()
+    for part in parts:
+        key.update(hashlib.sha256(part).digest())
+    return key.hexdigest()
+
+
 def shared_run(folder, name, make_deck, read):
     """Run one deck once for every bench of a signoff run that asks for it.
 
@@ -305,10 +313,7 @@ def shared_run(folder, name, make_deck, read):
     inputs = {"header.spice": Path(os.environ["SIGNOFF_HEADER"]).read_bytes(),
               "cells.spice": Path(os.environ["SIGNOFF_NETLIST"]).read_bytes()}
     text = make_deck(folder / "header.spice", folder / "cells.spice")
-    key = hashlib.sha256()
-    for part in (text.encode(), *map(without_comments, inputs.values()), COSIM_LIBRARY.read_bytes()):
-        key.update(hashlib.sha256(part).digest())
-    key = key.hexdigest()
+    key = key_of([text.encode(), *map(without_comments, inputs.values()), COSIM_LIBRARY.read_bytes()])
     stored = folder / f"{name}.json"
     with open(folder / f"{name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -365,10 +370,7 @@ def instantiated(lines):
         word = line.split()[0].lower()
         control = (control or word == ".control") and word != ".endc"
         if not control and word[0] == "x":
-            plain = [part for part in line.split()[1:] if "=" not in part]
-            if len(plain) < 2:
-                raise measure.MeasureError(f"instance line without a subcircuit: {line!r}")
-            names.append(plain[-1].lower())
+            names.append(instance_parts(line.split())[1])
     return names
 
 
@@ -408,10 +410,7 @@ def run_key(text, cells):
     binary = shutil.which("ngspice")
     if binary is None:
         raise measure.MeasureError("no ngspice on the PATH")
-    key = hashlib.sha256()
-    for part in [text, cells, *start_lines, file_stamp(binary), *map(file_stamp, named)]:
-        key.update(hashlib.sha256(part.encode()).digest())
-    return key.hexdigest()
+    return key_of([part.encode() for part in [text, cells, *start_lines, file_stamp(binary), *map(file_stamp, named)]])
 
 
 def stored_run(folder, name, text, outputs):
